@@ -1,0 +1,100 @@
+# Pulse measurements
+
+`pulse_meas.tcl` reduces one burst of the pulse generator, taken from an ngspice transient, to the figures that signoff compares with its limits: the -10 dB band of the spectrum, the smallest RF swing, the edge count of a digital node and the supply energy. It is plain Tcl 8.6 and can be run from the command line or sourced by a bench.
+
+## Simulation setup
+
+The benches run a fixed-step transient (`tran 1p T 0 1p`) and save only the nodes they measure. The raw file can be written with `write` in a `.control` block or with `ngspice -b -r FILE`. Both the binary and the ASCII raw formats are read, for real transient data only.
+
+Even with a 1 ps maximum step, ngspice adds shorter steps at breakpoints, so the window is resampled onto a uniform 1 ps grid by linear interpolation before the spectrum and swing are taken. A window that contains a step longer than 1.5 ps is rejected, because it means the transient was not run with a 1 ps step.
+
+## Command line
+
+```
+tclsh meas/pulse_meas.tcl COMMAND ARGUMENTS
+```
+
+| Command | Arguments | Prints |
+| --- | --- | --- |
+| `spectrum` | `RAW NODE T0 T1` and optionally `-rest FRACTION` | `fc_ghz`, `bw10_mhz`, `fm_ghz`, `fl_ghz`, `fh_ghz` |
+| `swing` | `RAW NODE T0 T1` | `swing_mv`, `cycles` |
+| `edges` | `RAW NODE T0 T1 VDD` | `edges`, `rising`, `falling` |
+| `energy` | `RAW NODE T0 T1 VDD SIGN` | `energy_pj` |
+| `header` | `RAW` | plot name, format, point count and variable names |
+
+Times and voltages accept SPICE suffixes (`2n`, `100p`, `1.8`). A node is named as in the raw file (`v(out)`, `i(vdd)`) or as ngspice names it with `-r` (`out`, `vdd#branch`). `SIGN` is `+1` or `-1` and is the sign that turns the saved current into the current drawn from the supply. For a voltage source `vdd` this is `-1`, because ngspice counts current into the positive terminal.
+
+Every result is printed as `key = value`, one per line. The exit code is 0 on success, 1 when the file or the measurement fails (the message goes to standard error and no result is printed), and 2 for a usage error.
+
+## Spectrum
+
+The window `[T0, T1]` must hold the whole burst with rest on both sides. We take the baseline as the mean of the first and last 100 ps of the window, and the burst is at rest when no sample in those 100 ps ends deviates from the baseline by more than 2% of the window's peak-to-peak value. A step of that size left at the window end is about 50 dB below the peak of the main lobe of a 2 ns, 600 mV burst, which is small against the 10 dB criterion. `-rest` changes the fraction.
+
+After the baseline is removed, the DTFT magnitude is evaluated with the Goertzel recurrence on these grids:
+
+| Grid | Range | Step |
+| --- | --- | --- |
+| Coarse | 1 GHz to 12 GHz | 10 MHz |
+| Peak refinement | fM ± 10 MHz, not below 2 GHz | 1 MHz |
+| Crossing refinement | the 10 MHz interval that holds each crossing | 1 MHz |
+
+The figures follow the FCC definitions:
+
+| Figure | Definition |
+| --- | --- |
+| fM | highest point at or above 2 GHz |
+| fL, fH | first points 10 dB below the peak, walking down and up from fM, interpolated in dB between 1 MHz points |
+| fc | (fH + fL) / 2 |
+| BW10 | fH - fL |
+
+fM is searched above 2 GHz only because the AC-coupled unipolar burst also has a baseband lobe near 150 MHz, which can stand 3 dB above the main lobe.
+
+The measurement fails, rather than returning a figure, in these cases:
+
+- a -10 dB point lies below 1 GHz or above 12 GHz,
+- a point between 1 GHz and fL is at or above the peak, which means the main lobe is below 2 GHz and fM is only a sidelobe,
+- the burst is not at rest at either end of the window, or the window is flat.
+
+Note that a gated tone of a few nanoseconds has its centre pulled down slightly by the image at negative frequency. For a 2 ns rectangular-gated tone at 3.5 GHz, fc reads 3.494 GHz.
+
+## Swing
+
+The mid level is halfway between the maximum and minimum in the window. A crossing of the mid level counts only once the signal has gone on by 10% of the peak-to-peak value, so ringing at rest near the mid level is ignored. The crossing is placed at the first sample past the mid level. Two consecutive half-cycles make one RF cycle, and the first cycle reaches back to the window start. The swing is the smallest peak-to-peak value among the cycles, with the first and last cycles of the burst excepted. At least 3 cycles are needed.
+
+## Edges
+
+Edges are counted with hysteresis at 30% and 70% of VDD, in both directions. The first level reached in the window sets the initial state and is not an edge. A glitch that stays between the thresholds is not counted.
+
+## Energy
+
+The energy is VDD times the integral of the supply current over the window, with the trapezoidal rule on the simulator's own time points. A result that is negative by more than solver noise is an error, since it nearly always means the wrong `SIGN`.
+
+## Raw file checks
+
+The reader fails with a message naming the file in these cases:
+
+- the file is missing or empty,
+- a header line cannot be parsed, or `Flags`, `No. Variables`, `No. Points` or the variable list is missing or wrong,
+- the flags are anything other than `real` (complex data and multi-dimensional plots are not read),
+- the header ends before `Binary:` or `Values:`,
+- there are fewer than Points x Variables values, or an ASCII point index or value is garbled,
+- a value is not a finite number.
+
+When a file holds several plots, the first one whose first variable is `time` is used.
+
+## Use from a bench
+
+```tcl
+lappend auto_path [file join $root meas]
+package require pulse_meas
+
+set raw [pulse_meas::read_raw $rawFile]
+set result [pulse_meas::spectrum $raw v(out) 2e-9 8e-9]
+puts [dict get $result fc_ghz]
+```
+
+The procedures `spectrum`, `swing`, `edges` and `energy` return dictionaries with the keys printed by the command line (unrounded), and raise an error with the code `PULSE_MEAS` when a measurement fails.
+
+## Tests
+
+`tclsh tests/meas/run.tcl` runs the decks in `tests/cases/meas/` with `ngspice -b` into a scratch folder and checks the results against tones and waveforms whose answers are known. The -10 dB width of a rectangular-gated tone of length T is 1.476 / T, so a 2 ns burst has a BW10 of 738 MHz. The spectrum cases allow 1% on fc and 10% on BW10.
