@@ -1,0 +1,60 @@
+# hazel-pulse: netlists, benches and sign-off
+
+SHELL     := /bin/bash
+CONFIG    := signoff/hazel_pulse.toml
+NETLISTS  := build/netlists
+CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
+CORNERS   := tt ss_hot ff_cold
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CH     ?= 2
+CORNER ?= tt
+
+.PHONY: all netlists typ corners trim test signoff model datasheet clean check-ch check-corner
+
+all: netlists
+
+# NETLISTS
+# top_is_subckt keeps the kit symbols' junction areas; lvs_netlist drops them.
+netlists: $(patsubst %,$(NETLISTS)/%.spice,$(CELLS))
+
+$(NETLISTS)/%.spice: xschem/%.sch
+	@mkdir -p $(NETLISTS) $(HOME)/.xschem
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLISTS) $< > $(NETLISTS)/$*.log 2>&1 \
+	    || { cat $(NETLISTS)/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*"; exit 1; }
+	@echo "netlist $@"
+
+# BENCHES
+check-ch:
+	@case "$(CH)" in 1|2) ;; *) echo "CH=$(CH) is not a channel: use CH=1 (3.5 GHz) or CH=2 (4.0 GHz)"; exit 2;; esac
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not a corner: use one of $(CORNERS)"; exit 2;; esac
+
+typ: check-ch netlists
+	tclsh benches/typ.tcl $(CH)
+
+corners: netlists
+	@for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) pulse --corner $$corner || exit 1; \
+	done
+
+trim: check-corner netlists
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: netlists
+	tclsh tests/meas/run.tcl
+	tclsh benches/logic.tcl
+	signoff run $(CONFIG)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+model datasheet:
+	@echo "make $@: the behavioural model and the datasheet are not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build spec
