@@ -1,0 +1,79 @@
+* step: tap delay over all 64 codes, delay line loaded by the combiner
+.param code=0
+
+* SUPPLY AND INPUTS
+Vdd VDD 0 {vdd}
+Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 20n 40n)
+Rp p_s P 50
+Vring ring_s 0 0
+Rring ring_s RING 50
+Vstby stby_s 0 0
+Rstby stby_s STBY 50
+Vc0 c0 0 {vdd*(code-2*floor(code/2))}
+Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Rc0 c0 CODE0 50
+Rc1 c1 CODE1 50
+Rc2 c2 CODE2 50
+Rc3 c3 CODE3 50
+Rc4 c4 CODE4 50
+Rc5 c5 CODE5 50
+
+Xline P RING STBY CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 VDD 0 delay_line
+Xcomb T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 Y VDD 0 combiner
+Xring T16 RING RING_CLK VDD 0 ring_buf
+Cclk RING_CLK 0 20f
+
+.control
+save v(vdd) v(t1) v(t15)
+let td = vector(64)
+
+* Code 0 is the slowest and sets the run length of the others.
+let stop0 = 12n
+let t15_0 = 0
+let c = 0
+while c < 64
+  alterparam code = $&c
+  reset
+  if c = 0
+    tran 10p $&stop0
+  else
+    let stop = 0.5n + 1.3 * (t15_0 - 0.5n) * 22 / (22 + c)
+    tran 10p $&stop
+  end
+  let half = v(vdd)[0] / 2
+  meas tran t1 when v(t1)=$&half cross=1
+  meas tran t15 when v(t15)=$&half cross=1
+  let td[c] = (t15 - t1) / 14
+  if c = 0
+    let t15_0 = t15
+  end
+  let c = c + 1
+end
+
+let worst = 0
+let worst_code = 0
+let c = 1
+while c < 64
+  let step = 100 * abs(td[c] - td[c - 1]) / td[c - 1]
+  if step > worst
+    let worst = step
+    let worst_code = c - 1
+  end
+  let c = c + 1
+end
+let td0_ps = td[0] * 1e12
+let td32_ps = td[32] * 1e12
+let td63_ps = td[63] * 1e12
+let ratio = td[0] / td[63]
+echo "td0_ps = $&td0_ps"
+echo "td32_ps = $&td32_ps"
+echo "td63_ps = $&td63_ps"
+echo "td_ratio = $&ratio"
+echo "worst_step_code = $&worst_code"
+echo "max_step_pct = $&worst"
+.endc
+.end

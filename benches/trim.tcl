@@ -1,0 +1,630 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root meas]
+package require pulse_meas
+
+set held_locks {}
+
+proc fail {message} {
+    global held_locks
+    foreach lock $held_locks {
+        catch {close [open [file rootname $lock].failed w]}
+    }
+    puts stderr "trim: $message"
+    exit 1
+}
+
+# DESIGN CONSTANTS
+# k_ring = 17 f_ring(32) / fc(32), printed by `tclsh benches/trim.tcl --calibrate`
+# in the bench's signoff environment at tt, and held for every corner and code.
+# Not calibrated yet: the combiner does not pass code 32's burst at tt, so 1.0
+# stands in.
+set k_ring 1.0
+set window 256                          ;# reference cycles
+set fref 10.0e6
+set goal_hz {1 3.5e9 2 4.0e9}
+
+# RUN SETTINGS
+set ring_step 10p
+set ring_start 0.2e-9                   ;# RING leaves 0 V
+set ring_edge 100.0e-12
+set ring_settle 1                       ;# periods left out after start-up
+set ring_periods 3                      ;# periods averaged
+set ring_attempts 3
+set sar_calls 12
+set prf_rise 1.0e-9
+set pulse_stop 8.0e-9
+set base_units 22                       ;# dl_stage base leg, for run lengths only
+set slow_td32 175.0e-12                 ;# above ss_hot, for the first run length only
+set run_margin 1.1
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set (run the bench through signoff sim)"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set corner $env(SIGNOFF_CORNER)
+
+# FILES
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc deck_text {template values} {
+    global root env
+    set path [file join $root benches $template]
+    if {![file readable $path]} {
+        fail "missing deck template $path"
+    }
+    set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+                 @MACRO@ [file join $root spice hazel_pulse.spice]]
+    foreach {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map [read_file $path]]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        fail "$template: $left is not filled in"
+    }
+    return $text
+}
+
+proc nanoseconds {seconds} {
+    return [format %.4gn [expr {$seconds * 1e9}]]
+}
+
+# NGSPICE RUNS
+# Every run has its own folder and start-up file. bash times each run, so
+# the CPU time is that of ngspice alone.
+
+proc start_run {name text} {
+    global work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_file [file join $folder $name.cir] $text
+    set script {cd "$1" && export SPICE_USERINIT_DIR="$1" && TIMEFORMAT='cpu %U %S' && time ngspice -b "$2.cir" > "$2.log" 2>&1}
+    return [open |[list bash -c $script bash $folder $name 2>@1] r]
+}
+
+proc log_errors {text} {
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid|^\s*Undefined parameter|Unable to open|[Cc]annot open|Too (few|many) parameters|[Uu]nknown subckt|could not find}
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp $pattern $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+proc finish_run {name pipe} {
+    global work runs
+    set timing [read $pipe]
+    set status [catch {close $pipe} message]
+    set folder [file join $work $name]
+    set log [file join $folder $name.log]
+    if {![file exists $log]} {
+        fail "$name: ngspice wrote no log ($message)"
+    }
+    set text [read_file $log]
+    set errors [log_errors $text]
+    if {$errors ne {}} {
+        fail "$name: ngspice error \"[lindex $errors 0]\", see $log"
+    }
+    if {$status} {
+        fail "$name: ngspice failed ($message), see $log"
+    }
+    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
+        fail "$name: no CPU time in \"[string trim $timing]\""
+    }
+    if {![file exists [file join $folder $name.raw]]} {
+        fail "$name: ngspice wrote no raw file, see $log"
+    }
+    # A failed operating point turns into a transient one, which can leave
+    # the arm latch metastable, so it is reported.
+    if {[string match "*Transient op finished*" $text]} {
+        puts "$name: note, the operating point converged only as a transient"
+    }
+    set cpu [expr {$user + $system}]
+    lappend runs $name $cpu
+    return $cpu
+}
+
+proc run {name text} {
+    return [finish_run $name [start_run $name $text]]
+}
+
+proc read_raw {name} {
+    global work
+    if {[catch {pulse_meas::read_raw [file join $work $name $name.raw]} raw]} {
+        fail "$name: $raw"
+    }
+    return $raw
+}
+
+# RING MODE
+# Edges of RING_CLK at half VDD, each confirmed at 30% or 70% of VDD.
+
+proc clock_edges {raw node} {
+    global vdd
+    set times [pulse_meas::column $raw time]
+    set values [pulse_meas::column $raw $node]
+    set mid [expr {0.5 * $vdd}]
+    set low [expr {0.3 * $vdd}]
+    set high [expr {0.7 * $vdd}]
+    set state [expr {[lindex $values 0] > $mid ? "high" : "low"}]
+    set edges {}
+    set crossing [lindex $times 0]
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time $times value $values {
+        if {($previous_value < $mid) != ($value < $mid)} {
+            set crossing [expr {$previous_time + ($mid - $previous_value) / ($value - $previous_value) * ($time - $previous_time)}]
+        }
+        if {$state eq "low" && $value >= $high} {
+            lappend edges rise $crossing
+            set state high
+        } elseif {$state eq "high" && $value <= $low} {
+            lappend edges fall $crossing
+            set state low
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $edges
+}
+
+proc period_guess {code} {
+    global ring_hz base_units slow_td32
+    set nearest -1
+    foreach known [dict keys $ring_hz] {
+        if {$nearest < 0 || abs($known - $code) < abs($nearest - $code)} {
+            set nearest $known
+        }
+    }
+    if {$nearest < 0} {
+        return [expr {34.0 * $slow_td32 * ($base_units + 32.0) / ($base_units + $code)}]
+    }
+    return [expr {($base_units + $nearest) / (($base_units + $code) * [dict get $ring_hz $nearest])}]
+}
+
+# One ring run at a code with PRF held at a level. Start-up ends at the
+# first RING_CLK rise after a fall, and the period is the mean over the
+# periods after the settling ones.
+proc ring_run {code level periods} {
+    global ring_start ring_edge ring_step ring_attempts ring_settle run_margin
+    set skip [expr {$periods > 0 ? $ring_settle : 0}]
+    set period [period_guess $code]
+    set begin [expr {$ring_start + 0.5 * $ring_edge}]
+    for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
+        set name ring_c${code}_prf${level}_$attempt
+        set stop [expr {$ring_start + $run_margin * $period * ($skip + $periods + 2)}]
+        set cpu [run $name [deck_text trim_ring.cir [list CODE $code PRF $level STEP $ring_step \
+            STOP [nanoseconds $stop] RING_START [nanoseconds $ring_start] \
+            RING_HIGH [nanoseconds [expr {$ring_start + $ring_edge}]] RAW $name.raw]]]
+
+        set rises {}
+        set fallen 0
+        foreach {kind time} [clock_edges [read_raw $name] v(ring_clk)] {
+            if {$time <= $begin} {
+                continue
+            }
+            if {$kind eq "fall"} {
+                set fallen 1
+            } elseif {$fallen} {
+                lappend rises $time
+            }
+        }
+        if {[llength $rises] >= $skip + $periods + 1} {
+            set result [dict create start [expr {[lindex $rises 0] - $begin}] cpu $cpu attempts $attempt]
+            if {$periods > 0} {
+                set rises [lrange $rises $skip [expr {$skip + $periods}]]
+                set mean [expr {([lindex $rises end] - [lindex $rises 0]) / $periods}]
+                set spread 0.0
+                for {set n 1} {$n <= $periods} {incr n} {
+                    set one [expr {[lindex $rises $n] - [lindex $rises $n-1]}]
+                    set spread [expr {max($spread, abs($one - $mean) / $mean)}]
+                }
+                dict set result hz [expr {1.0 / $mean}]
+                dict set result spread $spread
+            }
+            return $result
+        }
+
+        # Too short a run: take the period seen, or double the length.
+        if {[llength $rises] >= 2} {
+            set period [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+        } else {
+            set period [expr {2.0 * $period}]
+        }
+        puts "ring code $code, PRF level $level: [llength $rises] rises after the first fall in [format %.2f [expr {$stop * 1e9}]] ns, run again"
+    }
+    fail "ring code $code, PRF level $level: RING_CLK did not run [expr {$skip + $periods}] periods in $ring_attempts runs"
+}
+
+# SHARED RESULTS
+# Both channels visit the same first codes, so a ring run is made once for
+# the corner. The first channel to ask takes a lock and runs it. The other
+# runs the code-63 pulse meanwhile if nobody has taken it, then waits for
+# the ring result without starting an ngspice run of its own.
+
+proc shared_key {name} {
+    global env
+    set folder [file join $env(SIGNOFF_DIR) shared]
+    file mkdir $folder
+    return [file join $folder $name]
+}
+
+proc claim {key} {
+    global held_locks
+    if {[file exists $key.dict] || [catch {open $key.lock {WRONLY CREAT EXCL}} handle]} {
+        return 0
+    }
+    close $handle
+    lappend held_locks $key.lock
+    return 1
+}
+
+proc publish {key result} {
+    global held_locks
+    write_file $key.part $result
+    file rename -force $key.part $key.dict
+    set held_locks [lsearch -all -inline -not -exact $held_locks $key.lock]
+}
+
+proc fastest_pulse {} {
+    set key [shared_key pulse_c63]
+    if {[claim $key]} {
+        set fastest [finish_pulse [start_pulse 63]]
+        if {[dict exists $fastest error]} {
+            puts "pulse code 63: [dict get $fastest error]"
+        } else {
+            puts [format "pulse code 63: fc %.4f GHz, BW10 %.1f MHz, %.1f s CPU" [expr {[dict get $fastest fc] / 1e9}] \
+                [dict get $fastest bw10] [dict get $fastest cpu]]
+        }
+        publish $key $fastest
+    }
+}
+
+proc shared_ring {code level periods} {
+    global ring_wait_s
+    set key [shared_key c${code}_prf$level]
+    if {![file exists $key.dict]} {
+        if {[claim $key]} {
+            set result [ring_run $code $level $periods]
+            publish $key $result
+            return $result
+        }
+        fastest_pulse
+        set waited 0
+        while {![file exists $key.dict]} {
+            if {[file exists $key.failed]} {
+                fail "ring code $code, PRF level $level failed in the other channel"
+            }
+            if {$waited > $ring_wait_s} {
+                fail "ring code $code, PRF level $level: no result from the other channel in $ring_wait_s s"
+            }
+            after 1000
+            incr waited
+        }
+    }
+    set result [read_file $key.dict]
+    dict set result cpu 0.0
+    return $result
+}
+
+# PULSE MODE
+
+proc start_pulse {code} {
+    global prf_rise pulse_stop
+    set name pulse_c$code
+    return [list $name [start_run $name [deck_text trim_pulse.cir [list CODE $code \
+        PRF_RISE [nanoseconds $prf_rise] STOP [nanoseconds $pulse_stop] RAW $name.raw]]]]
+}
+
+# Measured as benches/pulse_post.tcl does, on the load from PRF's rise to 8 ns.
+proc finish_pulse {started} {
+    global prf_rise pulse_stop
+    lassign $started name pipe
+    set cpu [finish_run $name $pipe]
+    set raw [read_raw $name]
+    if {[catch {
+        set spectrum [pulse_meas::spectrum $raw v(load) $prf_rise $pulse_stop]
+        set swing [pulse_meas::swing $raw v(load) $prf_rise $pulse_stop]
+    } message]} {
+        return [dict create error $message cpu $cpu]
+    }
+    return [dict create fc [expr {1e9 * [dict get $spectrum fc_ghz]}] bw10 [dict get $spectrum bw10_mhz] \
+        swing [dict get $swing swing_mv] cpu $cpu]
+}
+
+# SEARCH
+# trim_sar.tcl runs trim_search in Icarus. It answers with the result, or
+# asks for one more code's ring frequency (exit 3).
+
+proc search {channel target table} {
+    global root window fref sar_calls work ring_hz
+    for {set call 1} {$call <= $sar_calls} {incr call} {
+        set status [catch {exec [info nameofexecutable] [file join $root benches trim_sar.tcl] \
+            --table $table --target-count $target --window $window --fref $fref \
+            --workdir [file join $work sar] 2>@1} output options]
+        set exit 0
+        if {$status} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                fail "trim_sar.tcl did not run: $output"
+            }
+            set exit [lindex $code 2]
+            regsub {\n?child process exited abnormally$} $output {} output
+        }
+        if {$exit ni {0 3}} {
+            fail "trim_sar.tcl exit $exit: [string trim $output]"
+        }
+
+        set answer [dict create]
+        foreach line [split [string trim $output] "\n"] {
+            if {![regexp {^(need|code|count|visited|counts) = ([0-9 ]+)$} $line -> key value]} {
+                fail "trim_sar.tcl printed an unexpected line: \"$line\""
+            }
+            dict set answer $key $value
+        }
+
+        if {$exit == 3} {
+            if {![dict exists $answer need]} {
+                fail "trim_sar.tcl asked for a code without naming it"
+            }
+            set need [dict get $answer need]
+            if {$need > 63 || [dict exists $ring_hz $need]} {
+                fail "trim_sar.tcl asked again for code $need"
+            }
+            measure_ring $need $table
+            continue
+        }
+
+        foreach key {code count visited counts} {
+            if {![dict exists $answer $key]} {
+                fail "trim_sar.tcl gave no $key"
+            }
+        }
+        if {[llength [dict get $answer visited]] != [llength [dict get $answer counts]]} {
+            fail "trim_sar.tcl gave [llength [dict get $answer visited]] visits and [llength [dict get $answer counts]] counts"
+        }
+        return $answer
+    }
+    fail "channel $channel: the search did not end in $sar_calls calls"
+}
+
+# The ring is simulated over a few periods only. The table gets the
+# frequency from the measured period, and the harness runs RING_CLK at that
+# frequency through trim_search's counter for the whole window, so each
+# count is the one the counter gives over 256 reference cycles.
+proc measure_ring {code table} {
+    global ring_hz ring_starts ring_periods
+    set ring [shared_ring $code 0 $ring_periods]
+    dict set ring_hz $code [dict get $ring hz]
+    dict set ring_starts $code [dict get $ring start]
+    puts [format "ring code %d: %.4f MHz, start-up %.3f ns, period spread %.3f%%, %.1f s CPU" \
+        $code [expr {1e-6 * [dict get $ring hz]}] [expr {1e9 * [dict get $ring start]}] \
+        [expr {100 * [dict get $ring spread]}] [dict get $ring cpu]]
+    set handle [open $table a]
+    puts $handle [format "%d %.9e" $code [dict get $ring hz]]
+    close $handle
+}
+
+# CHANNEL
+
+proc trim_channel {channel} {
+    global goal_hz k_ring window fref work ring_hz ring_starts runs
+    set goal [dict get $goal_hz $channel]
+    set target [expr {int(round($goal * $window * $k_ring / (17 * 4 * $fref)))}]
+    set table [file join $work ring.tbl]
+    close [open $table w]
+    puts "channel $channel: target $target counts for [expr {$goal / 1e9}] GHz"
+
+    set answer [search $channel $target $table]
+    set code [dict get $answer code]
+    puts "channel $channel: code $code, visited [dict get $answer visited], counts [dict get $answer counts]"
+
+    # NEIGHBOURS
+    set around {}
+    foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 63} {
+            lappend around $neighbour
+            if {![dict exists $ring_hz $neighbour]} {
+                measure_ring $neighbour $table
+            }
+        }
+    }
+
+    # COUNT AGAINST THE NEAREST
+    # Visited codes keep the counter's counts. A neighbour that the search
+    # did not visit takes the count its measured frequency gives, rounded.
+    set count [dict create]
+    foreach visit [dict get $answer visited] measured [dict get $answer counts] {
+        dict set count $visit $measured
+    }
+    foreach neighbour $around {
+        if {![dict exists $count $neighbour]} {
+            dict set count $neighbour [expr {int(round([dict get $ring_hz $neighbour] * $window / (4 * $fref)))}]
+        }
+    }
+    set best ""
+    foreach neighbour $around {
+        set distance [expr {abs([dict get $count $neighbour] - $target)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+        }
+    }
+    set extra [expr {abs([dict get $count $code] - $target) - $best}]
+
+    # START-UP WITH PRF HIGH
+    set high [shared_ring $code 1 0]
+    puts [format "ring code %d, PRF high: start-up %.3f ns, %.1f s CPU" \
+        $code [expr {1e9 * [dict get $high start]}] [dict get $high cpu]]
+
+    # PULSES
+    set pulse [finish_pulse [start_pulse $code]]
+    if {[dict exists $pulse error]} {
+        fail "pulse code $code: [dict get $pulse error]"
+    }
+    puts [format "pulse code %d: fc %.4f GHz, BW10 %.1f MHz, swing %.1f mV, %.1f s CPU" $code \
+        [expr {[dict get $pulse fc] / 1e9}] [dict get $pulse bw10] [dict get $pulse swing] [dict get $pulse cpu]]
+    set result [dict create channel $channel goal $goal target $target code $code \
+        visited [dict get $answer visited] counts [dict get $answer counts] around $around count $count \
+        extra $extra ring_hz $ring_hz start_low [dict get $ring_starts $code] start_high [dict get $high start] \
+        pulse $pulse]
+
+    fastest_pulse
+    dict set result runs $runs
+    return $result
+}
+
+# CALIBRATION
+# The ring and the pulse at code 32, side by side.
+
+proc calibrate {} {
+    global ring_hz ring_periods ring_settle runs
+    set started [start_pulse 32]
+    set ring [ring_run 32 0 $ring_periods]
+    set pulse [finish_pulse $started]
+    if {[dict exists $pulse error]} {
+        fail "pulse code 32: [dict get $pulse error]"
+    }
+    set ratio [expr {17.0 * [dict get $ring hz] / [dict get $pulse fc]}]
+    puts [format "# ring code 32: period spread %.3f%% over %d periods after %d settling" \
+        [expr {100 * [dict get $ring spread]}] $ring_periods $ring_settle]
+    puts [format "f_ring32_mhz = %.4f" [expr {1e-6 * [dict get $ring hz]}]]
+    puts [format "fc32_ghz = %.5f" [expr {1e-9 * [dict get $pulse fc]}]]
+    puts [format "k_ring_fit = %.5f" $ratio]
+    puts [format "# CPU: ring %.1f s, pulse %.1f s" [dict get $ring cpu] [dict get $pulse cpu]]
+}
+
+# MAIN
+set ring_hz [dict create]
+set ring_starts [dict create]
+set runs {}
+set ring_wait_s 1500
+set mode [lindex $argv 0]
+
+if {$mode eq "--calibrate"} {
+    set work [file join $env(SIGNOFF_DIR) calibrate]
+    file delete -force $work
+    file mkdir $work
+    calibrate
+    exit 0
+}
+
+if {$mode eq "--channel"} {
+    lassign $argv -> channel
+    if {![dict exists $goal_hz $channel]} {
+        fail "usage: trim.tcl --channel 1|2"
+    }
+    set work [file join $env(SIGNOFF_DIR) ch$channel]
+    set result [trim_channel $channel]
+    write_file [file join $work result.dict] $result
+    exit 0
+}
+
+if {$argv ne ""} {
+    fail "usage: trim.tcl ?--calibrate?"
+}
+
+# CHANNELS SIDE BY SIDE
+# Each channel runs one ngspice at a time, so a corner has at most two.
+set started [clock milliseconds]
+file delete -force [file join $env(SIGNOFF_DIR) shared]
+set pipes {}
+foreach channel {1 2} {
+    set folder [file join $env(SIGNOFF_DIR) ch$channel]
+    file delete -force $folder
+    file mkdir $folder
+    dict set pipes $channel [open |[list [info nameofexecutable] [file normalize [info script]] \
+        --channel $channel 2>@1] r]
+}
+
+# Both channels are waited for, so that a failing one leaves no run behind.
+set results [dict create]
+set failed {}
+dict for {channel pipe} $pipes {
+    set output [read $pipe]
+    write_file [file join $env(SIGNOFF_DIR) ch$channel trim.log] $output
+    if {[catch {close $pipe}]} {
+        puts stderr $output
+        lappend failed $channel
+        continue
+    }
+    foreach line [split [string trim $output] "\n"] {
+        puts "# ch$channel: $line"
+    }
+    dict set results $channel [read_file [file join $env(SIGNOFF_DIR) ch$channel result.dict]]
+}
+if {$failed ne {}} {
+    fail "channel [join $failed { and }] failed, see trim.log in [join [lmap channel $failed {file join $env(SIGNOFF_DIR) ch$channel}] { and }]"
+}
+
+# FIGURES
+puts "# trim at $corner, window $window, reference [expr {$fref / 1e6}] MHz, k_ring $k_ring"
+set starts {}
+set bw10 {}
+set swing {}
+set ring_error ""
+set extra 0
+set cpu 0.0
+dict for {channel result} $results {
+    set code [dict get $result code]
+    set goal [dict get $result goal]
+    set fc [dict get $result pulse fc]
+    set predicted [expr {17.0 * [dict get $result ring_hz $code] / $k_ring}]
+    set error [expr {100.0 * ($predicted - $fc) / $fc}]
+    if {$ring_error eq "" || abs($error) > abs($ring_error)} {
+        set ring_error $error
+    }
+    lappend starts [dict get $result start_low] [dict get $result start_high]
+    lappend bw10 [dict get $result pulse bw10]
+    lappend swing [dict get $result pulse swing]
+    set extra [expr {max($extra, [dict get $result extra])}]
+
+    puts "# channel $channel: code $code, target [dict get $result target] counts, visited [dict get $result visited], counts [dict get $result counts]"
+    dict for {neighbour value} [dict get $result count] {
+        puts [format "#   code %d: %.4f MHz, count %d" $neighbour [expr {1e-6 * [dict get $result ring_hz $neighbour]}] $value]
+    }
+    puts [format "#   fc %.4f GHz, predicted %.4f GHz (%+.3f%%), BW10 %.1f MHz, swing %.1f mV" [expr {$fc / 1e9}] \
+        [expr {$predicted / 1e9}] $error [dict get $result pulse bw10] [dict get $result pulse swing]]
+    puts [format "#   start-up %.3f ns with PRF low, %.3f ns with PRF high" \
+        [expr {1e9 * [dict get $result start_low]}] [expr {1e9 * [dict get $result start_high]}]]
+    puts "code_ch$channel = $code"
+    puts [format "fc_ch%d_ghz = %.4f" $channel [expr {$fc / 1e9}]]
+    puts [format "fc_err_ch%d_pct = %.3f" $channel [expr {100.0 * ($fc - $goal) / $goal}]]
+    foreach {name seconds} [dict get $result runs] {
+        set cpu [expr {$cpu + $seconds}]
+    }
+}
+
+puts [format "bw10_mhz = %.1f" [tcl::mathfunc::min {*}$bw10]]
+puts [format "swing_mv = %.1f" [tcl::mathfunc::min {*}$swing]]
+puts [format "ring_err_pct = %.3f" $ring_error]
+puts "search_extra_counts = $extra"
+puts [format "ring_start_ns = %.3f" [expr {1e9 * [tcl::mathfunc::max {*}$starts]}]]
+# A code-63 band that leaves the measurement grid is reported, not
+# widened, and leaves fmax unprinted.
+set fastest [read_file [shared_key pulse_c63].dict]
+if {[dict exists $fastest error]} {
+    puts "# code 63: [dict get $fastest error]"
+} else {
+    puts [format "fmax_ghz = %.4f" [expr {[dict get $fastest fc] / 1e9}]]
+}
+puts [format "# CPU of all ngspice runs %.1f s, wall %.1f s" $cpu [expr {([clock milliseconds] - $started) / 1000.0}]]
+exit 0

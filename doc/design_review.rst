@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, and again after the
+first landing, with trial decks. Every finding below is a concrete failing case. The last column
+names the bench, row or run that now covers it, or the part that will add it and is still listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - STBY falls while PRF is high. The arm latch could open on the same edge that leaves the
+       receiver, and a burst would leave with the EN lines still charging.
+     - high
+     - The arm latch is cleared at once by STBY or RING and can be set only in a low phase of the
+       ungated receiver.
+     - wake bench, case with PRF high (wake_hold)
+   * - R2
+     - RING rises while PRF is high. An armed latch would let the ring through to OUT.
+     - medium
+     - RING clears the arm latch as STBY does.
+     - wake bench, RING case (wake_hold)
+   * - R3
+     - The idle loop bank loads T0, so 17 f_ring reads about 1.8% below fc.
+     - high
+     - fc is predicted as 17 f_ring / k_ring with one constant k_ring, taken at tt and code 32.
+       The idle drains are kept small.
+     - trim bench (ring_predict)
+   * - R4
+     - Burst shape and combiner skew were missing from the ring budget, which then summed to
+       about 1.4% against 1.5%.
+     - medium
+     - The systematic parts go into k_ring and the budget holds only their spread. xor2 is
+       matched to 1 ps.
+     - trim bench (ring_predict); the pulse bench prints fc at both codes
+   * - R5
+     - Half a code step near codes 0 to 5 at ff_cold is 2.0 to 2.5%, not 1.5%.
+     - medium
+     - Half a step is budgeted at 2.5% and Td(0) aimed near 165 ps at ff_cold.
+     - trim bench (fc_ch1, fc_ch2 at ff_cold); step bench
+   * - R6
+     - A result at code 0 or 63 asks for a neighbour outside 0 to 63, and an unsigned distance
+       wraps.
+     - medium
+     - Neighbours are clamped, distances are absolute, no c + 1 step at 63.
+     - logic bench cases below code 0 and above code 63
+   * - R7
+     - With 4 ns PRF phases at ss_hot the burst of one edge runs into the next.
+     - medium
+     - PRF phases are at least 9 ns.
+     - pulse bench at 50 MHz with a 9 ns high phase (main_corners)
+   * - R8
+     - The model compared at code 0 (ss_hot) or 63 (ff_cold) puts the main lobe outside the
+       measurement grid.
+     - high
+     - The model is compared at code 32 and at its own codes for both channels. A point off the
+       grid is an error.
+     - spectral tests (band off the grid must fail); model bench not built yet
+   * - R9
+     - A line drawn one device a finger extracts to about 6,500 devices and CI takes hours.
+     - high
+     - Legs are drawn with as few and as wide fingers as their width allows.
+     - not built yet (drawn line)
+   * - R10
+     - The bench table costs about 216 CPU-minutes with fault reruns.
+     - medium
+     - The step sweep runs in one ngspice process, fixed-step runs cover one burst.
+     - CI wall time printed by ``.ci/run``
+   * - R11
+     - RING rising with PRF low gives an immediate RING_CLK edge even from a dead loop.
+     - low
+     - Ring start-up is taken to the first RING_CLK rise that follows a fall, from both PRF
+       levels.
+     - trim bench (ring_start)
+   * - R12
+     - Code 63 at ff_cold rings near 800 MHz, above the planned prescaler speed.
+     - medium
+     - The prescaler and its constraints are timed at 850 MHz.
+     - not built yet (flow bench)
+   * - R13
+     - A slow code driver after standby gives a first pulse with 16 edges near Td(0), about
+       2 GHz, and every wake row passes.
+     - high
+     - The wake bench measures the first pulse's fc and counts its edges only within 0.7% of a
+       settled pulse at the same code.
+     - wake bench (wake_edges)
+   * - R14
+     - Standby entered as a burst ends leaves the coupling capacitor about 0.8 V short. A keeper
+       alone recharges it in about 100 ns, so a wake 30 ns later steps OUT by about 0.6 V.
+     - high
+     - The strong PMOS of the pad driver stays on through standby, so the capacitor recharges
+       with the driver's own time constant.
+     - wake bench, STBY rising at a burst's end and falling 10 ns and 30 ns later (wake_hold)
+   * - R15
+     - With a 100 MHz reference and a fixed 3-cycle wait, the count is read while the ring
+       domain is still counting.
+     - medium
+     - The count is read only after the ring domain acknowledges that the counter stopped.
+     - logic bench at 10 MHz and 100 MHz (logic_bench)
+   * - L1
+     - In pulse mode S0's loop bank base was on and its PRF bank base off: T0 rested mid-rail
+       and the line rang with PRF held.
+     - high
+     - code_drv makes BP = NAND(RING, STBYB), so the PRF bank base is on in pulse mode and
+       standby and the loop bank base only in ring mode.
+     - own row line_rest (rest bench)
+   * - L2
+     - Measured range of dl_stage in a trial chain: Td(0)/Td(63) near 3.9 at every corner, largest
+       step 4.1% at code 0.
+     - measured
+     - None needed.
+     - step bench (code_step); taps bench for the rise and fall split
+   * - L3
+     - xschem's plain netlist comments out the .subckt line, and the kit's model check stops a
+       plain ngspice run.
+     - low
+     - Netlists are written with ``top_is_subckt`` and benches run through ``signoff sim``.
+       ``lvs_netlist`` is not used because it drops the junction areas.
+     - ``make netlists``; every bench
+   * - L4
+     - A fixed 1 ps step over a whole PRF period costs minutes per run.
+     - medium
+     - Fixed-step runs cover one burst window. Ring, step and standby runs use the default
+       step, and only measured nodes are saved.
+     - CPU time of each bench, recorded in the README

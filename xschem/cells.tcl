@@ -1,0 +1,135 @@
+#!/usr/bin/env tclsh
+# Writes xor2.sch and ring_buf.sch beside this script: tclsh xschem/cells.tcl
+
+set here [file dirname [file normalize [info script]]]
+
+set junction {ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+
+# SCHEMATIC TEXT
+proc begin {} {
+    global lines labels
+    set lines {{v {xschem version=3.4.5 file_version=1.2}} {G {}} {K {}} {V {}} {S {}} {E {}}}
+    set labels 0
+}
+
+proc label {x y net {flip 0}} {
+    global lines labels
+    incr labels
+    lappend lines "C {devices/lab_pin.sym} $x $y $flip 0 {name=l$labels lab=$net}"
+}
+
+proc pins {inputs outputs} {
+    global lines
+    set y 0
+    set n 0
+    foreach {symbol names} [list ipin $inputs opin $outputs iopin {VDD VSS}] {
+        foreach name $names {
+            incr n
+            lappend lines "C {devices/$symbol.sym} -400 $y 0 0 {name=p$n lab=$name}"
+            incr y 60
+        }
+    }
+}
+
+proc note {x y text {size 0.2}} {
+    global lines
+    lappend lines "T {$text} $x $y 0 0 $size $size {}"
+}
+
+# One transistor with a label on every pin. The kit's pfet has its source
+# on top and the nfet its drain, so top and bottom are given as nets.
+proc device {type name x y width top gate bottom} {
+    global lines junction
+    set model [expr {$type eq "p" ? "pfet_01v8" : "nfet_01v8"}]
+    set bulk [expr {$type eq "p" ? "VDD" : "VSS"}]
+    lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=0.15 W=$width nf=1 mult=1 $junction model=$model spiceprefix=X}"
+    label [expr {$x + 20}] [expr {$y - 30}] $top
+    label [expr {$x - 20}] $y $gate
+    label [expr {$x + 20}] [expr {$y + 30}] $bottom
+    label [expr {$x + 20}] $y $bulk
+}
+
+# An inverter drawn with its input and output wires.
+proc inverter {name x y wp wn in out} {
+    global lines
+    device p MP_$name $x $y $wp VDD $in $out
+    device n MN_$name $x [expr {$y + 120}] $wn $out $in VSS
+    lappend lines "N [expr {$x - 20}] $y [expr {$x - 20}] [expr {$y + 120}] {lab=$in}"
+    lappend lines "N [expr {$x + 20}] [expr {$y + 30}] [expr {$x + 20}] [expr {$y + 90}] {lab=$out}"
+}
+
+# A pass gate that is always on.
+proc pass {name x y wn wp in out} {
+    device n MN_$name $x $y $wn $in VDD $out
+    device p MP_$name [expr {$x + 200}] $y $wp $in VSS $out
+}
+
+proc finish {cell} {
+    global lines here
+    note -400 -300 "Written by xschem/cells.tcl. Change the script and run it again, not this file." 0.3
+    set handle [open [file join $here $cell.sch] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# XOR2
+begin
+pins {A B} {Y}
+
+note -300 -160 {INPUT} 0.3
+note -300 -130 {A tap's edge is slower than the tap spacing, so each input is squared up by a
+inverter before it is split. 4.0/2.2 puts its threshold where the delay line's
+slower rising taps and faster falling taps give equal pulse widths at tt}
+inverter sa -200 0 4.0 2.2 A xa
+inverter sb -200 360 4.0 2.2 B xb
+
+note 100 -160 {SPLIT} 0.3
+note 100 -130 {the inverter's NMOS is the wider so that its falling edge keeps pace with the
+pass gate. True and complement then reach the core within a few ps}
+inverter ia 100 0 2.0 2.2 xa at
+pass ta 300 0 1.2 1.8 xa ac
+inverter ib 100 360 2.0 2.2 xb bt
+pass tb 300 360 1.2 1.8 xb bc
+
+note 800 -160 {XNOR CORE} 0.3
+note 800 -130 {every stack is repeated in the other order at the same width, so the device that
+switches is on top in one copy and below in the other, whatever the input and its partner do}
+set x 800
+foreach {name top bottom} {u0 ac bc u1 bc ac u2 at bt u3 bt at} {
+    device p MP_${name}t $x 0 2.0 VDD $top p$name
+    device p MP_${name}b $x 120 2.0 p$name $bottom z
+    incr x 250
+}
+set x 800
+foreach {name top bottom} {d0 at bc d1 bc at d2 bt ac d3 ac bt} {
+    device n MN_${name}t $x 360 1.2 z $top n$name
+    device n MN_${name}b $x 480 1.2 n$name $bottom VSS
+    incr x 250
+}
+
+note 1900 -160 {OUTPUT} 0.3
+note 1900 -130 {3.6/1.6 into the next xor2 and 3 fF. The eight input cases then lie within
+8 ps of each other at tt, with sharp inputs}
+inverter o 2000 0 3.6 1.6 z Y
+finish xor2
+
+# RING_BUF
+begin
+pins {IN RING} {OUT}
+
+note -300 -160 {INPUT} 0.3
+note -300 -130 {xor2's input inverter, so T16 carries the same load as T0 to T15}
+inverter s -200 0 4.0 2.2 IN inb
+inverter i 100 0 2.0 2.2 inb int
+
+note 400 -160 {GATE BY RING} 0.3
+note 400 -130 {low outside ring mode, so the counter sees no pulse-mode edges}
+device p MP_n0 400 0 2.0 VDD int nd
+device p MP_n1 650 0 2.0 VDD RING nd
+device n MN_n0 400 240 1.2 nd int ns
+device n MN_n1 400 360 1.2 ns RING VSS
+
+note 900 -160 {OUTPUT} 0.3
+note 900 -130 {drives the counter's prescaler flop and about 20 fF of wire}
+inverter o 1000 0 3.6 1.6 nd OUT
+finish ring_buf
