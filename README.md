@@ -18,7 +18,29 @@ PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--+
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; nothing is drawn yet), at tt (1.8 V, 27 C) unless a corner is named. The run that made each figure is named beside it. Rows that are not met yet are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/hazel_pulse.toml` of 2026-12-22 on this commit's cells (nominal codes 19 and 25), and from the trim bench run alone at tt (`signoff sim signoff/hazel_pulse.toml trim --corner tt`, codes found by the search). All are from the schematic. Rows that miss are marked, and stay in `signoff/pending`.
+
+| Figure | Value | Corner | Limit | Met |
+|---|---|---|---|---|
+| Centre frequency, channel 1 (code 19) | 3.548 GHz (+1.4%) | tt | within 4% of 3.5 GHz | figure yes, row open |
+| Edges per rising PRF edge, channel 1 | 12 | tt | 16 | no |
+| Edges from the falling PRF edge | 0 | tt | 0 | yes |
+| Centre frequency, channel 2 (code 25) | no burst | tt | within 4% of 4.0 GHz | no |
+| 10 dB bandwidth, channel 1 | 689 MHz | tt | at least 500 MHz | yes |
+| Swing at the load, channel 1 | 872 mV peak to peak | tt | at least 400 mV at ss_hot | not measured at ss_hot |
+| Supply energy per PRF period, channel 1 | 57.6 pJ | tt | at most 150 pJ | channel 2 missing |
+| Td(0), Td(32), Td(63) | 264.2, 105.1, 66.1 ps | tt | | |
+| Td(0)/Td(63) | 4.00 (3.86 at ff_cold) | tt | | |
+| Largest code step | 4.35% (4.72% at ss_hot, 4.03% at ff_cold) | all | at most 5% | yes |
+| Tap interval mismatch | 18.2% (21.1% at ss_hot) | tt | at most 5% | no |
+| Standby current | 15.0 uA | ff_cold at 80 C | at most 5 uA | no |
+| Taps at rest with PRF held (own row) | 0.00004% from a rail | tt | at most 5% | yes |
+| Search logic bench and reset test | 0 failures, 0 unknown outputs | RTL | 0 | yes |
+| Trim, channel 1 | code 18, fc 3.468 GHz (-0.9%) | tt | within 4% | channel 2 open |
+| Ring start-up (PRF low, high) | 5.4, 8.1 ns | tt | at most 10 ns | channel 2 open |
+| Devices | 1200 (delay line 686, combiner 450) | | | |
+
+The combiner is the open problem of this cut. Its xor2 passes no pulse narrower than about 110 ps at tt, so channel 2 (Td near 125 ps), code 32 (which sets the ring constant k_ring) and the 4.5 GHz stretch give no burst, and channel 1 loses 4 of its 16 edges. The wake rows, which take a settled 16-edge burst as their reference, wait on the same cell.
 
 ## Use
 
