@@ -1,5 +1,5 @@
 * pulse: whole macro at the nominal codes, PRF at 50 MHz with a 9 ns high phase
-.param code=19
+.param code=18
 
 .include $ROOT/spice/hazel_pulse.spice
 
@@ -34,8 +34,8 @@ Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
 .control
-set code_ch1 = 19
-set code_ch2 = 25
+set code_ch1 = 18
+set code_ch2 = 24
 save v(load) v(xdut.g) i(vdd)
 foreach ch 1 2
   if $ch = 1

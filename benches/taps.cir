@@ -1,5 +1,5 @@
 * taps: tap intervals at the nominal codes, delay line loaded by the combiner
-.param code=19
+.param code=18
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
@@ -28,8 +28,8 @@ Xring T16 RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
 .control
-set code_ch1 = 19
-set code_ch2 = 25
+set code_ch1 = 18
+set code_ch2 = 24
 save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
 foreach code $code_ch1 $code_ch2
   alterparam code = $code

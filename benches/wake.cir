@@ -1,5 +1,5 @@
 * wake: leaving standby and ring mode, first pulse against a settled one
-.param code=19
+.param code=18
 .param prf0=0 tp1=1e-9 tp2=10e-9 tp3=21e-9 tp4=30e-9
 .param stby0=0 ts1=1 ts2=2
 .param tr1=1
@@ -37,11 +37,15 @@ Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
 .control
-set code_ch1 = 19
+set code_ch1 = 18
 alterparam code = $code_ch1
 save v(vdd) v(out) v(load) v(xdut.g)
 let worst = 0
 let tend = 0
+let wake = 0
+let stop = 0
+let dev = 0
+let short = 0
 
 * SETTLED PULSE
 * Pulse mode from the start, PRF rising at 1 ns, at a fixed 1 ps step.
@@ -131,7 +135,7 @@ foreach gap 10e-9 30e-9
   alterparam ts1 = $&tend
   alterparam ts2 = $&wake
   reset
-  let stop = wake + 6n
+  let stop = wake + 6e-9
   tran 10p $&stop
   meas tran low min v(out) from=$&wake to=$&stop
   meas tran high max v(out) from=$&wake to=$&stop

@@ -130,3 +130,12 @@ in ``signoff/pending``.
      - Fixed-step runs cover one burst window. Ring, step and standby runs use the default
        step, and only measured nodes are saved.
      - CPU time of each bench, recorded in the README
+   * - L5
+     - A tree of 15 xor2 loses the burst above about 3.7 GHz at tt: every level carries pulses
+       about Td wide, and a static xor2 with a complement split passes none under about 110 ps.
+     - high
+     - Architecture change: level 1 stays 8 xor2 on tap pairs, and levels 2 to 4 are NAND2,
+       NOR2 and NAND2. The level-1 pulses never overlap, so their OR is their XOR. The combiner
+       skew term of the ring budget now comes from level 1 alone.
+     - pulse bench (main_typ, main_corners); code 32 and ss_hot still open in
+       ``signoff/pending``

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes xor2.sch and ring_buf.sch beside this script: tclsh xschem/cells.tcl
+# Writes xor2.sch, ring_buf.sch, nand2.sch and nor2.sch beside this script: tclsh xschem/cells.tcl
 
 set here [file dirname [file normalize [info script]]]
 
@@ -108,7 +108,7 @@ foreach {name top bottom} {d0 at bc d1 bc at d2 bt ac d3 ac bt} {
 }
 
 note 1900 -160 {OUTPUT} 0.3
-note 1900 -130 {3.6/1.6 into the next xor2 and 3 fF. The eight input cases then lie within
+note 1900 -130 {3.6/1.6 into a nand2 input and 2 fF. The eight input cases lie within
 8 ps of each other at tt, with sharp inputs}
 inverter o 2000 0 3.6 1.6 z Y
 finish xor2
@@ -133,3 +133,33 @@ note 900 -160 {OUTPUT} 0.3
 note 900 -130 {drives the counter's prescaler flop and about 20 fF of wire}
 inverter o 1000 0 3.6 1.6 nd OUT
 finish ring_buf
+
+# NAND2
+# Both orders of the NMOS stack at the same width, so either input switches
+# the top device in one copy and the bottom one in the other.
+begin
+pins {A B} {Y}
+note -300 -160 {NAND2} 0.3
+note -300 -130 {4.0 against 1.0: a pulse keeps its width within a few ps at tt, into a nor2 or
+gate_and's BURST input, so the tree's intervals stay even from code 17 to 28}
+device p MP_a 0 0 4.0 VDD A Y
+device p MP_b 250 0 4.0 VDD B Y
+device n MN_0t 0 240 1.0 Y A n0
+device n MN_0b 0 360 1.0 n0 B VSS
+device n MN_1t 250 240 1.0 Y B n1
+device n MN_1b 250 360 1.0 n1 A VSS
+finish nand2
+
+# NOR2
+begin
+pins {A B} {Y}
+note -300 -160 {NOR2} 0.3
+note -300 -130 {both orders of the PMOS stack, as in nand2. 3.0 against 1.2 holds the width of
+a low pulse into the last nand2}
+device p MP_0t 0 0 3.0 VDD A p0
+device p MP_0b 0 120 3.0 p0 B Y
+device p MP_1t 250 0 3.0 VDD B p1
+device p MP_1b 250 120 3.0 p1 A Y
+device n MN_a 0 360 1.2 Y A VSS
+device n MN_b 250 360 1.2 Y B VSS
+finish nor2

@@ -20,8 +20,14 @@ With the squaring inverter in place, the pass gate and the inverter that split e
 
 ## Combiner too slow for channel 2
 
-At tt the macro gives 16 edges at code 17 (Td near 146 ps) but none at code 24 (Td near 126 ps). A lone xor2 passes no pulse narrower than about 110 ps at its input, because the complement node behind the pass gate and the core's output node, loaded by both orders of every stack, switch in about 100 ps. Every node of the tree carries pulses about Td wide, so channel 2, the 4.5 GHz stretch and code 32 (used to set k_ring) all fail. Still open: the cell is being resized for fewer and lighter internal nodes; main_typ, main_corners, energy and the trim rows stay pending until it passes.
+At tt the macro gave 16 edges at code 17 (Td near 146 ps) but none at code 24 (Td near 126 ps). A lone xor2 passed no pulse narrower than about 110 ps at its input, because the complement node behind the pass gate and the core's output node, loaded by both orders of every stack, switch in about 100 ps, and every level of a 4-level xor2 tree carries pulses about Td wide. A resized cell built from two NAND2 and a third NAND2 brought code 24 to 16 edges but left the intervals between 85 and 178 ps, and the spectrum at code 17 had no main lobe above 2 GHz.
+
+The first level's outputs are low pulses between the two taps of each pair, and no two of them overlap, so above the first level the XOR of the tree equals an OR. Levels 2 to 4 are now NAND2, NOR2 and NAND2, which need no complements and keep a pulse's width within a few ps. With the same xor2 at level 1, the burst at tt has 16 edges from code 17 to 28 (macro deck at a 2 ps step, intervals of 113 to 141 ps at code 23). Code 32 (about 4.9 GHz) still loses its level-1 pulses of 92 ps at the NOR2, and ss_hot asks for about 1.6 times the speed at the trimmed codes, so the combiner is not closed.
 
 ## Pad driver leakage in standby
 
 The first pad driver drew 1.80 uA in standby at ff, 1.98 V and 80 C, almost all of it from standard-threshold PMOS of 0.15 um length that are off in standby (predriver stages and the STBY inverter). These four devices are now the kit's high-threshold PMOS, about 1.35 times wider to keep their drive, and the driver draws 22.6 nA there (pad-driver deck of the driver alone, ff at 1.98 V and 80 C).
+
+## Burst narrowed at the gate and lost in the driver
+
+With the NAND-NOR tree, BURST at tt had 16 even edges, yet the load showed no main lobe above 2 GHz. G's high pulses were 80 to 108 ps against low phases of 184 to 204 ps, and the driver's predriver then dropped pulses. gate_and's NAND3 pulled down faster than its 1.5 um PMOS pulled up, so every gated pulse was stretched by about 25 ps one way and the driver's four stages did not undo it. The NAND3's PMOS are now 2.2 um, and channel 1 (code 19) gives 16 edges at 3.548 GHz. Channel 2 (code 25) still gives 14: the first and ninth burst pulses, which are 10 to 20 ps narrower than the rest, shrink to about 30 and 75 ps through G's inverter and the predriver loses them. Widening G's PMOS alone makes the predriver widen the other phase instead, so the inverter and the predriver have to be balanced together. Still open.
