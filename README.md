@@ -44,7 +44,9 @@ All figures are from the schematic (transistors with junction areas and estimate
 
 Energy per PRF period at tt and code 18, by block (supply split per block in a copy of the pulse deck): delay line with code_drv 14.8 pJ (plan 50), combiner 5.0 pJ and gate 1.1 pJ (plan 15 together), pad driver 38.2 pJ (plan 45), prf_in and ring_buf 0.9 pJ (plan 5), 60.1 pJ in all (plan 115).
 
-The combiner and the gate-to-driver path are the open problems of this cut. Channel 2's first and ninth pulses arrive narrower than the rest and are lost between G and the pad, the combiner passes no burst at code 32 (about 4.9 GHz), so k_ring stands at 1.0 and is not calibrated, and the slow corner asks for about 1.6 times the speed at the trimmed codes.
+![Channel 2 at tt: pulse at the load and its spectrum](doc/pulse_ch2_tt.png)
+
+The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22; the cycle missing near 3.1 ns is the pair of edges lost between G and the pad, and it raises the side lobes to within 3 dB of the main lobe. The combiner and the gate-to-driver path are the open problems of this cut. Channel 2's first and ninth pulses arrive narrower than the rest and are lost between G and the pad, the combiner passes no burst at code 32 (about 4.9 GHz), so k_ring stands at 1.0 and is not calibrated, and the slow corner asks for about 1.6 times the speed at the trimmed codes.
 
 ## Use
 
@@ -57,6 +59,8 @@ One pulse at typical, with its figures and a PNG of the pulse and its spectrum i
 The tests (the measurement's own tests, the search-logic bench, and `signoff run` on `signoff/hazel_pulse.toml`):
 
     make test
+
+On this machine (8 cores) the whole of CI took 1006 s in a clean clone on 2026-12-22, 973 s of it in `signoff run`, which ended SIGNOFF OPEN.
 
 Other targets: `make corners` (the pulse bench at every corner), `make trim CORNER=tt|ss_hot|ff_cold`, `make netlists`, `make signoff`. `make model` and `make datasheet` are not built yet and say so.
 
