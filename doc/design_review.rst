@@ -31,14 +31,16 @@ in ``signoff/pending``.
      - The idle loop bank loads T0, so 17 f_ring reads about 1.8% below fc.
      - high
      - fc is predicted as 17 f_ring / k_ring with one constant k_ring, taken at tt and code 32.
-       The idle drains are kept small.
+       The idle drains are kept small. Not calibrated yet: code 32 gives no burst, so k_ring
+       stands at 1.0.
      - trim bench (ring_predict)
    * - R4
      - Burst shape and combiner skew were missing from the ring budget, which then summed to
        about 1.4% against 1.5%.
      - medium
-     - The systematic parts go into k_ring and the budget holds only their spread. xor2 is
-       matched to 1 ps.
+     - The systematic parts go into k_ring and the budget holds only their spread. The plan
+       matches xor2 to 1 ps; the first cut spreads over 13 ps across its input cases at tt, and
+       since L5 only level 1 is xor2.
      - trim bench (ring_predict); the pulse bench prints fc at both codes
    * - R5
      - Half a code step near codes 0 to 5 at ff_cold is 2.0 to 2.5%, not 1.5%.

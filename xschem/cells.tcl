@@ -64,6 +64,9 @@ proc pass {name x y wn wp in out} {
     device p MP_$name [expr {$x + 200}] $y $wp $in VSS $out
 }
 
+# ring_buf repeats this inverter so that T16 carries the same load as the other taps.
+set input_inverter {4.0 2.2}
+
 proc finish {cell} {
     global lines here
     note -400 -300 "Written by xschem/cells.tcl. Change the script and run it again, not this file." 0.3
@@ -80,8 +83,8 @@ note -300 -160 {INPUT} 0.3
 note -300 -130 {A tap's edge is slower than the tap spacing, so each input is squared up by a
 inverter before it is split. 4.0/2.2 puts its threshold where the delay line's
 slower rising taps and faster falling taps give equal pulse widths at tt}
-inverter sa -200 0 4.0 2.2 A xa
-inverter sb -200 360 4.0 2.2 B xb
+inverter sa -200 0 {*}$input_inverter A xa
+inverter sb -200 360 {*}$input_inverter B xb
 
 note 100 -160 {SPLIT} 0.3
 note 100 -130 {the inverter's NMOS is the wider so that its falling edge keeps pace with the
@@ -109,7 +112,7 @@ foreach {name top bottom} {d0 at bc d1 bc at d2 bt ac d3 ac bt} {
 
 note 1900 -160 {OUTPUT} 0.3
 note 1900 -130 {3.6/1.6 into a nand2 input and 2 fF. The eight input cases lie within
-8 ps of each other at tt, with sharp inputs}
+13 ps of each other at tt, with sharp inputs}
 inverter o 2000 0 3.6 1.6 z Y
 finish xor2
 
@@ -119,7 +122,7 @@ pins {IN RING} {OUT}
 
 note -300 -160 {INPUT} 0.3
 note -300 -130 {xor2's input inverter, so T16 carries the same load as T0 to T15}
-inverter s -200 0 4.0 2.2 IN inb
+inverter s -200 0 {*}$input_inverter IN inb
 inverter i 100 0 2.0 2.2 inb int
 
 note 400 -160 {GATE BY RING} 0.3

@@ -111,7 +111,8 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l82 lab=gb}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l83 lab=BURST}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l84 lab=VDD}
 T {BURST nearest the output, P straight in so the enable leads the burst.
-PMOS 2.2 against the 1.5 stack keeps a burst pulse within a few ps of its width at G} 40 540 0 0 0.2 0.2 {}
+PMOS 2.2 against the 1.5 stack keeps a burst pulse within about 20 ps of its width at G
+at tt (it stretched them by about 25 ps at 1.5)} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP_and1 L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l86 lab=gb}

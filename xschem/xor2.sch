@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1570 510 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1570 480 0 0 {name=l112 lab=VSS}
 T {OUTPUT} 1900 -160 0 0 0.3 0.3 {}
 T {3.6/1.6 into a nand2 input and 2 fF. The eight input cases lie within
-8 ps of each other at tt, with sharp inputs} 1900 -130 0 0 0.2 0.2 {}
+13 ps of each other at tt, with sharp inputs} 1900 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP_o L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l114 lab=z}

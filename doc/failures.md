@@ -16,7 +16,7 @@ The first xor2 took each tap straight into a pass gate and an inverter. A tap's 
 
 ## True and complement paths of xor2 out of step
 
-With the squaring inverter in place, the pass gate and the inverter that split each input into true and complement reached the XNOR core up to 20 ps apart, and the split inverter's falling edge lagged most. The eight input cases then spread over 20 to 38 ps in a lone-cell deck at tt. Widening the split inverter's NMOS past its PMOS and resizing the pass gate brought the spread to about 8 ps with sharp inputs. The pulse width that the first tree level makes from slow taps depends on the squaring inverter's threshold, which sets its 4.0/2.2 ratio.
+With the squaring inverter in place, the pass gate and the inverter that split each input into true and complement reached the XNOR core up to 20 ps apart, and the split inverter's falling edge lagged most. The eight input cases then spread over 20 to 38 ps in a lone-cell deck at tt. Widening the split inverter's NMOS past its PMOS and resizing the pass gate brought the spread to about 8 ps with sharp inputs, and 13 ps once the squaring inverter was widened to 4.0/2.2 for the taps. The pulse width that the first tree level makes from slow taps depends on the squaring inverter's threshold, which sets its 4.0/2.2 ratio.
 
 ## Combiner too slow for channel 2
 
