@@ -1,10 +1,13 @@
-* pulse: whole macro at the nominal codes, PRF at 50 MHz with a 9 ns high phase
+* pulse: whole macro at the nominal codes, PRF at 50 MHz with a 9 ns high phase, supply split by block
 .param code=18
 
 .include $ROOT/spice/hazel_pulse.spice
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
+Vline VDD_LINE 0 {vdd}
+Vcomb VDD_COMB 0 {vdd}
+Vdrv VDD_DRV 0 {vdd}
 Vprf prf_s 0 PULSE(0 {vdd} 1n 100p 100p 8.9n 20n)
 Rprf prf_s PRF 50
 Vring ring_s 0 0
@@ -24,7 +27,8 @@ Rc3 c3 CODE3 50
 Rc4 c4 CODE4 50
 Rc5 c5 CODE5 50
 
-Xdut PRF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RING STBY OUT RING_CLK VDD 0 hazel_pulse
+* The macro's body with one source per block group, all at VDD.
+Xdut PRF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RING STBY OUT RING_CLK VDD VDD_LINE VDD_COMB VDD_DRV 0 hazel_pulse_blocks
 
 * LOAD
 * 0.5 pF of pad estimate, then the coupling capacitor into the antenna.
@@ -36,7 +40,7 @@ Cclk RING_CLK 0 20f
 .control
 set code_ch1 = 18
 set code_ch2 = 24
-save v(load) v(xdut.g) i(vdd)
+save v(load) v(xdut.g) i(vdd) i(vline) i(vcomb) i(vdrv)
 foreach ch 1 2
   if $ch = 1
     alterparam code = $code_ch1
@@ -52,7 +56,7 @@ foreach ch 1 2
 * One whole PRF period at the default step, for edges and energy.
   reset
   tran 5p 21n
-  write pulse_period_ch{$ch}.raw v(xdut.g) i(vdd)
+  write pulse_period_ch{$ch}.raw v(xdut.g) i(vdd) i(vline) i(vcomb) i(vdrv)
 end
 .endc
 .end

@@ -44,7 +44,11 @@ foreach ch $channels {
         set swing [pulse_meas::swing $burst v(load) $prf_rise $burst_end]
         set rising [pulse_meas::edges $period v(xdut.g) $prf_rise $prf_fall $vdd]
         set falling [pulse_meas::edges $period v(xdut.g) $prf_fall $period_end $vdd]
-        set energy [pulse_meas::energy $period i(vdd) $prf_rise $period_end $vdd -1]
+        set energy {}
+        foreach {block source} {line i(vline) comb i(vcomb) drv i(vdrv) rest i(vdd)} {
+            set share [pulse_meas::energy $period $source $prf_rise $period_end $vdd -1]
+            dict set energy $block [dict get $share energy_pj]
+        }
     } message]} {
         fail "channel $ch: $message"
     }
@@ -65,7 +69,14 @@ foreach ch $channels {
     puts "edges_rise = $edges_rise"
     puts "edges_fall = $edges_fall"
     puts "edges = $edges"
-    puts "energy_pj = [format %.2f [dict get $energy energy_pj]]"
+    set total 0.0
+    foreach block {line comb drv rest} {
+        set total [expr {$total + [dict get $energy $block]}]
+    }
+    puts "energy_pj = [format %.2f $total]"
+    foreach block {line comb drv rest} {
+        puts "energy_${block}_pj = [format %.2f [dict get $energy $block]]"
+    }
 
     if {$plot ne ""} {
         set data [file join $work pulse_ch$ch.dat]

@@ -1,10 +1,13 @@
-* standby: supply current of the whole macro in standby, from a transient
+* standby: supply current of the whole macro in standby, from a transient, split by block
 .param code=24 prf=0
 
 .include $ROOT/spice/hazel_pulse.spice
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
+Vline VDD_LINE 0 {vdd}
+Vcomb VDD_COMB 0 {vdd}
+Vdrv VDD_DRV 0 {vdd}
 Vprf prf_s 0 {vdd*prf}
 Rprf prf_s PRF 50
 Vring ring_s 0 0
@@ -24,7 +27,8 @@ Rc3 c3 CODE3 50
 Rc4 c4 CODE4 50
 Rc5 c5 CODE5 50
 
-Xdut PRF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RING STBY OUT RING_CLK VDD 0 hazel_pulse
+* The macro's body with one source per block group, all at VDD.
+Xdut PRF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RING STBY OUT RING_CLK VDD VDD_LINE VDD_COMB VDD_DRV 0 hazel_pulse_blocks
 
 * LOAD
 Cpad OUT 0 0.5p
@@ -33,7 +37,7 @@ Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
 .control
-save i(vdd)
+save i(vdd) i(vline) i(vcomb) i(vdrv)
 let worst = 0
 
 * The operating point can fail silently and leave a latch metastable, so
@@ -42,13 +46,24 @@ foreach level 0 1
   alterparam prf = $level
   reset
   tran 100p 200n
-  meas tran idd avg i(vdd) from=150n to=200n
-  let ua = abs(idd) * 1e6
+  meas tran idd_rest avg i(vdd) from=150n to=200n
+  meas tran idd_line avg i(vline) from=150n to=200n
+  meas tran idd_comb avg i(vcomb) from=150n to=200n
+  meas tran idd_drv avg i(vdrv) from=150n to=200n
+  let ua = abs(idd_rest + idd_line + idd_comb + idd_drv) * 1e6
   if ua > worst
     let worst = ua
   end
   echo "# PRF held at $level"
   echo "idd_prf_ua = $&ua"
+  let line_ua = abs(idd_line) * 1e6
+  let comb_ua = abs(idd_comb) * 1e6
+  let drv_ua = abs(idd_drv) * 1e6
+  let rest_ua = abs(idd_rest) * 1e6
+  echo "idd_line_ua = $&line_ua"
+  echo "idd_comb_ua = $&comb_ua"
+  echo "idd_drv_ua = $&drv_ua"
+  echo "idd_rest_ua = $&rest_ua"
 end
 echo "idd_ua = $&worst"
 .endc

@@ -39,7 +39,7 @@ Cclk RING_CLK 0 20f
 .control
 set code_ch1 = 18
 alterparam code = $code_ch1
-save v(vdd) v(out) v(load) v(xdut.g)
+save v(vdd) v(out) v(load) v(xdut.xcore.g)
 let worst = 0
 let tend = 0
 let wake = 0
@@ -51,9 +51,9 @@ let short = 0
 * Pulse mode from the start, PRF rising at 1 ns, at a fixed 1 ps step.
 reset
 tran 1p 8n 0 1p
-write wake_settled.raw v(load) v(xdut.g)
+write wake_settled.raw v(load) v(xdut.xcore.g)
 let half = v(vdd)[0] / 2
-meas tran last_fall when v(xdut.g)=$&half fall=8
+meas tran last_fall when v(xdut.xcore.g)=$&half fall=8
 let tend = last_fall
 
 * STANDBY ENDS WITH PRF LOW
@@ -66,7 +66,7 @@ alterparam tp3 = 30.5e-9
 alterparam tp4 = 39.5e-9
 reset
 tran 1p 17.5n 0 1p
-write wake_first.raw v(load) v(xdut.g)
+write wake_first.raw v(load) v(xdut.xcore.g)
 meas tran low min v(out) from=0.5n to=10.5n
 meas tran high max v(out) from=0.5n to=10.5n
 let dev = 1000 * (v(vdd)[0] - low)

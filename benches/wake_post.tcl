@@ -27,7 +27,7 @@ if {[catch {
     set settled_swing [pulse_meas::swing $settled v(load) 1.0e-9 8.0e-9]
     set first_spectrum [pulse_meas::spectrum $first v(load) 10.5e-9 17.5e-9]
     set first_swing [pulse_meas::swing $first v(load) 10.5e-9 17.5e-9]
-    set first_edges [pulse_meas::edges $first v(xdut.g) 10.5e-9 17.5e-9 $vdd]
+    set first_edges [pulse_meas::edges $first v(xdut.xcore.g) 10.5e-9 17.5e-9 $vdd]
 } message]} {
     fail $message
 }

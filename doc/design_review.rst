@@ -141,3 +141,21 @@ in ``signoff/pending``.
        skew term of the ring budget now comes from level 1 alone.
      - pulse bench (main_typ, main_corners); code 32 and ss_hot still open in
        ``signoff/pending``
+   * - L6
+     - Channel 2 at tt gave 14 edges. Between pulses the gate's NAND3 brought gb back only to
+       about 1.6 V, so the first pulse of each group reached G about 40 ps narrower than the
+       rest, and the predriver, with PMOS twice their NMOS, let the high pulses drift wider
+       through the burst until two merged at pgate.
+     - high
+     - gate_and gates BURST with a NAND2 whose other input is an enable (P and arm, static
+       through a burst), and the predriver's PMOS are about three times their NMOS. Code 28
+       still loses two pulses at tt.
+     - pulse bench (main_corners at tt)
+   * - L7
+     - At ss_hot every stage after the delay line takes 60 to 100 ps an edge, close to Td, and
+       each NAND2 or NOR2 level widens the high pulses by up to 33 ps (3 ps at ff_cold), so the
+       burst is lost before the pad at the trimmed codes.
+     - high
+     - None yet. Four attempts are recorded in the design failures notes (Burst lost at
+       ss_hot), with the figures of each.
+     - every row that needs a burst at ss_hot, in ``signoff/pending``

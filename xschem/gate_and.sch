@@ -105,47 +105,70 @@ C {devices/lab_pin.sym} 1520 370 0 0 {name=l77 lab=armb}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l79 lab=arm}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP_and0 L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l82 lab=gb}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l83 lab=BURST}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l84 lab=VDD}
-T {BURST nearest the output, P straight in so the enable leads the burst.
-PMOS 2.2 against the 1.5 stack keeps a burst pulse within about 20 ps of its width at G
-at tt (it stretched them by about 25 ps at 1.5)} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP_and1 L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l85 lab=VDD}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l86 lab=gb}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l87 lab=P}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP_and2 L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 570 0 0 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l90 lab=gb}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l91 lab=arm}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MN_and0 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 570 0 0 {name=l93 lab=gb}
-C {devices/lab_pin.sym} 920 630 0 0 {name=l94 lab=and_n0}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l95 lab=BURST}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN_and1 L=0.15 W=1.5 nf=1 mult=1 ad="0" pd="0" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l97 lab=and_n0}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l98 lab=and_n1}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l99 lab=P}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MN_and2 L=0.15 W=1.5 nf=1 mult=1 ad="0" pd="0" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 570 0 0 {name=l101 lab=and_n1}
-C {devices/lab_pin.sym} 1520 630 0 0 {name=l102 lab=VSS}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l103 lab=arm}
-C {devices/lab_pin.sym} 1520 600 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP_out L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l106 lab=G}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l107 lab=gb}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l108 lab=VDD}
-T {drives the pad predriver} 40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MN_out L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 770 0 0 {name=l109 lab=G}
-C {devices/lab_pin.sym} 320 830 0 0 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l111 lab=gb}
-C {devices/lab_pin.sym} 320 800 0 0 {name=l112 lab=VSS}
+T {ENABLE} 40 500 0 0 0.2 0.2 {}
+T {P and arm, static through a burst, so no stack on the burst path waits for them} 40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP_e0 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l202 lab=P}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l203 lab=enb}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l204 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP_e1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l206 lab=arm}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l207 lab=enb}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l208 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN_e0 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l209 lab=enb}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l210 lab=P}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l211 lab=e_n0}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MN_e1 L=0.15 W=1.0 nf=1 mult=1 ad="0" pd="0" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l213 lab=e_n0}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l214 lab=arm}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP_en L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l217 lab=VDD}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l218 lab=enb}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l219 lab=en}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l220 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MN_en L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l221 lab=en}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l222 lab=enb}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l223 lab=VSS}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l224 lab=VSS}
+T {GATE} 40 700 0 0 0.2 0.2 {}
+T {BURST nearest the output. 5.0 against the 3.0 stack keeps the first pulse of a burst as wide as the others at G at tt.
+A NAND3 with P and arm in its stack lost about 40 ps of the first pulse there} 40 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP_g0 L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l225 lab=VDD}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l226 lab=BURST}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l227 lab=gb}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l228 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MP_g1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 770 0 0 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l230 lab=en}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l231 lab=gb}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l232 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MN_g0 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 770 0 0 {name=l233 lab=gb}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l234 lab=BURST}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l235 lab=g_n0}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MN_g1 L=0.15 W=3.0 nf=1 mult=1 ad="0" pd="0" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l237 lab=g_n0}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l238 lab=en}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l239 lab=VSS}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l240 lab=VSS}
+T {OUTPUT} 40 900 0 0 0.2 0.2 {}
+T {7.5/2.5 into the predriver's 7.5/2.5 and 20 fF of wire} 40 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP_out L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l241 lab=VDD}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l242 lab=gb}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l243 lab=G}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l244 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MN_out L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l245 lab=G}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l246 lab=gb}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l247 lab=VSS}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=l248 lab=VSS}

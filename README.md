@@ -20,33 +20,41 @@ All figures are from the schematic (transistors with junction areas and estimate
 
 | Figure | Value | Corner | Bench | Limit | Met |
 |---|---|---|---|---|---|
-| Centre frequency, channel 1 (code 18) | 3.467 GHz (-0.94%) | tt | pulse | within 4% | yes |
-| Centre frequency, channel 2 (code 24) | 3.991 GHz (-0.23%) | tt | pulse | within 4% | yes |
-| Edges per rising PRF edge, channel 1 and 2 | 16 and 14 | tt | pulse | 16 | channel 2 no |
+| Centre frequency, channel 1 (code 18) | 3.471 GHz (-0.83%) | tt | pulse | within 4% | yes |
+| Centre frequency, channel 2 (code 24) | 3.994 GHz (-0.16%) | tt | pulse | within 4% | yes |
+| Edges per rising PRF edge, channel 1 and 2 | 16 and 16 | tt | pulse | 16 | yes |
 | Edges from the falling PRF edge | 0 | tt | pulse | 0 | yes |
-| 10 dB bandwidth, channel 1 and 2 | 671 and 781 MHz | tt | pulse | at least 500 MHz | yes |
-| Swing at the load, channel 1 and 2 | 851 and 806 mV peak to peak | tt | pulse | at least 400 mV at ss_hot | tt only |
-| Supply energy per PRF period, channel 1 and 2 | 61.6 and 47.0 pJ | tt | pulse | at most 150 pJ | yes |
+| 10 dB bandwidth, channel 1 and 2 | 667 and 798 MHz | tt | pulse | at least 500 MHz | yes |
+| Swing at the load, channel 1 and 2 | 869 and 812 mV peak to peak | tt | pulse | at least 400 mV at ss_hot | tt only |
+| Supply energy per PRF period, channel 1 and 2 | 64.3 and 57.5 pJ | tt | pulse | at most 150 pJ | yes |
 | Trimmed fc, channel 1 and 2 | code 18 at -0.94%, code 24 at -0.23% | tt | trim | within 4% | tt only |
 | Ring prediction error (k_ring 1.0) | 1.0% | tt | trim | within 1.5% | tt only |
 | Search lands on the nearest count | 0 extra counts | tt | trim | 0 | tt only |
 | Ring start-up | 8.1 ns | tt | trim | at most 10 ns | tt only |
 | First pulse after standby against a settled one (channel 1) | fc shift 0%, 16 edges, swing ratio 1.0 | tt | wake | 16 edges, ratio at least 0.9 | yes |
-| OUT away from VDD in standby and at wake, every case | 4.3 mV | tt | wake | at most 100 mV | yes |
+| OUT away from VDD in standby and at wake, every case | 4.9 mV | tt | wake | at most 100 mV | yes |
 | Td(0), Td(32), Td(63) | 264.2, 105.1, 66.1 ps | tt | step | | |
 | Td(0)/Td(63) | 4.00 (3.86 at ff_cold) | tt | step | | |
 | Largest code step | 4.35% (4.72% at ss_hot, 4.03% at ff_cold) | all | step | at most 5% | yes |
 | Tap interval mismatch | 18.2% (21.1% at ss_hot) | tt | taps | at most 5% | no |
-| Standby current | 13.9 uA | ff_cold at 80 C | standby | at most 5 uA | no |
+| Standby current | 14.2 uA (delay line 8.2, combiner and gate 5.1, prf_in and ring_buf 0.9, driver 0.002) | ff_cold at 80 C | standby | at most 5 uA | no |
 | Taps at rest with PRF held (own row) | 0.00004% from a rail | tt | rest | at most 5% | yes |
 | Search logic bench and reset test | 0 failures, 0 unknown outputs | RTL | logic | 0 | yes |
 | Devices | 1,032 transistors (delay line 686, combiner 282, others 64) | | netlists | | |
 
-Energy per PRF period at tt and code 18, by block (supply split per block in a copy of the pulse deck): delay line with code_drv 14.8 pJ (plan 50), combiner 5.0 pJ and gate 1.1 pJ (plan 15 together), pad driver 38.2 pJ (plan 45), prf_in and ring_buf 0.9 pJ (plan 5), 60.1 pJ in all (plan 115).
+The pulse bench prints the supply energy of each block group, from one supply source per group on the macro's body (`hazel_pulse_blocks`, which `hazel_pulse` ties to one VDD). At tt, channel 1 (code 18) and channel 2 (code 24), in pJ per PRF period:
+
+| Block | Channel 1 | Channel 2 | Plan |
+|---|---|---|---|
+| delay line with code_drv | 14.85 | 14.73 | 50 |
+| combiner and gate_and | 6.89 | 6.08 | 15 |
+| pad driver | 41.65 | 35.84 | 45 |
+| prf_in and ring_buf | 0.86 | 0.86 | 5 |
+| total | 64.25 | 57.51 | 115 |
 
 ![Channel 2 at tt: pulse at the load and its spectrum](doc/pulse_ch2_tt.png)
 
-The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22; the cycle missing near 3.1 ns is the pair of edges lost between G and the pad, and it raises the side lobes to within 3 dB of the main lobe. The combiner and the gate-to-driver path are the open problems of this cut. Channel 2's first and ninth pulses arrive narrower than the rest and are lost between G and the pad, the combiner passes no burst at code 32 (about 4.9 GHz), so k_ring stands at 1.0 and is not calibrated, and the slow corner asks for about 1.6 times the speed at the trimmed codes.
+The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22 in 138 s. All 8 cycles reach the load; the first is the smallest because the first pulse of a burst arrives at the pad about 70 ps wide against 100 to 170 ps for the rest. The open problems of this cut are the speed of the combiner, gate and driver, and the standby leakage. The combiner passes no burst at code 32 (about 4.9 GHz) or at code 28 at tt, so k_ring stands at 1.0 and is not calibrated. At ss_hot the burst is lost before the pad at the trimmed codes (four attempts are recorded in `doc/failures.md`), and at ff_cold the nominal codes run near 5 GHz, where channel 2's burst breaks up at the pad.
 
 ## Use
 

@@ -30,4 +30,18 @@ The first pad driver drew 1.80 uA in standby at ff, 1.98 V and 80 C, almost all 
 
 ## Burst narrowed at the gate and lost in the driver
 
-With the NAND-NOR tree, BURST at tt had 16 even edges, yet the load showed no main lobe above 2 GHz. G's high pulses were 80 to 108 ps against low phases of 184 to 204 ps, and the driver's predriver then dropped pulses. gate_and's NAND3 pulled down faster than its 1.5 um PMOS pulled up, so every gated pulse was stretched by about 25 ps one way and the driver's four stages did not undo it. The NAND3's PMOS are now 2.2 um, and channel 1 (code 19) gives 16 edges at 3.548 GHz. Channel 2 (code 25) still gives 14: the first and ninth burst pulses, which are 10 to 20 ps narrower than the rest, shrink to about 30 and 75 ps through G's inverter and the predriver loses them. Widening G's PMOS alone makes the predriver widen the other phase instead, so the inverter and the predriver have to be balanced together. Still open.
+With the NAND-NOR tree, BURST at tt had 16 even edges, yet the load showed no main lobe above 2 GHz. G's high pulses were 80 to 108 ps against low phases of 184 to 204 ps, and the driver's predriver then dropped pulses. gate_and's NAND3 pulled down faster than its 1.5 um PMOS pulled up, so every gated pulse was stretched by about 25 ps one way and the driver's four stages did not undo it. The NAND3's PMOS are now 2.2 um, and channel 1 (code 19) gives 16 edges at 3.548 GHz. Channel 2 (code 25) still gives 14: the first and ninth burst pulses, which are 10 to 20 ps narrower than the rest, shrink to about 30 and 75 ps through G's inverter and the predriver loses them. Widening G's PMOS alone makes the predriver widen the other phase instead, so the inverter and the predriver have to be balanced together.
+
+The narrow first pulse came from the gate itself. Before a burst, gb sits at the full supply, but between pulses its 2.2 um PMOS brought it back only to about 1.6 V, so the first fall of each group crossed mid-rail later and lost about 40 ps at G (G's first pulse 58 ps against 110 to 160 ps for the rest at code 24, tt). Resizing the NAND3 and G's inverter in six variants moved the loss between the gate and the predriver without removing it. The NAND3 is now a NAND2 of BURST with an enable (P and arm through a NAND2 and an inverter, static through a burst), with a 5.0 um PMOS against a 3.0 um stack, and G's inverter is 7.5/2.5. The predriver's PMOS were about twice their NMOS, and with the kit's weak PMOS every stage rose slower than it fell, so the high pulses drifted wider through the burst until two merged at pgate. p1, p2, p3 and the ngate inverter now have PMOS about three times their NMOS (7.5/2.5, hvt 16/5, 36/12, hvt 27/9). Both channels give 16 edges at tt (pulse bench), and pgate and ngate carry all 16 edges at codes 18 and 24 (macro deck, 1 ps step). Code 28 still loses two pulses at tt.
+
+
+## Burst lost at ss_hot
+
+At ss_hot (ss, 1.62 V, 80 C) the delay line reaches the trimmed codes, but the burst does not survive the combiner, gate and driver. An FO2 to FO3 stage there takes 60 to 100 ps per edge, close to Td (125 ps for channel 2), so a node does not return to its rail between pulses and every stack skews the duty cycle. At code 18 (Td near 215 ps, about 2.3 GHz) the level-1 pulses are 223 ps wide, and each level then widens the high pulses (BURST 242 to 276 ps against 145 to 163 ps gaps, G 306 against 113), so the pad driver merges them. The same tree skews by 3 ps a level at ff_cold and 11 ps at tt. Four attempts are recorded here, each from macro decks at a 1 ps step with the bench's sources and load.
+
+1. Gate and predriver rebalanced (the cells in main). At ss_hot, code 18 gives 16 edges at G but 4 at pgate, and code 24 gives 6 edges at G.
+2. Level 1 as an AOI22 XOR of the squared taps, two stages from tap to pulse instead of four, under the NAND-NOR tree. Its pulse width moved from 72 to 166 ps at code 24, tt, for changes of 1 um in the squaring inverter or the AOI22, and at ss_hot code 52 (Td near 126 ps) the level-1 pulses were 21 to 117 ps and the burst was lost at level 2. Six sizings of the NAND2 and NOR2 levels on top of attempt 1 either collapsed the level-3 pulses at tt or left the burst broken at ss_hot.
+3. An XOR tree on the pairs (Ti, Ti+8), then (i, i+4) and (i, i+2), so that levels 1 to 3 carry pulses of 8, 4 and 2 Td and only the last level makes Td-wide pulses. Levels 1 to 3 are clean at ss_hot, code 52 (third-level intervals 207 to 237 ps, 55 ps edges), but the last xor2's core node swings only between 0.3 and 1.1 V there and the burst breaks up. A last level built as an AOI22 on complementary third-level outputs (xor2 and a matched xnor2) scattered the burst's pulses from 93 to 150 ps at tt and lost the burst at ss_hot.
+4. The pad driver alone, driven by a square burst through two inverters, with the standby-off PMOS at L=0.18 instead of hvt and the stage skews cancelled in pairs. At ss_hot with Td 125 ps it passes 12 of 16 edges with a swing of 389 mV at the load. It is better at ff_cold and worse at tt than the driver in main, so it was not adopted.
+
+The rows that need a burst at ss_hot stay pending with these figures. The next step we see is to form the narrow pulses as late as possible, so that only the output stage carries Td-wide pulses. An output stage that is itself the last XOR needs stacked devices of twice the width, and their drain capacitance (about 1.3 pF on OUT) would put a pole near 1.8 GHz with the 50 ohm load, so that form needs a closer look before it is tried.
