@@ -45,3 +45,13 @@ At ss_hot (ss, 1.62 V, 80 C) the delay line reaches the trimmed codes, but the b
 4. The pad driver alone, driven by a square burst through two inverters, with the standby-off PMOS at L=0.18 instead of hvt and the stage skews cancelled in pairs. At ss_hot with Td 125 ps it passes 12 of 16 edges with a swing of 389 mV at the load. It is better at ff_cold and worse at tt than the driver in main, so it was not adopted.
 
 The rows that need a burst at ss_hot stay pending with these figures. The next step we see is to form the narrow pulses as late as possible, so that only the output stage carries Td-wide pulses. An output stage that is itself the last XOR needs stacked devices of twice the width, and their drain capacitance (about 1.3 pF on OUT) would put a pole near 1.8 GHz with the 50 ohm load, so that form needs a closer look before it is tried.
+
+## Combiner leakage in standby
+
+The standby bench gives 5.1 uA for the combiner and gate at ff, 1.98 V and 80 C. In standby every tap rests at a rail, so each cell is static, and almost all of the current is subthreshold leakage of standard-threshold PMOS that are off: 43 nA/um at L=0.15 there, against 0.04 nA/um for the NMOS (single devices in an operating-point deck). An xor2 draws 424 nA (its A-side squaring PMOS and B-side split PMOS are off), a NAND2 with both inputs high 242 nA, and gate_and 470 nA, most of it G's output PMOS. Three attempts are recorded, each checked for edges at pgate at tt, code 24, in the macro deck.
+
+1. Every combiner and gate PMOS at L=0.18, which leaks 2.0 nA/um but keeps only 80% of the drive at tt. The level-1 pulses fell from 120 ps to a 73 ps runt and the burst was lost.
+2. The PMOS that are off in standby as high-threshold devices (0.05 nA/um, 73% of the drive at tt), 1.37 times wider. Channel 2 fell to 14 edges at G. Each cell's change alone moves the burst's balance: gate_and's output PMOS and the latch keep 16 edges, the xor2 squaring or split PMOS or the NAND2 PMOS lose the burst at code 24.
+3. A high-threshold PMOS header on the combiner's supply, off in standby. At 30, 60 and 100 um the supply droop during a burst lost channel 2 at tt (100 um: 12 edges at pgate).
+
+The leakage row stays pending with these figures. The tree's pulse widths depend on the balance of rise and fall in every level, which is why a uniform change of the PMOS moves them, and a retune of all levels together at the new devices is the next step.
