@@ -16,11 +16,12 @@ proc fail {message} {
 }
 
 # DESIGN CONSTANTS
-# k_ring = 17 f_ring(32) / fc(32), printed by `tclsh benches/trim.tcl --calibrate`
-# in the bench's signoff environment at tt, and held for every corner and code.
-# Not calibrated yet: the combiner does not pass code 32's burst at tt, so 1.0
-# stands in.
-set k_ring 1.0
+# k_ring = 17 f_ring / fc at code k_ring_code, printed by
+# `tclsh benches/trim.tcl --calibrate` in the bench's signoff environment at
+# tt, and held for every corner and code. It is taken at code 24, not 32,
+# because the combiner passes no burst at code 32 at tt.
+set k_ring 0.976
+set k_ring_code 24
 set window 256                          ;# reference cycles
 set fref 10.0e6
 set goal_hz {1 3.5e9 2 4.0e9}
@@ -493,21 +494,21 @@ proc trim_channel {channel} {
 }
 
 # CALIBRATION
-# The ring and the pulse at code 32, side by side.
+# The ring and the pulse at k_ring_code, side by side.
 
 proc calibrate {} {
-    global ring_hz ring_periods ring_settle runs
-    set started [start_pulse 32]
-    set ring [ring_run 32 0 $ring_periods]
+    global ring_hz ring_periods ring_settle runs k_ring_code
+    set started [start_pulse $k_ring_code]
+    set ring [ring_run $k_ring_code 0 $ring_periods]
     set pulse [finish_pulse $started]
     if {[dict exists $pulse error]} {
-        fail "pulse code 32: [dict get $pulse error]"
+        fail "pulse code $k_ring_code: [dict get $pulse error]"
     }
     set ratio [expr {17.0 * [dict get $ring hz] / [dict get $pulse fc]}]
-    puts [format "# ring code 32: period spread %.3f%% over %d periods after %d settling" \
+    puts [format "# ring code $k_ring_code: period spread %.3f%% over %d periods after %d settling" \
         [expr {100 * [dict get $ring spread]}] $ring_periods $ring_settle]
-    puts [format "f_ring32_mhz = %.4f" [expr {1e-6 * [dict get $ring hz]}]]
-    puts [format "fc32_ghz = %.5f" [expr {1e-9 * [dict get $pulse fc]}]]
+    puts [format "f_ring_mhz = %.4f" [expr {1e-6 * [dict get $ring hz]}]]
+    puts [format "fc_ghz = %.5f" [expr {1e-9 * [dict get $pulse fc]}]]
     puts [format "k_ring_fit = %.5f" $ratio]
     puts [format "# CPU: ring %.1f s, pulse %.1f s" [dict get $ring cpu] [dict get $pulse cpu]]
 }

@@ -30,9 +30,10 @@ in ``signoff/pending``.
    * - R3
      - The idle loop bank loads T0, so 17 f_ring reads about 1.8% below fc.
      - high
-     - fc is predicted as 17 f_ring / k_ring with one constant k_ring, taken at tt and code 32.
-       The idle drains are kept small. Not calibrated yet: code 32 gives no burst, so k_ring
-       stands at 1.0.
+     - fc is predicted as 17 f_ring / k_ring with one constant k_ring, taken at tt. The idle
+       drains are kept small. The combiner passes no burst at code 32 at tt, so k_ring is taken
+       at code 24 instead: 0.976 (``tclsh benches/trim.tcl --calibrate`` through the trim
+       bench at tt).
      - trim bench (ring_predict)
    * - R4
      - Burst shape and combiner skew were missing from the ring budget, which then summed to
@@ -159,3 +160,20 @@ in ``signoff/pending``.
      - None yet. Four attempts are recorded in the design failures notes (Burst lost at
        ss_hot), with the figures of each.
      - every row that needs a burst at ss_hot, in ``signoff/pending``
+   * - L8
+     - Standby drew 13.9 uA at ff, 1.98 V and 80 C. The delay line's base legs stayed on, so
+       each low stage leaked through 22 um of standard-threshold PMOS, and every standard PMOS
+       that is off in standby leaked about 43 nA/um, in code_drv, prf_in and the combiner.
+     - high
+     - code_drv stacks the base PMOS behind an off enable in standby and leg 0 holds the taps.
+       PMOS that are off in standby are high-threshold where the burst's edges allow it (the
+       xor2 core, gate_and's output, latch and enable, ring_buf, code_drv, prf_in). 3.29 uA.
+     - standby bench (leakage), which prints the current of each block group
+   * - L9
+     - T0's interval was 18% long at tt. The idle loop bank tied its floating stack nodes to T0,
+       whose charge arrives late in the edge.
+     - high
+     - The loop bank's NMOS enables sit next to T0, and the PRF bank is 2.0 times the PMOS and
+       1.6 times the NMOS of a stage. Worst interval 2.96% at tt, 3.49% over 10 mismatch
+       samples. The larger PRF bank slows the ring by about 3%, which k_ring takes up.
+     - taps bench (tap_match, tap_match_mc)

@@ -38,9 +38,12 @@ proc note {x y text {size 0.2}} {
 
 # One transistor with a label on every pin. The kit's pfet has its source
 # on top and the nfet its drain, so top and bottom are given as nets.
-proc device {type name x y width top gate bottom} {
+proc device {type name x y width top gate bottom {flavour ""}} {
     global lines junction
     set model [expr {$type eq "p" ? "pfet_01v8" : "nfet_01v8"}]
+    if {$flavour eq "hvt"} {
+        append model _hvt
+    }
     set bulk [expr {$type eq "p" ? "VDD" : "VSS"}]
     lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=0.15 W=$width nf=1 mult=1 $junction model=$model spiceprefix=X}"
     label [expr {$x + 20}] [expr {$y - 30}] $top
@@ -50,9 +53,9 @@ proc device {type name x y width top gate bottom} {
 }
 
 # An inverter drawn with its input and output wires.
-proc inverter {name x y wp wn in out} {
+proc inverter {name x y wp wn in out {flavour ""}} {
     global lines
-    device p MP_$name $x $y $wp VDD $in $out
+    device p MP_$name $x $y $wp VDD $in $out $flavour
     device n MN_$name $x [expr {$y + 120}] $wn $out $in VSS
     lappend lines "N [expr {$x - 20}] $y [expr {$x - 20}] [expr {$y + 120}] {lab=$in}"
     lappend lines "N [expr {$x + 20}] [expr {$y + 30}] [expr {$x + 20}] [expr {$y + 90}] {lab=$out}"
@@ -96,11 +99,12 @@ pass tb 300 360 1.2 1.8 xb bc
 
 note 800 -160 {XNOR CORE} 0.3
 note 800 -130 {every stack is repeated in the other order at the same width, so the device that
-switches is on top in one copy and below in the other, whatever the input and its partner do}
+switches is on top in one copy and below in the other, whatever the input and its partner do.
+The PMOS are hvt because half of them are off in standby (2.7 keeps the drive of 2.0 standard)}
 set x 800
 foreach {name top bottom} {u0 ac bc u1 bc ac u2 at bt u3 bt at} {
-    device p MP_${name}t $x 0 2.0 VDD $top p$name
-    device p MP_${name}b $x 120 2.0 p$name $bottom z
+    device p MP_${name}t $x 0 2.7 VDD $top p$name hvt
+    device p MP_${name}b $x 120 2.7 p$name $bottom z hvt
     incr x 250
 }
 set x 800
@@ -123,18 +127,19 @@ pins {IN RING} {OUT}
 note -300 -160 {INPUT} 0.3
 note -300 -130 {xor2's input inverter, so T16 carries the same load as T0 to T15}
 inverter s -200 0 {*}$input_inverter IN inb
-inverter i 100 0 2.0 2.2 inb int
+inverter i 100 0 2.7 2.2 inb int hvt
 
 note 400 -160 {GATE BY RING} 0.3
-note 400 -130 {low outside ring mode, so the counter sees no pulse-mode edges}
-device p MP_n0 400 0 2.0 VDD int nd
-device p MP_n1 650 0 2.0 VDD RING nd
+note 400 -130 {low outside ring mode, so the counter sees no pulse-mode edges.
+PMOS after the input are hvt and 1.35 times wider, since they are off in standby}
+device p MP_n0 400 0 2.7 VDD int nd hvt
+device p MP_n1 650 0 2.0 VDD RING nd hvt
 device n MN_n0 400 240 1.2 nd int ns
 device n MN_n1 400 360 1.2 ns RING VSS
 
 note 900 -160 {OUTPUT} 0.3
 note 900 -130 {drives the counter's prescaler flop and about 20 fF of wire}
-inverter o 1000 0 3.6 1.6 nd OUT
+inverter o 1000 0 4.9 1.6 nd OUT hvt
 finish ring_buf
 
 # NAND2

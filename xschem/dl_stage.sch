@@ -20,10 +20,10 @@ C {devices/ipin.sym} -400 720 0 0 {name=p13 lab=ENB4}
 C {devices/ipin.sym} -400 780 0 0 {name=p14 lab=ENB5}
 C {devices/iopin.sym} -400 840 0 0 {name=p15 lab=VDD}
 C {devices/iopin.sym} -400 900 0 0 {name=p16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPE_b L=0.4 W=22.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPE_b0 L=0.4 W=22.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l18 lab=pb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l19 lab=EN1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l20 lab=VDD}
 T {enables at L=0.4 set the unit drive without loading the taps} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPI_b L=0.15 W=22.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l37 lab=p0}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l38 lab=OUT}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l39 lab=IN}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l40 lab=VDD}
-T {unit leg 0.42/1.0: input devices next to OUT so a disabled leg hides its stack node} 1540 -60 0 0 0.2 0.2 {}
+T {unit leg 0.42/1.0: input devices next to OUT, so an enabled leg keeps its stack node at the rail} 1540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNI_0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l41 lab=OUT}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l42 lab=n0}
@@ -170,3 +170,10 @@ C {devices/lab_pin.sym} 920 830 0 0 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l127 lab=EN5}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l128 lab=VSS}
 T {stack nodes share one undivided diffusion, so only the enable device carries its area} -400 -120 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MPE_b1 L=0.4 W=22.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l130 lab=pb}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l131 lab=ENB1}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l132 lab=VDD}
+T {base PMOS enable pair: one of EN1 and ENB1 is low at every code, and code_drv drives both high in standby} 40 1040 0 0 0.2 0.2 {}

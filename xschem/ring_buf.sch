@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -180 150 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -180 120 0 0 {name=l8 lab=VSS}
 N -220 0 -220 120 {lab=IN}
 N -180 30 -180 90 {lab=inb}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MP_i L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 0 0 0 {name=MP_i L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l10 lab=inb}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l11 lab=int}
@@ -36,13 +36,14 @@ C {devices/lab_pin.sym} 120 120 0 0 {name=l16 lab=VSS}
 N 80 0 80 120 {lab=inb}
 N 120 30 120 90 {lab=int}
 T {GATE BY RING} 400 -160 0 0 0.3 0.3 {}
-T {low outside ring mode, so the counter sees no pulse-mode edges} 400 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP_n0 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low outside ring mode, so the counter sees no pulse-mode edges.
+PMOS after the input are hvt and 1.35 times wider, since they are off in standby} 400 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MP_n0 L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=int}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=nd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP_n1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 650 0 0 0 {name=MP_n1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l22 lab=RING}
 C {devices/lab_pin.sym} 670 30 0 0 {name=l23 lab=nd}
@@ -59,7 +60,7 @@ C {devices/lab_pin.sym} 420 390 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 420 360 0 0 {name=l32 lab=VSS}
 T {OUTPUT} 900 -160 0 0 0.3 0.3 {}
 T {drives the counter's prescaler flop and about 20 fF of wire} 900 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP_o L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MP_o L=0.15 W=4.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l34 lab=nd}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l35 lab=OUT}

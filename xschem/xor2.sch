@@ -86,43 +86,44 @@ C {devices/lab_pin.sym} 520 390 0 0 {name=l47 lab=bc}
 C {devices/lab_pin.sym} 520 360 0 0 {name=l48 lab=VDD}
 T {XNOR CORE} 800 -160 0 0 0.3 0.3 {}
 T {every stack is repeated in the other order at the same width, so the device that
-switches is on top in one copy and below in the other, whatever the input and its partner do} 800 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP_u0t L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+switches is on top in one copy and below in the other, whatever the input and its partner do.
+The PMOS are hvt because half of them are off in standby (2.7 keeps the drive of 2.0 standard)} 800 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 0 0 0 {name=MP_u0t L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l50 lab=ac}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l51 lab=pu0}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 120 0 0 {name=MP_u0b L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 120 0 0 {name=MP_u0b L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 90 0 0 {name=l53 lab=pu0}
 C {devices/lab_pin.sym} 780 120 0 0 {name=l54 lab=bc}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l55 lab=z}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 0 0 0 {name=MP_u1t L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1050 0 0 0 {name=MP_u1t L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -30 0 0 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1030 0 0 0 {name=l58 lab=bc}
 C {devices/lab_pin.sym} 1070 30 0 0 {name=l59 lab=pu1}
 C {devices/lab_pin.sym} 1070 0 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 120 0 0 {name=MP_u1b L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1050 120 0 0 {name=MP_u1b L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1070 90 0 0 {name=l61 lab=pu1}
 C {devices/lab_pin.sym} 1030 120 0 0 {name=l62 lab=ac}
 C {devices/lab_pin.sym} 1070 150 0 0 {name=l63 lab=z}
 C {devices/lab_pin.sym} 1070 120 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP_u2t L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 0 0 0 {name=MP_u2t L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l66 lab=at}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l67 lab=pu2}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 120 0 0 {name=MP_u2b L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 120 0 0 {name=MP_u2b L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 90 0 0 {name=l69 lab=pu2}
 C {devices/lab_pin.sym} 1280 120 0 0 {name=l70 lab=bt}
 C {devices/lab_pin.sym} 1320 150 0 0 {name=l71 lab=z}
 C {devices/lab_pin.sym} 1320 120 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 0 0 0 {name=MP_u3t L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1550 0 0 0 {name=MP_u3t L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1570 -30 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 1530 0 0 0 {name=l74 lab=bt}
 C {devices/lab_pin.sym} 1570 30 0 0 {name=l75 lab=pu3}
 C {devices/lab_pin.sym} 1570 0 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 120 0 0 {name=MP_u3b L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1550 120 0 0 {name=MP_u3b L=0.15 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1570 90 0 0 {name=l77 lab=pu3}
 C {devices/lab_pin.sym} 1530 120 0 0 {name=l78 lab=at}
 C {devices/lab_pin.sym} 1570 150 0 0 {name=l79 lab=z}

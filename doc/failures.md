@@ -48,10 +48,22 @@ The rows that need a burst at ss_hot stay pending with these figures. The next s
 
 ## Combiner leakage in standby
 
-The standby bench gives 5.1 uA for the combiner and gate at ff, 1.98 V and 80 C. In standby every tap rests at a rail, so each cell is static, and almost all of the current is subthreshold leakage of standard-threshold PMOS that are off: 43 nA/um at L=0.15 there, against 0.04 nA/um for the NMOS (single devices in an operating-point deck). An xor2 draws 424 nA (its A-side squaring PMOS and B-side split PMOS are off), a NAND2 with both inputs high 242 nA, and gate_and 470 nA, most of it G's output PMOS. Three attempts are recorded, each checked for edges at pgate at tt, code 24, in the macro deck.
+The standby bench gives 5.1 uA for the combiner and gate at ff, 1.98 V and 80 C. In standby every tap rests at a rail, so each cell is static, and almost all of the current is subthreshold leakage of standard-threshold PMOS that are off: 43 nA/um at L=0.15 there, against 0.04 nA/um for the NMOS (single devices in an operating-point deck). An xor2 draws 424 nA (its A-side squaring PMOS and B-side split PMOS are off), a NAND2 with both inputs high 242 nA, and gate_and 470 nA, most of it G's output PMOS. Four attempts are recorded, each checked for edges at pgate at tt, code 24, in the macro deck. The fourth is in main.
 
 1. Every combiner and gate PMOS at L=0.18, which leaks 2.0 nA/um but keeps only 80% of the drive at tt. The level-1 pulses fell from 120 ps to a 73 ps runt and the burst was lost.
 2. The PMOS that are off in standby as high-threshold devices (0.05 nA/um, 73% of the drive at tt), 1.37 times wider. Channel 2 fell to 14 edges at G. Each cell's change alone moves the burst's balance: gate_and's output PMOS and the latch keep 16 edges, the xor2 squaring or split PMOS or the NAND2 PMOS lose the burst at code 24.
 3. A high-threshold PMOS header on the combiner's supply, off in standby. At 30, 60 and 100 um the supply droop during a burst lost channel 2 at tt (100 um: 12 edges at pgate).
 
-The leakage row stays pending with these figures. The tree's pulse widths depend on the balance of rise and fall in every level, which is why a uniform change of the PMOS moves them, and a retune of all levels together at the new devices is the next step.
+The fourth attempt kept every device on the burst's edges except the xor2 core's PMOS. Those eight PMOS (two stacks of four, half of them off in standby) became high-threshold at 2.7 um, which keeps the 2.0 um standard devices' drive at tt, and gate_and's output PMOS (hvt 10.3 um), its latch and enable PMOS, and ring_buf's PMOS after the input became high-threshold too. Channel 2 keeps 16 edges at pgate at tt, and the standby bench gives 3.29 uA at ff_cold and 80 C (combiner and gate 2.81 uA, delay line 0.35 uA, prf_in and ring_buf 0.12 uA, driver 0.002 uA). The core width is a narrow choice: 2.0 and 3.2 um both lost the burst at code 24, tt, so the margin of the burst at tt is small and is listed with the combiner's other open points.
+
+## Delay line leaked through its base legs in standby
+
+The macro drew 13.9 uA in standby at ff, 1.98 V and 80 C, against 5 uA. The stages took 6.3 uA of it. Their base legs stayed on in standby, so each of the eight stages whose output rests low leaked through 22 um of standard-threshold PMOS (0.78 uA a stage). code_drv added 1.9 uA and prf_in 0.6 uA, almost all of it from standard-threshold PMOS that are off in standby.
+
+The base PMOS enable of dl_stage is now a pair gated by EN1 and ENB1, one of which is low at every code. In standby code_drv drives both high, which stacks the base PMOS behind an off enable, and drives ENB0 low, so the 1-unit PMOS of leg 0 holds the high taps. Every tap rests within 20 uV of its rail. The PMOS of code_drv and prf_in that are off in standby are high-threshold and 1.35 times wider. The line, code_drv and prf_in now draw 0.35 uA together, almost all of it through leg 0 of the eight low stages.
+
+## T0 interval long because of S0's idle bank
+
+At tt and code 18 the interval from T0 to T1 was 18% longer than the mean of its direction. The idle loop bank had its input devices next to T0, and whichever of them T16 held on tied a floating stack node to T0. T0 then charged the loop bank's PMOS stack nodes as it rose and discharged its NMOS stack nodes as it fell. That charge comes late in the edge, so S1 lost more than T0's slew shows. The loop bank's NMOS enables now sit next to T0, which hides the NMOS stack nodes, and the PRF bank has 2.0 times the PMOS and 1.6 times the NMOS width of dl_stage, so T0 rises at the rate of a tap although it still charges the PMOS stack nodes. We tried the enables next to T0 in the PMOS half too, but then T16 carried the full channel of every loop input device and S16 ran up to 6.6% long, and the ring slowed by 4.8%.
+
+The worst interval is now 2.96% at tt, 3.28% at ss_hot and 2.60% at ff_cold, and 3.49% over 10 mismatch samples at tt. Most of what is left is not in S0. The bench's first edge finds the floating stack nodes of disabled legs at their leakage level, while a later edge finds them at the rail, so the rises of the first edge are about 5% slower than those of the second.
