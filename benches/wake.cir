@@ -36,6 +36,10 @@ Ccouple OUT LOAD 10p
 Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
+* Gear integration: with the default trapezoidal rule the 30 ns wake at
+* ss_hot stopped with "timestep too small" at the STBY edge.
+.option method=gear
+
 .control
 set code_ch1 = 18
 alterparam code = $code_ch1

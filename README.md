@@ -20,41 +20,45 @@ All figures are from the schematic (transistors with junction areas and estimate
 
 | Figure | Value | Corner | Bench | Limit | Met |
 |---|---|---|---|---|---|
-| Centre frequency, channel 1 (code 18) | 3.471 GHz (-0.83%) | tt | pulse | within 4% | yes |
-| Centre frequency, channel 2 (code 24) | 3.994 GHz (-0.16%) | tt | pulse | within 4% | yes |
+| Centre frequency, channel 1 (code 18) | 3.484 GHz (-0.46%) | tt | pulse | within 4% | yes |
+| Centre frequency, channel 2 (code 24) | 4.007 GHz (+0.17%) | tt | pulse | within 4% | yes |
 | Edges per rising PRF edge, channel 1 and 2 | 16 and 16 | tt | pulse | 16 | yes |
 | Edges from the falling PRF edge | 0 | tt | pulse | 0 | yes |
-| 10 dB bandwidth, channel 1 and 2 | 667 and 798 MHz | tt | pulse | at least 500 MHz | yes |
-| Swing at the load, channel 1 and 2 | 869 and 812 mV peak to peak | tt | pulse | at least 400 mV at ss_hot | tt only |
-| Supply energy per PRF period, channel 1 and 2 | 64.3 and 57.5 pJ | tt | pulse | at most 150 pJ | yes |
-| Trimmed fc, channel 1 and 2 | code 18 at -0.94%, code 24 at -0.23% | tt | trim | within 4% | tt only |
-| Ring prediction error (k_ring 1.0) | 1.0% | tt | trim | within 1.5% | tt only |
+| 10 dB bandwidth, channel 1 and 2 | 671 and 812 MHz | tt | pulse | at least 500 MHz | yes |
+| Swing at the load, channel 1 and 2 | 870 and 796 mV peak to peak | tt | pulse | at least 400 mV at ss_hot | tt only |
+| Supply energy per PRF period, channel 1 and 2 | 65.0 and 56.8 pJ | tt | pulse | at most 150 pJ | yes |
+| Trimmed fc, channel 1 and 2 | code 18 at -0.46%, code 24 at +0.17% | tt | trim | within 4% | tt only |
+| Ring prediction error (k_ring 0.976) | 0.38% | tt | trim | within 1.5% | tt only |
 | Search lands on the nearest count | 0 extra counts | tt | trim | 0 | tt only |
-| Ring start-up | 8.1 ns | tt | trim | at most 10 ns | tt only |
-| First pulse after standby against a settled one (channel 1) | fc shift 0%, 16 edges, swing ratio 1.0 | tt | wake | 16 edges, ratio at least 0.9 | yes |
-| OUT away from VDD in standby and at wake, every case | 4.9 mV | tt | wake | at most 100 mV | yes |
-| Td(0), Td(32), Td(63) | 264.2, 105.1, 66.1 ps | tt | step | | |
-| Td(0)/Td(63) | 4.00 (3.86 at ff_cold) | tt | step | | |
-| Largest code step | 4.35% (4.72% at ss_hot, 4.03% at ff_cold) | all | step | at most 5% | yes |
-| Tap interval mismatch | 18.2% (21.1% at ss_hot) | tt | taps | at most 5% | no |
-| Standby current | 14.2 uA (delay line 8.2, combiner and gate 5.1, prf_in and ring_buf 0.9, driver 0.002) | ff_cold at 80 C | standby | at most 5 uA | no |
-| Taps at rest with PRF held (own row) | 0.00004% from a rail | tt | rest | at most 5% | yes |
+| Ring start-up | 8.37 ns | tt | trim | at most 10 ns | tt only |
+| First pulse after standby against a settled one (channel 1) | fc shift 0.054%, 16 edges, swing ratio 1.0 | tt | wake | 16 edges, ratio at least 0.9 | tt and ff_cold |
+| OUT away from VDD in standby and at wake, every case | 5.1 mV | tt | wake | at most 100 mV | yes |
+| Td(0), Td(63) | 263.5, 65.8 ps | tt | step | | |
+| Largest code step | 4.36% (4.74% at ss_hot, 4.03% at ff_cold) | all | step | at most 5% | yes |
+| Tap interval mismatch | 2.96% (3.28% at ss_hot, 2.60% at ff_cold) | all | taps | at most 5% | yes |
+| Tap interval mismatch, 10 mismatch samples | 3.49% | tt | taps | at most 5% | yes |
+| Standby current | 3.29 uA (combiner and gate 2.81, delay line 0.35, prf_in and ring_buf 0.12, driver 0.002) | ff_cold at 80 C | standby | at most 5 uA | yes |
+| Taps at rest with PRF held (own row) | 0.00005% from a rail | tt | rest | at most 5% | yes |
 | Search logic bench and reset test | 0 failures, 0 unknown outputs | RTL | logic | 0 | yes |
-| Devices | 1,032 transistors (delay line 686, combiner 282, others 64) | | netlists | | |
+| Devices | 1,056 transistors (delay line 706, combiner 282, others 68) | | netlists | | |
 
-The pulse bench prints the supply energy of each block group, from one supply source per group on the macro's body (`hazel_pulse_blocks`, which `hazel_pulse` ties to one VDD). At tt, channel 1 (code 18) and channel 2 (code 24), in pJ per PRF period:
+The step, taps and rest figures come from runs of the same benches on the delay line of this commit before the combiner's and gate's PMOS became high-threshold, which does not touch the line or the combiner's inputs.
 
-| Block | Channel 1 | Channel 2 | Plan |
+The pulse bench prints the supply energy of each block group, from one supply source per group on the macro's body (`hazel_pulse_blocks`, which `hazel_pulse` ties to one VDD). At tt, in pJ per PRF period:
+
+| Block | Channel 1 (code 18) | Channel 2 (code 24) | Plan |
 |---|---|---|---|
-| delay line with code_drv | 14.85 | 14.73 | 50 |
-| combiner and gate_and | 6.89 | 6.08 | 15 |
-| pad driver | 41.65 | 35.84 | 45 |
-| prf_in and ring_buf | 0.86 | 0.86 | 5 |
-| total | 64.25 | 57.51 | 115 |
+| delay line with code_drv | 15.05 | 14.93 | 50 |
+| combiner and gate_and | 6.54 | 6.14 | 15 |
+| pad driver | 41.94 | 34.33 | 45 |
+| prf_in and ring_buf | 1.43 | 1.43 | 5 |
+| total | 64.97 | 56.83 | 115 |
 
 ![Channel 2 at tt: pulse at the load and its spectrum](doc/pulse_ch2_tt.png)
 
-The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22 in 138 s. All 8 cycles reach the load; the first is the smallest because the first pulse of a burst arrives at the pad about 70 ps wide against 100 to 170 ps for the rest. The open problems of this cut are the speed of the combiner, gate and driver, and the standby leakage. The combiner passes no burst at code 32 (about 4.9 GHz) or at code 28 at tt, so k_ring stands at 1.0 and is not calibrated. At ss_hot the burst is lost before the pad at the trimmed codes (four attempts are recorded in `doc/failures.md`), and at ff_cold the nominal codes run near 5 GHz, where channel 2's burst breaks up at the pad.
+The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22 in 127 s on this commit. All 8 cycles reach the load; the first is the smallest because the first pulse of a burst arrives at the pad about 60 to 70 ps wide against 100 to 170 ps for the rest.
+
+The open problem of this cut is the speed of the combiner, gate and driver. The combiner passes no burst at code 28 or 32 at tt, so k_ring is taken at code 24. At ss_hot the burst is lost before the pad at the trimmed codes, so every trim and wake row that needs a pulse there is pending (four attempts are recorded in `doc/failures.md`). At ff_cold the nominal codes run near 5 GHz, where channel 2's burst breaks up. The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
 
 ## Use
 
