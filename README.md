@@ -32,11 +32,11 @@ All figures are from the schematic (transistors with junction areas and estimate
 | Search lands on the nearest count | 0 extra counts | tt | trim | 0 | tt only |
 | Ring start-up | 8.37 ns | tt | trim | at most 10 ns | tt only |
 | First pulse after standby against a settled one (channel 1) | fc shift 0.054%, 16 edges, swing ratio 1.0 | tt | wake | 16 edges, ratio at least 0.9 | tt and ff_cold |
-| OUT away from VDD in standby and at wake, every case | 5.1 mV | tt | wake | at most 100 mV | yes |
+| OUT away from VDD in standby and at wake, every case | 5.1 mV (43.6 mV at ss_hot, in CI) | all | wake | at most 100 mV | yes |
 | Td(0), Td(63) | 263.5, 65.8 ps | tt | step | | |
-| Largest code step | 4.36% (4.74% at ss_hot, 4.03% at ff_cold) | all | step | at most 5% | yes |
-| Tap interval mismatch | 2.96% (3.28% at ss_hot, 2.60% at ff_cold) | all | taps | at most 5% | yes |
-| Tap interval mismatch, 10 mismatch samples | 3.49% | tt | taps | at most 5% | yes |
+| Largest code step | 4.36% (4.74% at ss_hot, 4.03% at ff_cold, in CI) | all | step | at most 5% | yes |
+| Tap interval mismatch | 2.96% (3.29% at ss_hot in CI, 2.60% at ff_cold) | all | taps | at most 5% | yes |
+| Tap interval mismatch, 10 mismatch samples | 3.49% (CI) | tt | taps | at most 5% | yes |
 | Standby current | 3.29 uA (combiner and gate 2.81, delay line 0.35, prf_in and ring_buf 0.12, driver 0.002) | ff_cold at 80 C | standby | at most 5 uA | yes |
 | Taps at rest with PRF held (own row) | 0.00005% from a rail | tt | rest | at most 5% | yes |
 | Search logic bench and reset test | 0 failures, 0 unknown outputs | RTL | logic | 0 | yes |
@@ -72,7 +72,7 @@ The tests (the measurement's own tests, the search-logic bench, and `signoff run
 
     make test
 
-On this machine (8 cores) the whole of CI took 1006 s in a clean clone on 2026-12-22, 973 s of it in `signoff run`, which ended SIGNOFF OPEN.
+On this machine (8 cores) the whole of CI took 1664 s in a clean clone on 2026-12-22 (commit 2951b8a), almost all of it in `signoff run` (1230 s for the rows, 402 s for the planted fault), which ended SIGNOFF OPEN. The wall times of the benches at tt in that run, eight at a time, were: pulse 312 s, wake 493 s, step 544 s, taps 196 s plus 126 to 174 s for each of the ten mismatch samples, rest 99 s, trim 911 s (two ngspice processes), standby 55 s (ff_cold at 80 C) and logic 31 s.
 
 Other targets: `make corners` (the pulse bench at every corner), `make trim CORNER=tt|ss_hot|ff_cold`, `make netlists`, `make signoff`. `make model` and `make datasheet` are not built yet and say so.
 

@@ -67,3 +67,13 @@ The base PMOS enable of dl_stage is now a pair gated by EN1 and ENB1, one of whi
 At tt and code 18 the interval from T0 to T1 was 18% longer than the mean of its direction. The idle loop bank had its input devices next to T0, and whichever of them T16 held on tied a floating stack node to T0. T0 then charged the loop bank's PMOS stack nodes as it rose and discharged its NMOS stack nodes as it fell. That charge comes late in the edge, so S1 lost more than T0's slew shows. The loop bank's NMOS enables now sit next to T0, which hides the NMOS stack nodes, and the PRF bank has 2.0 times the PMOS and 1.6 times the NMOS width of dl_stage, so T0 rises at the rate of a tap although it still charges the PMOS stack nodes. We tried the enables next to T0 in the PMOS half too, but then T16 carried the full channel of every loop input device and S16 ran up to 6.6% long, and the ring slowed by 4.8%.
 
 The worst interval is now 2.96% at tt, 3.28% at ss_hot and 2.60% at ff_cold, and 3.49% over 10 mismatch samples at tt. Most of what is left is not in S0. The bench's first edge finds the floating stack nodes of disabled legs at their leakage level, while a later edge finds them at the rail, so the rises of the first edge are about 5% slower than those of the second.
+
+## Channel 2 at ff_cold at the nominal code
+
+main_corners asks for 16 edges at the nominal codes at every corner. At ff_cold code 24 runs near 5.6 GHz (Td near 89 ps), and the burst breaks up. Three designs are recorded, each from the pulse bench or a macro deck at a 1 ps step.
+
+1. The first landing (NAND3 gate, predriver PMOS about twice their NMOS): the combiner gave 2 cycles at G.
+2. The XOR tree on the pairs (Ti, Ti+8) with an AOI22 last level on complementary inputs (attempt 3 of Burst lost at ss_hot): 12 edges at G and 2 at pgate.
+3. The cells in main: 12 edges at G, and the load's spectrum peaks near 11.6 GHz, so the bench gives no value. Channel 1 (code 18, about 5.1 GHz) gives 16 edges at G there.
+
+The cause is the one of the ss_hot case, a chain whose stages take a large share of Td per edge, here because Td is short rather than because the stages are slow. The row stays pending with these figures.
