@@ -177,3 +177,11 @@ in ``signoff/pending``.
        1.6 times the NMOS of a stage. Worst interval 2.96% at tt, 3.49% over 10 mismatch
        samples. The larger PRF bank slows the ring by about 3%, which k_ring takes up.
      - taps bench (tap_match, tap_match_mc)
+   * - L10
+     - The crossings that set passives against transistors (ss with res and cap low, ff with
+       res and cap high) give exactly ss_hot and ff_cold: the schematic holds no kit resistor or
+       capacitor, so the res and cap corner files reach nothing.
+     - low
+     - None on the schematic. The crossings become distinct once extracted wiring or kit
+       passives enter the netlist.
+     - ``doc/crossings.md``; to be run again on the extracted line

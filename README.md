@@ -81,9 +81,10 @@ Other targets: `make corners` (the pulse bench at every corner), `make trim CORN
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells; `cells.tcl` writes `xor2.sch`, `nand2.sch`, `nor2.sch` and `ring_buf.sch` |
-| `spice/` | delay_line, combiner and the macro `hazel_pulse` |
+| `spice/` | delay_line, combiner and the macro `hazel_pulse` (with its body `hazel_pulse_blocks`, one supply pin per block group) |
 | `rtl/`, `tb/` | `trim_search.sv` and its Icarus benches |
 | `benches/` | ngspice decks and their post-processing |
 | `meas/` | the spectral and pulse measurement, with `tests/meas` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
+| `doc/` | design review table, design failures and the runs at the crossings of the supply and temperature ranges |
