@@ -6,11 +6,13 @@ NETLISTS  := build/netlists
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 CORNERS   := tt ss_hot ff_cold
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON    ?= $(or $(PYTHON_EXE),python3)
 
 CH     ?= 2
 CORNER ?= tt
 
-.PHONY: all netlists typ corners trim test signoff model datasheet clean check-ch check-corner
+.PHONY: all netlists typ corners trim test signoff layout layout-png model datasheet clean check-ch check-corner
 
 all: netlists
 
@@ -52,6 +54,15 @@ test: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# LAYOUT
+# One dl_stage so far, drawn by Magic in batch; the GDS stays in build/.
+layout:
+	mkdir -p build/layout
+	BUILD=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl
+
+layout-png: layout
+	$(PYTHON) layout/png.py build/layout/dl_stage.gds doc/layout_dl_stage.png
 
 model datasheet:
 	@echo "make $@: the behavioural model and the datasheet are not built yet (see signoff/pending)"; exit 1

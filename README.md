@@ -58,6 +58,10 @@ The pulse bench prints the supply energy of each block group, from one supply so
 
 The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22 in 127 s on this commit. All 8 cycles reach the load; the first is the smallest because the first pulse of a burst arrives at the pad about 60 to 70 ps wide against 100 to 170 ps for the rest.
 
+The layout has begun with one dl_stage, drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`). It has zero DRC errors in Magic and in signoff's DRC and matches the schematic in LVS (`signoff run` on a scratch analog configuration with `--only drc,lvs`), on 25.3 by 45.9 um, with 54 extracted devices (one per finger). The row of 17 stages is not drawn yet. The plot below is written by `make layout-png` (`layout/png.py`).
+
+![One dl_stage as drawn](doc/layout_dl_stage.png)
+
 The open problem of this cut is the speed of the combiner, gate and driver. The combiner passes no burst at code 28 or 32 at tt, so k_ring is taken at code 24. At ss_hot the burst is lost before the pad at the trimmed codes, so every trim and wake row that needs a pulse there is pending (four attempts are recorded in `doc/failures.md`). At ff_cold the nominal codes run near 5 GHz, where channel 2's burst breaks up. The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
 
 ## Use
@@ -87,4 +91,5 @@ Other targets: `make corners` (the pulse bench at every corner), `make trim CORN
 | `meas/` | the spectral and pulse measurement, with `tests/meas` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
+| `layout/` | the Magic script of the delay line (one stage so far) and its plot script |
 | `doc/` | design review table, design failures and the runs at the crossings of the supply and temperature ranges |
