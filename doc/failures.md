@@ -77,3 +77,7 @@ main_corners asks for 16 edges at the nominal codes at every corner. At ff_cold 
 3. The cells in main: 12 edges at G, and the load's spectrum peaks near 11.6 GHz, so the bench gives no value. Channel 1 (code 18, about 5.1 GHz) gives 16 edges at G there.
 
 The cause is the one of the ss_hot case, a chain whose stages take a large share of Td per edge, here because Td is short rather than because the stages are slow. The row stays pending with these figures.
+
+## Channel 2 with mismatch at tt
+
+The pulse bench with six fixed-seed mismatch samples at tt (`signoff sim signoff/hazel_pulse.toml pulse --corner tt --samples 6`) gives 16 edges on channel 1 in every sample, but channel 2 (code 24) gives 14 edges in one sample and in another a load spectrum with no main lobe above 2 GHz. The nominal run gives 16 on both. The burst's margin at tt is small (code 26 loses pulses at pgate, and the xor2 core PMOS width is a narrow choice), so mismatch in the tree or the gate moves the first pulse of a group below what the predriver passes. No row runs the pulse bench with mismatch, so this does not show in CI. It is the same open point as the speed at ss_hot and will be taken up with it.
