@@ -56,13 +56,13 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 # LAYOUT
-# One dl_stage so far, drawn by Magic in batch; the GDS stays in build/.
+# The drawn row (dl_row, with its cells), by Magic in batch; the GDS stays in build/.
 layout:
 	mkdir -p build/layout
 	BUILD=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl
 
 layout-png: layout
-	$(PYTHON) layout/png.py build/layout/dl_stage.gds doc/layout_dl_stage.png
+	$(PYTHON) layout/png.py build/layout/dl_row.gds doc/layout_dl_row.png
 
 model datasheet:
 	@echo "make $@: the behavioural model and the datasheet are not built yet (see signoff/pending)"; exit 1

@@ -69,8 +69,11 @@ in ``signoff/pending``.
    * - R9
      - A line drawn one device a finger extracts to about 6,500 devices and CI takes hours.
      - high
-     - Legs are drawn with as few and as wide fingers as their width allows.
-     - not built yet (drawn line)
+     - Legs are drawn with as few and as wide fingers as their width allows. The drawn row
+       extracts to 1,094 transistors (the schematic's finger counts), 37% above the plan's
+       800; fewer, wider fingers on the base and 32-unit legs would bring it down.
+     - ``make layout`` (row drawn, DRC and LVS clean); the extracted line is not in the
+       benches yet
    * - R10
      - The bench table costs about 216 CPU-minutes with fault reruns.
      - medium

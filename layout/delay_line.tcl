@@ -16,10 +16,26 @@ proc via1 {x y} {
     sky130::via1_draw
 }
 
+proc via2 {x y} {
+    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make
+}
+
+proc via3 {x y} {
+    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# Port on the top cell's own paint, drawn over the child's wire
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    port_label $name $layer $x1 $y1 $x2 $y2
 }
 
 # Contact pitch of the kit's generator. A multi-finger gate at L = 0.15 is
@@ -284,25 +300,421 @@ proc draw_dl_stage {} {
     port_label OUT m2 [expr {$out_x - 0.2}] [expr {$nout_y + 1.0}] [expr {$out_x + 0.2}] [expr {$nout_y + 1.4}]
     port_label VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
     port_label VSS m2 0.9 [expr {$vss_y - 0.3}] 1.2 [expr {$vss_y + 0.18}]
+
+    return [dict create width $width start $start in_y $in_bar out_x $out_x \
+        out_y $nout_y pout_y $pout_y nin_top $nin_top tracks $track_y vdd_y $vdd_y vss_y $vss_y \
+        bottom [expr {[dict get $track_y EN5 bottom] - 0.18}]]
+}
+
+# CHAIN
+
+# A dummy stage at each end, so S1 to S16 all have a stage on both sides.
+# The row starts at x = 0 and S0 is placed to its left one level up. The
+# stage's tracks, straps and well run edge to edge, so abutted copies share
+# them and no bus is drawn here.
+proc draw_dl_chain {stage} {
+    foreach key {width start in_y out_x out_y nin_top tracks vdd_y vss_y bottom} {
+        set $key [dict get $stage $key]
+    }
+    set names [list D0]
+    for {set k 1} {$k <= 16} {incr k} {lappend names S$k}
+    lappend names D17
+
+    load dl_chain -quiet
+    set k 0
+    foreach name $names {
+        set x [expr {$k * $width}]
+        box values [um $x] 0 [um $x] 0
+        getcell dl_stage child 0 0
+        identify $name
+        incr k
+    }
+
+    # STAGE TO STAGE
+    # OUT leaves on metal2 at the height of the input bar and drops onto the
+    # next stage's bar just inside its left edge.
+    set in_via [expr {$start + 0.5}]
+    for {set k 1} {$k < 16} {incr k} {
+        set x [expr {$k * $width}]
+        set next [expr {$x + $width}]
+        rect m2 [expr {$x + $out_x - 0.2}] [expr {$in_y - 0.15}] [expr {$next + $in_via}] [expr {$in_y + 0.15}]
+        via1 [expr {$next + $in_via}] $in_y
+    }
+
+    # DUMMY INPUTS
+    # The substrate tap column at x = 2.6 is already on VSS, so it is carried
+    # up in metal1 to the input bar.
+    foreach k {0 17} {
+        set x [expr {$k * $width}]
+        rect m1 [expr {$x + 2.42}] [expr {$nin_top - 0.2}] [expr {$x + 2.78}] [expr {$in_y + 0.2}]
+        rect m1 [expr {$x + 2.42}] [expr {$in_y - 0.2}] [expr {$x + $start + 0.4}] [expr {$in_y + 0.2}]
+    }
+
+    # T0
+    # S1's input is carried on metal3 over the first dummy to the row's left
+    # edge, where S0 drives it.
+    set x $width
+    set t0_x [expr {$x + 0.8}]
+    via1 [expr {$x + $in_via}] $in_y
+    rect m2 [expr {$t0_x - 0.14}] [expr {$in_y - 0.15}] [expr {$x + $in_via}] [expr {$in_y + 0.15}]
+    via2 $t0_x $in_y
+    rect m3 0 [expr {$in_y - 0.2}] [expr {$t0_x + 0.2}] [expr {$in_y + 0.2}]
+
+    # TAPS
+    # Every tap drops on metal3 from the corner of its stage's OUT wire to the
+    # bottom edge, so all sixteen wires have the same length and pitch.
+    for {set k 1} {$k <= 16} {incr k} {
+        set tx [expr {$k * $width + $out_x}]
+        via2 $tx $out_y
+        rect m3 [expr {$tx - 0.2}] $bottom [expr {$tx + 0.2}] [expr {$out_y + 0.2}]
+    }
+
+    # PORTS
+    port_label T0 m3 0 [expr {$in_y - 0.2}] 0.4 [expr {$in_y + 0.2}]
+    for {set k 1} {$k <= 16} {incr k} {
+        set tx [expr {$k * $width + $out_x}]
+        port_label T$k m3 [expr {$tx - 0.2}] $bottom [expr {$tx + 0.2}] [expr {$bottom + 0.4}]
+    }
+    foreach name {EN0 EN1 EN2 EN3 EN4 EN5 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5} {
+        set sides [dict get $tracks $name]
+        set y [dict get $sides [lindex [dict keys $sides] 0]]
+        port_label $name m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
+    }
+    port_label VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
+    port_label VSS m2 0.9 [expr {$vss_y - 0.3}] 1.2 [expr {$vss_y + 0.18}]
+
+    return [dict create pitch $width tap_length [expr {$out_y - $bottom}]]
+}
+
+# S0
+
+# One tri-state bank of S0, drawn like the legs of dl_stage. The order
+# argument names the NMOS device placed next to OUT. The PRF bank has its
+# input devices there and the loop bank its enable devices, which keeps the
+# idle loop bank's NMOS stack nodes off T0. The loop bank's enable gates then
+# leave through the gap left of each leg, past the input device at VSS.
+proc draw_mux_bank {legs x rows order input} {
+    dict with rows {}
+    if {$order eq "input"} {
+        lassign {ni 0.15 ne 0.4} upper upper_l lower lower_l
+    } else {
+        lassign {ne 0.4 ni 0.15} upper upper_l lower lower_l
+    }
+    set gate_stubs {}
+    set in_stubs {}
+    foreach {leg pw pnf nw nnf pgate ngate} $legs {
+        set pe_pitch [finger_pitch 0.4 $pnf]
+        set pi_pitch [finger_pitch 0.15 $pnf]
+        set upper_pitch [finger_pitch $upper_l $nnf]
+        set lower_pitch [finger_pitch $lower_l $nnf]
+        set column [expr {max($pnf * $pe_pitch, $nnf * [finger_pitch 0.4 $nnf]) + 0.29}]
+        set xc [expr {$x + $column / 2.0}]
+
+        set pe [device_cell mux_pe_$leg sky130_fd_pr__pfet_01v8 $pw 0.4 $pnf top]
+        set pi [device_cell mux_pi_$leg sky130_fd_pr__pfet_01v8 $pw 0.15 $pnf bottom]
+        set nu [device_cell mux_${upper}_$leg sky130_fd_pr__nfet_01v8 $nw $upper_l $nnf top]
+        set nl [device_cell mux_${lower}_$leg sky130_fd_pr__nfet_01v8 $nw $lower_l $nnf bottom]
+        load dl_mux_stage -quiet
+
+        # enable PMOS
+        place mux_pe_$leg $xc [expr {$pmos_top - $pw / 2.0}] [lindex $pe 2]
+        set node_left $xc
+        set node_right $xc
+        for {set k 0} {$k <= $pnf} {incr k} {
+            set cx [contact_x $xc $pe_pitch $pnf $k]
+            if {$k % 2 == 0} {
+                via1 $cx $vdd_y
+            } else {
+                rect m1 [expr {$cx - 0.115}] [expr {$pmos_node - 0.15}] [expr {$cx + 0.115}] [expr {$pmos_top - $pw}]
+                set node_left [expr {min($node_left, $cx)}]
+                set node_right [expr {max($node_right, $cx)}]
+            }
+        }
+        lappend gate_stubs $xc [expr {$pmos_top - $pw / 2.0 + [lindex $pe 1]}] $pgate
+
+        # input PMOS
+        place mux_pi_$leg $xc [expr {$pin_bottom + $pw / 2.0}] [lindex $pi 2]
+        for {set k 0} {$k <= $pnf} {incr k} {
+            set cx [contact_x $xc $pi_pitch $pnf $k]
+            if {$k % 2 == 0} {
+                rect m1 [expr {$cx - 0.115}] [expr {$pin_bottom + $pw}] [expr {$cx + 0.115}] [expr {$pmos_node + 0.15}]
+                set node_left [expr {min($node_left, $cx)}]
+                set node_right [expr {max($node_right, $cx)}]
+            } else {
+                via1 $cx $pout_y
+            }
+        }
+        rect m1 [expr {$node_left - 0.115}] [expr {$pmos_node - 0.15}] [expr {$node_right + 0.115}] [expr {$pmos_node + 0.15}]
+        lappend in_stubs $xc [expr {$pin_bottom + $pw / 2.0 + [lindex $pi 1]}]
+
+        # NMOS at OUT
+        place mux_${upper}_$leg $xc [expr {$nin_top - $nw / 2.0}] [lindex $nu 2]
+        set node_left $xc
+        set node_right $xc
+        for {set k 0} {$k <= $nnf} {incr k} {
+            set cx [contact_x $xc $upper_pitch $nnf $k]
+            if {$k % 2 == 0} {
+                rect m1 [expr {$cx - 0.115}] [expr {$nmos_node - 0.15}] [expr {$cx + 0.115}] [expr {$nin_top - $nw}]
+                set node_left [expr {min($node_left, $cx)}]
+                set node_right [expr {max($node_right, $cx)}]
+            } else {
+                via1 $cx $nout_y
+            }
+        }
+        set upper_gate [expr {$nin_top - $nw / 2.0 + [lindex $nu 1]}]
+
+        # NMOS at VSS
+        place mux_${lower}_$leg $xc [expr {$nen_bottom + $nw / 2.0}] [lindex $nl 2]
+        for {set k 0} {$k <= $nnf} {incr k} {
+            set cx [contact_x $xc $lower_pitch $nnf $k]
+            if {$k % 2 == 0} {
+                via1 $cx $vss_y
+            } else {
+                rect m1 [expr {$cx - 0.115}] [expr {$nen_bottom + $nw}] [expr {$cx + 0.115}] [expr {$nmos_node + 0.15}]
+                set node_left [expr {min($node_left, $cx)}]
+                set node_right [expr {max($node_right, $cx)}]
+            }
+        }
+        rect m1 [expr {$node_left - 0.115}] [expr {$nmos_node - 0.15}] [expr {$node_right + 0.115}] [expr {$nmos_node + 0.15}]
+        set lower_gate [expr {$nen_bottom + $nw / 2.0 + [lindex $nl 1]}]
+
+        # NMOS gates
+        if {$order eq "input"} {
+            lappend in_stubs $xc $upper_gate
+            lappend gate_stubs $xc $lower_gate $ngate
+        } else {
+            set lane [expr {$x - 0.5}]
+            rect m1 [expr {$lane - 0.18}] [expr {$upper_gate - 0.115}] $xc [expr {$upper_gate + 0.115}]
+            lappend gate_stubs $lane [expr {$upper_gate + 0.115}] $ngate
+            lappend gate_stubs $xc $lower_gate $input
+        }
+
+        set x [expr {$x + $column + 1.0}]
+    }
+    return [list [expr {$x - 1.0}] $gate_stubs $in_stubs]
+}
+
+# S0 keeps the rails, rows and well of dl_stage, so it can take the left end
+# of the row. Its code tracks stop short of the right edge, because the first
+# stage's EN tracks start at the same heights.
+proc draw_dl_mux_stage {} {
+    # PRF bank at 2.0 times the PMOS and 1.6 times the NMOS width of a stage.
+    # Widths that do not split into fingers on the 10 nm grid are rounded per
+    # finger (PMOS p4 and p5, NMOS pb and p4), at most 0.14% off the schematic.
+    # leg  pmos_w  pmos_nf  nmos_w  nmos_nf  pmos_gate  nmos_gate
+    set prf_legs {
+        pb  11.0   4  3.70  4  BPB    BP
+        p0   2.0   1  0.67  1  ENPB0  ENP0
+        p1   4.0   1  1.34  1  ENPB1  ENP1
+        p2   8.0   1  2.69  1  ENPB2  ENP2
+        p3   8.0   2  2.69  2  ENPB3  ENP3
+        p4  10.67  3  3.58  3  ENPB4  ENP4
+        p5  10.67  6  4.30  5  ENPB5  ENP5
+    }
+    set loop_legs {
+        lb  11.0   2  4.62  2  BLB    BL
+        l0   1.0   1  0.42  1  ENLB0  ENL0
+        l1   2.0   1  0.84  1  ENLB1  ENL1
+        l2   4.0   1  1.68  1  ENLB2  ENL2
+        l3   4.0   2  1.68  2  ENLB3  ENL3
+        l4   8.0   2  3.36  2  ENLB4  ENL4
+        l5   8.0   4  3.36  4  ENLB5  ENL5
+    }
+    set top_tracks {BPB ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5 BLB ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5}
+    set bottom_tracks {T16 BP ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 BL ENL0 ENL1 ENL2 ENL3 ENL4 ENL5}
+
+    # ROWS
+    set pmos_top 0.0
+    set pmos_node [expr {$pmos_top - 11.5}]
+    set pin_bottom [expr {$pmos_node - 11.5}]
+    set in_bar [expr {$pin_bottom - 1.0}]
+    set nin_top [expr {$pin_bottom - 2.2}]
+    set nmos_node [expr {$nin_top - 5.12}]
+    set nen_bottom [expr {$nmos_node - 5.12}]
+    set vdd_y [expr {$pmos_top - 0.5}]
+    set pout_y [expr {$pin_bottom + 0.5}]
+    set nout_y [expr {$nin_top - 0.21}]
+    set vss_y [expr {$nen_bottom + 0.21}]
+    set rows [dict create pmos_top $pmos_top pmos_node $pmos_node pin_bottom $pin_bottom \
+        nin_top $nin_top nmos_node $nmos_node nen_bottom $nen_bottom \
+        vdd_y $vdd_y pout_y $pout_y nout_y $nout_y vss_y $vss_y]
+
+    # BANKS
+    load dl_mux_stage -quiet
+    set start 3.0
+    lassign [draw_mux_bank $prf_legs $start $rows input P] prf_right prf_stubs prf_in
+    set middle_tap [expr {$prf_right + 1.2}]
+    set loop_start [expr {$middle_tap + 1.7}]
+    lassign [draw_mux_bank $loop_legs $loop_start $rows enable T16] right loop_stubs loop_in
+    set width [expr {$right + 3.6}]
+
+    # CODE BUS
+    foreach name $top_tracks {
+        dict set track_y $name [expr {$pmos_top + 1.2 + 0.7 * [lsearch $top_tracks $name]}]
+    }
+    foreach name $bottom_tracks {
+        dict set track_y $name [expr {$nen_bottom - 1.2 - 0.7 * [lsearch $bottom_tracks $name]}]
+    }
+    dict for {name y} $track_y {
+        rect m2 0 [expr {$y - 0.18}] [expr {$width - 0.3}] [expr {$y + 0.18}]
+    }
+    foreach {sx sy name} [concat $prf_stubs $loop_stubs] {
+        set ty [dict get $track_y $name]
+        rect m1 [expr {$sx - 0.18}] [expr {min($sy, $ty)}] [expr {$sx + 0.18}] [expr {max($sy, $ty)}]
+        via1 $sx $ty
+    }
+
+    # INPUTS
+    set t16_x [expr {$right + 2.8}]
+    rect m1 $start [expr {$in_bar - 0.2}] $prf_right [expr {$in_bar + 0.2}]
+    rect m1 $loop_start [expr {$in_bar - 0.2}] [expr {$t16_x + 0.18}] [expr {$in_bar + 0.2}]
+    foreach {sx sy} [concat $prf_in $loop_in] {
+        rect m1 [expr {$sx - 0.15}] [expr {min($sy, $in_bar)}] [expr {$sx + 0.15}] [expr {max($sy, $in_bar)}]
+    }
+    set t16_y [dict get $track_y T16]
+    rect m1 [expr {$t16_x - 0.18}] $t16_y [expr {$t16_x + 0.18}] [expr {$in_bar + 0.2}]
+    via1 $t16_x $t16_y
+
+    # OUTPUT
+    set out_x [expr {$right + 0.8}]
+    rect m2 $start [expr {$pout_y - 0.4}] [expr {$out_x + 0.2}] [expr {$pout_y + 0.4}]
+    rect m2 $start [expr {$nout_y - 0.18}] [expr {$out_x + 0.2}] [expr {$nout_y + 0.18}]
+    rect m2 [expr {$out_x - 0.2}] [expr {$nout_y - 0.18}] [expr {$out_x + 0.2}] [expr {$pout_y + 0.4}]
+
+    # SUPPLY STRAPS
+    rect m2 0 [expr {$vdd_y - 0.4}] $width [expr {$vdd_y + 0.4}]
+    rect m2 0 [expr {$vss_y - 0.3}] $width [expr {$vss_y + 0.18}]
+
+    # TAPS
+    # A third column between the banks keeps every diffusion within the
+    # latch-up distance of a tap.
+    rect nwell 0 [expr {$pin_bottom - 0.6}] $width [expr {$pmos_top + 0.6}]
+    foreach x [list 1.5 $middle_tap [expr {$right + 1.8}]] {
+        tap nsd nsc $x [expr {$pin_bottom + 0.1}] [expr {$pmos_top - 0.1}] $vdd_y
+        tap psd psc $x [expr {$nen_bottom + 0.1}] [expr {$nin_top - 0.1}] $vss_y
+    }
+
+    # PORTS
+    dict for {name y} $track_y {
+        port_label $name m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
+    }
+    port_label P m1 $start [expr {$in_bar - 0.2}] [expr {$start + 0.4}] [expr {$in_bar + 0.2}]
+    port_label OUT m2 [expr {$out_x - 0.2}] [expr {$nout_y + 1.0}] [expr {$out_x + 0.2}] [expr {$nout_y + 1.4}]
+    port_label VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
+    port_label VSS m2 0.9 [expr {$vss_y - 0.3}] 1.2 [expr {$vss_y + 0.18}]
+
+    return [dict create width $width start $start in_y $in_bar out_x $out_x \
+        tracks $track_y vdd_y $vdd_y vss_y $vss_y]
+}
+
+# ROW
+
+# S0 takes the left end and the chain abuts it at the same rail heights, so
+# the straps and the well run through. S0's code tracks stop 0.3 um short of
+# the joint, which keeps them off the first stage's tracks.
+proc draw_dl_row {stage mux chain} {
+    set pitch [dict get $chain pitch]
+    set x0 [dict get $mux width]
+    set mux_out [dict get $mux out_x]
+    set in_y [dict get $stage in_y]
+    set out_y [dict get $stage out_y]
+    set pout_y [dict get $stage pout_y]
+    set bottom [dict get $stage bottom]
+    set vdd_y [dict get $stage vdd_y]
+    set vss_y [dict get $stage vss_y]
+    set taps {}
+    for {set k 0} {$k <= 16} {incr k} {
+        lappend taps [expr {$x0 + $k * $pitch + [dict get $stage out_x]}]
+    }
+
+    load dl_row -quiet
+    box values 0 0 0 0
+    getcell dl_mux_stage child 0 0
+    identify S0
+    box values [um $x0] 0 [um $x0] 0
+    getcell dl_chain child 0 0
+    identify CHAIN
+
+    # T0
+    # S0's OUT joins the chain's T0 wire. A second metal3 wire at the tap
+    # height feeds a T0 tap over the first dummy, drawn like the other sixteen.
+    set t0_x [lindex $taps 0]
+    via2 $mux_out $in_y
+    via2 $mux_out $out_y
+    rect m3 [expr {$mux_out - 0.2}] [expr {$in_y - 0.2}] [expr {$x0 + 0.4}] [expr {$in_y + 0.2}]
+    rect m3 [expr {$mux_out - 0.2}] [expr {$out_y - 0.2}] [expr {$t0_x + 0.2}] [expr {$out_y + 0.2}]
+    rect m3 [expr {$t0_x - 0.2}] $bottom [expr {$t0_x + 0.2}] [expr {$out_y + 0.2}]
+
+    # T16 RETURN
+    # The return runs on metal4 over the VDD strap, clear of the metal3 taps,
+    # and drops on metal3 at both ends: from S16's OUT above its tap, and onto
+    # S0's T16 track just left of S0's OUT.
+    set t16_x [lindex $taps 16]
+    set riser [expr {$mux_out - 0.95}]
+    set t16_y [dict get $mux tracks T16]
+    via2 $t16_x $pout_y
+    via2 $riser $t16_y
+    rect m3 [expr {$t16_x - 0.2}] $pout_y [expr {$t16_x + 0.2}] $vdd_y
+    rect m3 [expr {$riser - 0.2}] $t16_y [expr {$riser + 0.2}] $vdd_y
+    via3 $t16_x $vdd_y
+    via3 $riser $vdd_y
+    rect m4 [expr {$riser - 0.3}] [expr {$vdd_y - 0.3}] [expr {$t16_x + 0.3}] [expr {$vdd_y + 0.3}]
+
+    # PORTS
+    set mux_tracks [dict get $mux tracks]
+    set stage_tracks [dict get $stage tracks]
+    set start [dict get $mux start]
+    pin P m1 $start [expr {$in_y - 0.2}] [expr {$start + 0.4}] [expr {$in_y + 0.2}]
+    set k 0
+    foreach tx $taps {
+        pin T$k m3 [expr {$tx - 0.2}] $bottom [expr {$tx + 0.2}] [expr {$bottom + 0.4}]
+        incr k
+    }
+    foreach name {EN0 EN1 EN2 EN3 EN4 EN5 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5} {
+        set sides [dict get $stage_tracks $name]
+        set y [dict get $sides [lindex [dict keys $sides] 0]]
+        pin $name m2 [expr {$x0 + 0.9}] [expr {$y - 0.18}] [expr {$x0 + 1.2}] [expr {$y + 0.18}]
+    }
+    foreach name {ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5
+            ENL0 ENL1 ENL2 ENL3 ENL4 ENL5 ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5 BP BPB BL BLB} {
+        set y [dict get $mux_tracks $name]
+        pin $name m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
+    }
+    pin VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
+    pin VSS m2 0.9 [expr {$vss_y - 0.3}] 1.2 [expr {$vss_y + 0.18}]
+
+    return [dict create return_length [expr {$t16_x - $riser}]]
 }
 
 # MAIN
 
-draw_dl_stage
-load dl_stage
-select top cell
-expand
-gds write $build/dl_stage.gds
+set stage [draw_dl_stage]
+set mux [draw_dl_mux_stage]
+set chain [draw_dl_chain $stage]
+set row [draw_dl_row $stage $mux $chain]
+puts "TAP_PITCH [format %.3f [dict get $chain pitch]]"
+puts "TAP_LENGTH [format %.3f [dict get $chain tap_length]]"
+puts "RETURN_LENGTH [format %.3f [dict get $row return_length]]"
+foreach cell {dl_stage dl_mux_stage dl_chain dl_row} {
+    load $cell
+    select top cell
+    expand
+    puts "BBOX $cell [lmap value [box values] {magic::i2u $value}]"
+    gds write $build/$cell.gds
+}
 
 # DRC
-# The check runs on a flat copy, because each device cell alone has no tap
+# The check runs on flat copies, because each device cell alone has no tap
 # and reports latch-up and well errors that the stage resolves.
-flatten dl_stage_flat
-load dl_stage_flat
-select top cell
 drc style drc(full)
-drc check
-drc catchup
-puts "DRC_COUNT [drc list count total]"
-puts "DRC_WHY [drc listall why]"
+foreach cell {dl_stage dl_mux_stage dl_chain dl_row} {
+    flatten ${cell}_flat
+    load ${cell}_flat
+    select top cell
+    drc check
+    drc catchup
+    puts "DRC_COUNT $cell [drc list count total]"
+    puts "DRC_WHY $cell [drc listall why]"
+    load $cell
+}
 quit -noprompt

@@ -9,7 +9,7 @@ view.set_config("grid-visible", "false")
 view.load_layout(gds, True)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1400)
+view.save_image(png, 1800, 260)
 
 layout = view.cellview(0).layout()
 box = layout.top_cell().dbbox()

@@ -58,9 +58,9 @@ The pulse bench prints the supply energy of each block group, from one supply so
 
 The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22 in 127 s on this commit. All 8 cycles reach the load; the first is the smallest because the first pulse of a burst arrives at the pad about 60 to 70 ps wide against 100 to 170 ps for the rest.
 
-The layout has begun with one dl_stage, drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`). It has zero DRC errors in Magic and in signoff's DRC and matches the schematic in LVS (`signoff run` on a scratch analog configuration with `--only drc,lvs`), on 25.3 by 45.9 um, with 54 extracted devices (one per finger). The row of 17 stages is not drawn yet. The plot below is written by `make layout-png` (`layout/png.py`).
+The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators): S0 with its two banks, a dummy stage, S1 to S16 at a 25.27 um pitch, and a dummy stage, with the code bus along the row, T16 returned to S0 over 432 um of metal4, and every tap T0 to T16 brought out on metal3 at the stage pitch with the same 14.91 um wire. The row (`dl_row`, 501.8 by 57.1 um, 28,653 um2) has zero DRC errors in Magic and in signoff's DRC and matches `spice/dl_row.spice` in LVS, checked with `signoff run --only drc,lvs` on an analog configuration outside the project; code_drv stays schematic. It extracts to 1,094 transistors (one per finger, 578 after parallel fingers merge), against the plan's 800 for the line. Its wiring is about 40 fF on T1 to T15, 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carry, so the extracted line will be slower and T0 and T16 heavier; it is not in the benches yet. The plot below is written by `make layout-png` (`layout/png.py`).
 
-![One dl_stage as drawn](doc/layout_dl_stage.png)
+![The drawn delay line row](doc/layout_dl_row.png)
 
 The open problem of this cut is the speed of the combiner, gate and driver. The combiner passes no burst at code 28 or 32 at tt, so k_ring is taken at code 24. At ss_hot the burst is lost before the pad at the trimmed codes, so every trim and wake row that needs a pulse there is pending (four attempts are recorded in `doc/failures.md`). At ff_cold the nominal codes run near 5 GHz, where channel 2's burst breaks up. The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
 
@@ -85,11 +85,11 @@ Other targets: `make corners` (the pulse bench at every corner), `make trim CORN
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells; `cells.tcl` writes `xor2.sch`, `nand2.sch`, `nor2.sch` and `ring_buf.sch` |
-| `spice/` | delay_line, combiner and the macro `hazel_pulse` (with its body `hazel_pulse_blocks`, one supply pin per block group) |
+| `spice/` | delay_line, combiner, the drawn row's LVS schematic `dl_row` and the macro `hazel_pulse` (with its body `hazel_pulse_blocks`, one supply pin per block group) |
 | `rtl/`, `tb/` | `trim_search.sv` and its Icarus benches |
 | `benches/` | ngspice decks and their post-processing |
 | `meas/` | the spectral and pulse measurement, with `tests/meas` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
-| `layout/` | the Magic script of the delay line (one stage so far) and its plot script |
+| `layout/` | the Magic script of the delay line's row and its plot script |
 | `doc/` | design review table, design failures and the runs at the crossings of the supply and temperature ranges |
