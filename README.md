@@ -76,7 +76,7 @@ The tests (the measurement's own tests, the search-logic bench, and `signoff run
 
     make test
 
-On this machine (8 cores) the whole of CI took 1664 s in a clean clone on 2026-12-22 (commit 2951b8a), almost all of it in `signoff run` (1230 s for the rows, 402 s for the planted fault), which ended SIGNOFF OPEN. The wall times of the benches at tt in that run, eight at a time, were: pulse 312 s, wake 493 s, step 544 s, taps 196 s plus 126 to 174 s for each of the ten mismatch samples, rest 99 s, trim 911 s (two ngspice processes), standby 55 s (ff_cold at 80 C) and logic 31 s.
+On this machine (8 cores) the whole of CI took 1361 s in a clean clone on 2026-12-22 (commit 25071d1), almost all of it in `signoff run` (1046 s for the rows, 277 s for the planted fault), which ended SIGNOFF OPEN. The wall times of the benches at tt in that run, eight at a time, were: pulse 314 s, wake 463 s, step 453 s, taps 175 s plus 92 to 136 s for each of the ten mismatch samples, rest 67 s, trim 823 s (two ngspice processes), standby 48 s (ff_cold at 80 C) and logic 22 s. `make layout` (Magic, the whole row with its DRC) takes about 8 s and is not part of CI yet.
 
 Other targets: `make corners` (the pulse bench at every corner), `make trim CORNER=tt|ss_hot|ff_cold`, `make netlists`, `make signoff`. `make model` and `make datasheet` are not built yet and say so.
 
