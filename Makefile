@@ -47,13 +47,15 @@ trim: check-corner netlists
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: netlists
+test: netlists layout
 	tclsh tests/meas/run.tcl
 	tclsh benches/logic.tcl
 	signoff run $(CONFIG)
+	signoff run signoff/delay_line.toml
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/delay_line.toml
 
 # LAYOUT
 # The drawn row (dl_row, with its cells), by Magic in batch; the GDS stays in build/.

@@ -72,8 +72,8 @@ in ``signoff/pending``.
      - Legs are drawn with as few and as wide fingers as their width allows. The drawn row
        extracts to 1,094 transistors (the schematic's finger counts), 37% above the plan's
        800; fewer, wider fingers on the base and 32-unit legs would bring it down.
-     - ``make layout`` (row drawn, DRC and LVS clean); the extracted line is not in the
-       benches yet
+     - ``signoff/delay_line.toml`` (DRC, LVS, extraction and the extracted row's taps bench);
+       the macro's benches still run the schematic line
    * - R10
      - The bench table costs about 216 CPU-minutes with fault reruns.
      - medium

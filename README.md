@@ -58,7 +58,7 @@ The pulse bench prints the supply energy of each block group, from one supply so
 
 The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22 in 127 s on this commit. All 8 cycles reach the load; the first is the smallest because the first pulse of a burst arrives at the pad about 60 to 70 ps wide against 100 to 170 ps for the rest.
 
-The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators): S0 with its two banks, a dummy stage, S1 to S16 at a 25.27 um pitch, and a dummy stage, with the code bus along the row, T16 returned to S0 over 432 um of metal4, and every tap T0 to T16 brought out on metal3 at the stage pitch with the same 14.91 um wire. The row (`dl_row`, 501.8 by 57.1 um, 28,653 um2) has zero DRC errors in Magic and in signoff's DRC and matches `spice/dl_row.spice` in LVS, checked with `signoff run --only drc,lvs` on an analog configuration outside the project; code_drv stays schematic. It extracts to 1,094 transistors (one per finger, 578 after parallel fingers merge), against the plan's 800 for the line. Its wiring is about 40 fF on T1 to T15, 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carry, so the extracted line will be slower and T0 and T16 heavier; it is not in the benches yet. The plot below is written by `make layout-png` (`layout/png.py`).
+The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators): S0 with its two banks, a dummy stage, S1 to S16 at a 25.27 um pitch, and a dummy stage, with the code bus along the row, T16 returned to S0 over 432 um of metal4, and every tap T0 to T16 brought out on metal3 at the stage pitch with the same 14.91 um wire. The row (`dl_row`, 501.8 by 57.1 um, 28,653 um2) is judged by `signoff/delay_line.toml`, of kind analog, in CI: zero DRC errors, an LVS match against `spice/dl_row.spice`, and its extracted netlist in the taps bench (`benches/taps_row.cir`, with code_drv and the combiner as schematic). A leg drawn with a finger too few is planted as a fault and LVS refuses it. It extracts to 1,094 transistors (one per finger, 578 after parallel fingers merge), against the plan's 800 for the line. Its wiring is about 40 fF on T1 to T15, 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carry, so the extracted row's tap intervals at T0 and T16 run long (18.5 to 21.4% against the 5% row at every corner, pending). The macro's benches still run the schematic line. The plot below is written by `make layout-png` (`layout/png.py`).
 
 ![The drawn delay line row](doc/layout_dl_row.png)
 
@@ -76,7 +76,7 @@ The tests (the measurement's own tests, the search-logic bench, and `signoff run
 
     make test
 
-On this machine (8 cores) the whole of CI took 1361 s in a clean clone on 2026-12-22 (commit 25071d1), almost all of it in `signoff run` (1046 s for the rows, 277 s for the planted fault), which ended SIGNOFF OPEN. The wall times of the benches at tt in that run, eight at a time, were: pulse 314 s, wake 463 s, step 453 s, taps 175 s plus 92 to 136 s for each of the ten mismatch samples, rest 67 s, trim 823 s (two ngspice processes), standby 48 s (ff_cold at 80 C) and logic 22 s. `make layout` (Magic, the whole row with its DRC) takes about 8 s and is not part of CI yet.
+On this machine (8 cores) the whole of CI took 1361 s in a clean clone on 2026-12-22 (commit 25071d1), almost all of it in `signoff run` (1046 s for the rows, 277 s for the planted fault), which ended SIGNOFF OPEN. The wall times of the benches at tt in that run, eight at a time, were: pulse 314 s, wake 463 s, step 453 s, taps 175 s plus 92 to 136 s for each of the ten mismatch samples, rest 67 s, trim 823 s (two ngspice processes), standby 48 s (ff_cold at 80 C) and logic 22 s. `make layout` (Magic, the whole row with its DRC) takes about 8 s.
 
 Other targets: `make corners` (the pulse bench at every corner), `make trim CORNER=tt|ss_hot|ff_cold`, `make netlists`, `make signoff`. `make model` and `make datasheet` are not built yet and say so.
 

@@ -81,3 +81,7 @@ The cause is the one of the ss_hot case, a chain whose stages take a large share
 ## Channel 2 with mismatch at tt
 
 The pulse bench with six fixed-seed mismatch samples at tt (`signoff sim signoff/hazel_pulse.toml pulse --corner tt --samples 6`) gives 16 edges on channel 1 in every sample, but channel 2 (code 24) gives 14 edges in one sample and in another a load spectrum with no main lobe above 2 GHz. The nominal run gives 16 on both. The burst's margin at tt is small (code 26 loses pulses at pgate, and the xor2 core PMOS width is a narrow choice), so mismatch in the tree or the gate moves the first pulse of a group below what the predriver passes. No row runs the pulse bench with mismatch, so this does not show in CI. It is the same open point as the speed at ss_hot and will be taken up with it.
+
+## Extracted row: T0 and T16 heavier than the other taps
+
+The first extraction of the drawn row (signoff/delay_line.toml, capacitance only) gives about 40 fF of wiring on T1 to T15, but 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carry. T0 carries S0's output strap across both of its banks, about 44 um, and T16 the 432 um return wire to S0. The taps bench on the extracted row gives 18.5 to 21.4% at every corner against the 5% row. The fix is in the drawing: S0's banks interleaved or stacked so that its output strap is as short as a stage's, and a return path for T16 that loads it like a tap, for example a matched dummy load on every other tap or S0 placed at the middle of a folded row. Still open.
