@@ -84,4 +84,4 @@ The pulse bench with six fixed-seed mismatch samples at tt (`signoff sim signoff
 
 ## Extracted row: T0 and T16 heavier than the other taps
 
-The first extraction of the drawn row (signoff/delay_line.toml, capacitance only) gives about 40 fF of wiring on T1 to T15, but 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carry. T0 carries S0's output strap across both of its banks, about 44 um, and T16 the 432 um return wire to S0. The taps bench on the extracted row gives 18.5 to 21.4% at every corner against the 5% row. The fix is in the drawing: S0's banks interleaved or stacked so that its output strap is as short as a stage's, and a return path for T16 that loads it like a tap, for example a matched dummy load on every other tap or S0 placed at the middle of a folded row. Still open.
+The first extraction of the drawn row (signoff/delay_line.toml, capacitance only) gives about 40 fF of wiring on T1 to T15, but 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carry. T0 carries S0's output strap across both of its banks, about 44 um, and T16 the 432 um return wire to S0. The taps bench on the extracted row gives 18.5 to 21.4% at every corner against the 5% row. The fix is in the drawing: S0's banks interleaved or stacked so that its output strap is as short as a stage's, and a shorter return path for T16, for example a folded row with S0 next to S16. Still open.
