@@ -66,17 +66,17 @@ The open problem of this cut is the speed of the combiner, gate and driver. The 
 
 ## Use
 
-The project needs the machine's EDA tools (xschem, ngspice, Icarus Verilog, tclsh) with the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list. gnuplot is needed for the plots of `make typ`; CI installs it with apt where it is missing.
+The project needs the machine's EDA tools (xschem, ngspice, Icarus Verilog, Magic, tclsh) with the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list. gnuplot is needed for the plots of `make typ`; CI installs it with apt where it is missing.
 
 One pulse at typical, with its figures and a PNG of the pulse and its spectrum in `build/typ/ch2/`:
 
     make typ CH=2
 
-The tests (the measurement's own tests, the search-logic bench, and `signoff run` on `signoff/hazel_pulse.toml`):
+The tests (the measurement's own tests, the search-logic bench, the layout, and `signoff run` on `signoff/hazel_pulse.toml` and `signoff/delay_line.toml`):
 
     make test
 
-On this machine (8 cores) the whole of CI took 1361 s in a clean clone on 2026-12-22 (commit 25071d1), almost all of it in `signoff run` (1046 s for the rows, 277 s for the planted fault), which ended SIGNOFF OPEN. The wall times of the benches at tt in that run, eight at a time, were: pulse 314 s, wake 463 s, step 453 s, taps 175 s plus 92 to 136 s for each of the ten mismatch samples, rest 67 s, trim 823 s (two ngspice processes), standby 48 s (ff_cold at 80 C) and logic 22 s. `make layout` (Magic, the whole row with its DRC) takes about 8 s.
+On this machine (8 cores) the whole of CI took 1532 s in a clean clone on 2026-12-22 (commit 88ef140), almost all of it in `signoff run`: 931 s for the rows and 300 s for the planted fault of `signoff/hazel_pulse.toml`, then about 290 s for `signoff/delay_line.toml` (DRC, LVS, extraction, the taps bench on the extracted row and the layout fault). Both ended SIGNOFF OPEN. The wall times of the benches at tt in the run before it (commit 25071d1), eight at a time, were: pulse 314 s, wake 463 s, step 453 s, taps 175 s plus 92 to 136 s for each of the ten mismatch samples, rest 67 s, trim 823 s (two ngspice processes), standby 48 s (ff_cold at 80 C) and logic 22 s. `make layout` (Magic, the whole row with its DRC) takes about 8 s.
 
 Other targets: `make corners` (the pulse bench at every corner), `make trim CORNER=tt|ss_hot|ff_cold`, `make netlists`, `make signoff`. `make model` and `make datasheet` are not built yet and say so.
 
