@@ -36,80 +36,6 @@ Xcomb T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 Y VDD 0 combiner
 Xring T16 RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
-.control
-set code_ch1 = 18
-set code_ch2 = 24
-save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
-foreach code $code_ch1 $code_ch2
-  alterparam code = $code
-  reset
-  tran 2p 16n
-  let half = v(vdd)[0] / 2
-
-* Both PRF edges, so every stage is timed in both directions. An
-* interval takes the direction of the edge at its later tap, and odd taps
-* rise after a rising PRF edge because every stage inverts.
-  let rise = vector(32)
-  let fall = vector(32)
-  let nrise = 0
-  let nfall = 0
-  foreach edge 1 2
-    meas tran tp when v(t0)=$&half cross=$edge
-    let k = 1
-    foreach tap t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-      meas tran tn when v($tap)=$&half cross=$edge
-      let interval = tn - tp
-      let direction = k - 2 * floor(k / 2)
-      if $edge = 2
-        let direction = 1 - direction
-      end
-      if direction = 1
-        let rise[nrise] = interval
-        let nrise = nrise + 1
-      else
-        let fall[nfall] = interval
-        let nfall = nfall + 1
-      end
-      let tp = tn
-      let k = k + 1
-    end
-  end
-
-  let mean_rise = 0
-  let mean_fall = 0
-  let k = 0
-  while k < nrise
-    let mean_rise = mean_rise + rise[k] / nrise
-    let k = k + 1
-  end
-  let k = 0
-  while k < nfall
-    let mean_fall = mean_fall + fall[k] / nfall
-    let k = k + 1
-  end
-  let worst = 0
-  let k = 0
-  while k < nrise
-    let dev = 100 * abs(rise[k] - mean_rise) / mean_rise
-    if dev > worst
-      let worst = dev
-    end
-    let k = k + 1
-  end
-  let k = 0
-  while k < nfall
-    let dev = 100 * abs(fall[k] - mean_fall) / mean_fall
-    if dev > worst
-      let worst = dev
-    end
-    let k = k + 1
-  end
-  let rise_ps = mean_rise * 1e12
-  let fall_ps = mean_fall * 1e12
-  echo "# code $code"
-  echo "td_rise_ps = $&rise_ps"
-  echo "td_fall_ps = $&fall_ps"
-  echo "mismatch_pct = $&worst"
-end
-.endc
+* Tap intervals at codes 18 and 24, shared with the other taps bench.
+.include $ROOT/benches/taps_intervals.inc
 .end
