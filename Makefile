@@ -35,7 +35,8 @@ check-ch:
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not a corner: use one of $(CORNERS)"; exit 2;; esac
 
-typ: check-ch netlists
+typ: check-ch netlists layout
+	signoff extract signoff/delay_line.toml dl_row
 	tclsh benches/typ.tcl $(CH)
 
 corners: netlists

@@ -1,9 +1,9 @@
 * taps_row: tap intervals at the nominal codes on the drawn row, with code_drv and the combiner as schematic
-.param code=18
+.param code=21
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
-Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 7.9n 40n)
+Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 5.4n 11n)
 Rp p_s P 50
 Vring ring_s 0 0
 Rring ring_s RING 50
@@ -31,11 +31,11 @@ Rc5 c5 CODE5 50
 .include $ROOT/spice/combiner.spice
 
 Xdrv CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RING STBY EN0 EN1 EN2 EN3 EN4 EN5 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5 ENL0 ENL1 ENL2 ENL3 ENL4 ENL5 ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5 BP BPB BL BLB VDD 0 code_drv
-Xline P T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 EN0 EN1 EN2 EN3 EN4 EN5 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5 ENL0 ENL1 ENL2 ENL3 ENL4 ENL5 ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5 BP BPB BL BLB VDD 0 dl_row
+Xline P T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 RET EN0 EN1 EN2 EN3 EN4 EN5 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5 ENL0 ENL1 ENL2 ENL3 ENL4 ENL5 ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5 BP BPB BL BLB VDD 0 dl_row
 Xcomb T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 Y VDD 0 combiner
-Xring T16 RING RING_CLK VDD 0 ring_buf
+Xring RET RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
-* Tap intervals at codes 18 and 24, shared with the other taps bench.
+* Tap intervals at codes 21 and 27, shared with the other taps bench.
 .include $ROOT/benches/taps_intervals.inc
 .end

@@ -16,12 +16,14 @@ proc fail {message} {
 }
 
 # DESIGN CONSTANTS
-# k_ring = 17 f_ring / fc at code k_ring_code, printed by
+# k_ring = ring_stages f_ring / fc at code k_ring_code, printed by
 # `tclsh benches/trim.tcl --calibrate` in the bench's signoff environment at
-# tt, and held for every corner and code. It is taken at code 24, not 32,
-# because the combiner passes no burst at code 32 at tt.
-set k_ring 0.976
-set k_ring_code 24
+# tt, and held for every corner and code. It is taken at channel 2's
+# nominal code rather than at code 32, where the schematic line ran near
+# 4.6 GHz and the combiner passed no burst.
+set k_ring 0.957
+set k_ring_code 27
+set ring_stages 19                      ;# S0 to S18 in ring mode
 set window 256                          ;# reference cycles
 set fref 10.0e6
 set goal_hz {1 3.5e9 2 4.0e9}
@@ -189,7 +191,7 @@ proc clock_edges {raw node} {
 }
 
 proc period_guess {code} {
-    global ring_hz base_units slow_td32
+    global ring_hz base_units slow_td32 ring_stages
     set nearest -1
     foreach known [dict keys $ring_hz] {
         if {$nearest < 0 || abs($known - $code) < abs($nearest - $code)} {
@@ -197,7 +199,7 @@ proc period_guess {code} {
         }
     }
     if {$nearest < 0} {
-        return [expr {34.0 * $slow_td32 * ($base_units + 32.0) / ($base_units + $code)}]
+        return [expr {2.0 * $ring_stages * $slow_td32 * ($base_units + 32.0) / ($base_units + $code)}]
     }
     return [expr {($base_units + $nearest) / (($base_units + $code) * [dict get $ring_hz $nearest])}]
 }
@@ -428,9 +430,9 @@ proc measure_ring {code table} {
 # CHANNEL
 
 proc trim_channel {channel} {
-    global goal_hz k_ring window fref work ring_hz ring_starts runs
+    global goal_hz k_ring window fref work ring_hz ring_starts runs ring_stages
     set goal [dict get $goal_hz $channel]
-    set target [expr {int(round($goal * $window * $k_ring / (17 * 4 * $fref)))}]
+    set target [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
     set table [file join $work ring.tbl]
     close [open $table w]
     puts "channel $channel: target $target counts for [expr {$goal / 1e9}] GHz"
@@ -497,14 +499,14 @@ proc trim_channel {channel} {
 # The ring and the pulse at k_ring_code, side by side.
 
 proc calibrate {} {
-    global ring_hz ring_periods ring_settle runs k_ring_code
+    global ring_hz ring_periods ring_settle runs k_ring_code ring_stages
     set started [start_pulse $k_ring_code]
     set ring [ring_run $k_ring_code 0 $ring_periods]
     set pulse [finish_pulse $started]
     if {[dict exists $pulse error]} {
         fail "pulse code $k_ring_code: [dict get $pulse error]"
     }
-    set ratio [expr {17.0 * [dict get $ring hz] / [dict get $pulse fc]}]
+    set ratio [expr {$ring_stages * [dict get $ring hz] / [dict get $pulse fc]}]
     puts [format "# ring code $k_ring_code: period spread %.3f%% over %d periods after %d settling" \
         [expr {100 * [dict get $ring spread]}] $ring_periods $ring_settle]
     puts [format "f_ring_mhz = %.4f" [expr {1e-6 * [dict get $ring hz]}]]
@@ -588,7 +590,7 @@ dict for {channel result} $results {
     set code [dict get $result code]
     set goal [dict get $result goal]
     set fc [dict get $result pulse fc]
-    set predicted [expr {17.0 * [dict get $result ring_hz $code] / $k_ring}]
+    set predicted [expr {$ring_stages * [dict get $result ring_hz $code] / $k_ring}]
     set error [expr {100.0 * ($predicted - $fc) / $fc}]
     if {$ring_error eq "" || abs($error) > abs($ring_error)} {
         set ring_error $error

@@ -23,12 +23,18 @@ foreach tool {ngspice gnuplot} {
     }
 }
 
+set extracted [file join $root build extracted dl_row.spice]
+if {![file readable $extracted]} {
+    fail "no extracted row at $extracted (make typ extracts it)"
+}
+
 set work [file join $root build typ ch$channel]
 file delete -force $work
 file mkdir $work
 
 # DECK
-# The signoff deck with the kit's typical corner in front and one channel.
+# The signoff deck with the kit's typical corner in front, the extracted row
+# and one channel.
 set handle [open [file join $root benches pulse.cir]]
 set body [read $handle]
 close $handle
@@ -46,9 +52,8 @@ puts $deck ".param vdd=1.8"
 foreach netlist [lsort [glob -directory [file join $root build netlists] *.spice]] {
     puts $deck ".include $netlist"
 }
-foreach level {delay_line combiner} {
-    puts $deck ".include [file join $root spice $level.spice]"
-}
+puts $deck ".include [file join $root build extracted dl_row.spice]"
+puts $deck ".include [file join $root spice combiner.spice]
 puts -nonewline $deck $body
 close $deck
 

@@ -114,15 +114,18 @@ proc tap {diffusion contact x bottom top strap} {
 # an input device, so OUT gets the fewest drain contacts, as the schematic's
 # ad and pd assume.
 proc draw_dl_stage {} {
+    # Each leg has the fewest fingers that fit the rows, at most 11.0 um of
+    # PMOS and 4.62 um of NMOS a finger. Leg 5's PMOS is rounded to 10.67 um
+    # a finger, 0.03% over the schematic.
     # leg  pmos_w  nmos_w  nf  pmos_gate  nmos_gate
     set legs {
-        b  11.0  4.62  2  {EN1 ENB1}  VDD
-        0   1.0  0.42  1  ENB0  EN0
-        1   2.0  0.84  1  ENB1  EN1
-        2   4.0  1.68  1  ENB2  EN2
-        3   4.0  1.68  2  ENB3  EN3
-        4   8.0  3.36  2  ENB4  EN4
-        5   8.0  3.36  4  ENB5  EN5
+        b  11.0   4.62  2  {EN1 ENB1}  VDD
+        0   1.0   0.42  1  ENB0  EN0
+        1   2.0   0.84  1  ENB1  EN1
+        2   4.0   1.68  1  ENB2  EN2
+        3   8.0   3.36  1  ENB3  EN3
+        4   8.0   3.36  2  ENB4  EN4
+        5  10.67  4.48  3  ENB5  EN5
     }
     set top_tracks {EN1 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5}
     set bottom_tracks {EN0 EN1 EN2 EN3 EN4 EN5}
@@ -308,17 +311,18 @@ proc draw_dl_stage {} {
 
 # CHAIN
 
-# A dummy stage at each end, so S1 to S16 all have a stage on both sides.
-# The row starts at x = 0 and S0 is placed to its left one level up. The
-# stage's tracks, straps and well run edge to edge, so abutted copies share
-# them and no bus is drawn here.
+# A dummy stage on the left, so S1 to S16 all have a stage on both sides.
+# S17 and S18 follow T16 and drive the loop's return (RET), so T16 carries a
+# stage input and a tap wire like every other tap, and the long return hangs
+# on S18 instead. The row starts at x = 0 and S0 is placed to its left one
+# level up. The stage's tracks, straps and well run edge to edge, so abutted
+# copies share them and no bus is drawn here.
 proc draw_dl_chain {stage} {
     foreach key {width start in_y out_x out_y nin_top tracks vdd_y vss_y bottom} {
         set $key [dict get $stage $key]
     }
     set names [list D0]
-    for {set k 1} {$k <= 16} {incr k} {lappend names S$k}
-    lappend names D17
+    for {set k 1} {$k <= 18} {incr k} {lappend names S$k}
 
     load dl_chain -quiet
     set k 0
@@ -334,17 +338,17 @@ proc draw_dl_chain {stage} {
     # OUT leaves on metal2 at the height of the input bar and drops onto the
     # next stage's bar just inside its left edge.
     set in_via [expr {$start + 0.5}]
-    for {set k 1} {$k < 16} {incr k} {
+    for {set k 1} {$k < 18} {incr k} {
         set x [expr {$k * $width}]
         set next [expr {$x + $width}]
         rect m2 [expr {$x + $out_x - 0.2}] [expr {$in_y - 0.15}] [expr {$next + $in_via}] [expr {$in_y + 0.15}]
         via1 [expr {$next + $in_via}] $in_y
     }
 
-    # DUMMY INPUTS
+    # DUMMY INPUT
     # The substrate tap column at x = 2.6 is already on VSS, so it is carried
     # up in metal1 to the input bar.
-    foreach k {0 17} {
+    foreach k {0} {
         set x [expr {$k * $width}]
         rect m1 [expr {$x + 2.42}] [expr {$nin_top - 0.2}] [expr {$x + 2.78}] [expr {$in_y + 0.2}]
         rect m1 [expr {$x + 2.42}] [expr {$in_y - 0.2}] [expr {$x + $start + 0.4}] [expr {$in_y + 0.2}]
@@ -375,6 +379,8 @@ proc draw_dl_chain {stage} {
         set tx [expr {$k * $width + $out_x}]
         port_label T$k m3 [expr {$tx - 0.2}] $bottom [expr {$tx + 0.2}] [expr {$bottom + 0.4}]
     }
+    set ret_x [expr {18 * $width + $out_x}]
+    pin RET m2 [expr {$ret_x - 0.2}] [expr {$out_y + 1.0}] [expr {$ret_x + 0.2}] [expr {$out_y + 1.4}]
     foreach name {EN0 EN1 EN2 EN3 EN4 EN5 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5} {
         set sides [dict get $tracks $name]
         set y [dict get $sides [lindex [dict keys $sides] 0]]
@@ -383,7 +389,7 @@ proc draw_dl_chain {stage} {
     port_label VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
     port_label VSS m2 0.9 [expr {$vss_y - 0.3}] 1.2 [expr {$vss_y + 0.18}]
 
-    return [dict create pitch $width tap_length [expr {$out_y - $bottom}]]
+    return [dict create pitch $width tap_length [expr {$out_y - $bottom}] ret_x $ret_x]
 }
 
 # S0
@@ -499,8 +505,10 @@ proc draw_mux_bank {legs x rows order input} {
 # stage's EN tracks start at the same heights.
 proc draw_dl_mux_stage {} {
     # PRF bank at 2.0 times the PMOS and 1.6 times the NMOS width of a stage.
+    # Every leg has the fewest fingers that fit the rows, as in dl_stage.
     # Widths that do not split into fingers on the 10 nm grid are rounded per
-    # finger (PMOS p4 and p5, NMOS pb and p4), at most 0.14% off the schematic.
+    # finger (PMOS p4, p5 and l5, NMOS pb and p4), at most 0.14% off the
+    # schematic.
     # leg  pmos_w  pmos_nf  nmos_w  nmos_nf  pmos_gate  nmos_gate
     set prf_legs {
         pb  11.0   4  3.70  4  BPB    BP
@@ -516,9 +524,9 @@ proc draw_dl_mux_stage {} {
         l0   1.0   1  0.42  1  ENLB0  ENL0
         l1   2.0   1  0.84  1  ENLB1  ENL1
         l2   4.0   1  1.68  1  ENLB2  ENL2
-        l3   4.0   2  1.68  2  ENLB3  ENL3
+        l3   8.0   1  3.36  1  ENLB3  ENL3
         l4   8.0   2  3.36  2  ENLB4  ENL4
-        l5   8.0   4  3.36  4  ENLB5  ENL5
+        l5  10.67  3  4.48  3  ENLB5  ENL5
     }
     set top_tracks {BPB ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5 BLB ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5}
     set bottom_tracks {T16 BP ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 BL ENL0 ENL1 ENL2 ENL3 ENL4 ENL5}
@@ -645,20 +653,20 @@ proc draw_dl_row {stage mux chain} {
     rect m3 [expr {$mux_out - 0.2}] [expr {$out_y - 0.2}] [expr {$t0_x + 0.2}] [expr {$out_y + 0.2}]
     rect m3 [expr {$t0_x - 0.2}] $bottom [expr {$t0_x + 0.2}] [expr {$out_y + 0.2}]
 
-    # T16 RETURN
+    # RETURN
     # The return runs on metal4 over the VDD strap, clear of the metal3 taps,
-    # and drops on metal3 at both ends: from S16's OUT above its tap, and onto
-    # S0's T16 track just left of S0's OUT.
-    set t16_x [lindex $taps 16]
+    # and drops on metal3 at both ends: from S18's OUT, and onto S0's loop
+    # input track just left of S0's OUT.
+    set ret_x [expr {$x0 + [dict get $chain ret_x]}]
     set riser [expr {$mux_out - 0.95}]
-    set t16_y [dict get $mux tracks T16]
-    via2 $t16_x $pout_y
-    via2 $riser $t16_y
-    rect m3 [expr {$t16_x - 0.2}] $pout_y [expr {$t16_x + 0.2}] $vdd_y
-    rect m3 [expr {$riser - 0.2}] $t16_y [expr {$riser + 0.2}] $vdd_y
-    via3 $t16_x $vdd_y
+    set loop_y [dict get $mux tracks T16]
+    via2 $ret_x $pout_y
+    via2 $riser $loop_y
+    rect m3 [expr {$ret_x - 0.2}] $pout_y [expr {$ret_x + 0.2}] $vdd_y
+    rect m3 [expr {$riser - 0.2}] $loop_y [expr {$riser + 0.2}] $vdd_y
+    via3 $ret_x $vdd_y
     via3 $riser $vdd_y
-    rect m4 [expr {$riser - 0.3}] [expr {$vdd_y - 0.3}] [expr {$t16_x + 0.3}] [expr {$vdd_y + 0.3}]
+    rect m4 [expr {$riser - 0.3}] [expr {$vdd_y - 0.3}] [expr {$ret_x + 0.3}] [expr {$vdd_y + 0.3}]
 
     # PORTS
     set mux_tracks [dict get $mux tracks]
@@ -680,10 +688,12 @@ proc draw_dl_row {stage mux chain} {
         set y [dict get $mux_tracks $name]
         pin $name m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
     }
+    set y [dict get $mux_tracks T16]
+    pin RET m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
     pin VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
     pin VSS m2 0.9 [expr {$vss_y - 0.3}] 1.2 [expr {$vss_y + 0.18}]
 
-    return [dict create return_length [expr {$t16_x - $riser}]]
+    return [dict create return_length [expr {$ret_x - $riser}]]
 }
 
 # MAIN

@@ -11,7 +11,7 @@ Xcore PRF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RING STBY OUT RING_CLK VDD VDD VDD
 Xrx PRF STBY P PU VDD_REST VSS prf_in
 
 * DELAY LINE
-Xline P RING STBY CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 VDD_LINE VSS delay_line
+Xline P RING STBY CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 RET VDD_LINE VSS delay_line
 
 * COMBINER AND GATE
 Xcomb T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 BURST VDD_COMB VSS combiner
@@ -21,7 +21,7 @@ Xgate P PU BURST STBY RING G VDD_COMB VSS gate_and
 Xdrv G STBY OUT VDD_DRV VSS pad_driver
 
 * RING CLOCK
-Xring T16 RING RING_CLK VDD_REST VSS ring_buf
+Xring RET RING RING_CLK VDD_REST VSS ring_buf
 
 * WIRE ESTIMATES
 * The tree's root sits beside gate_and, and the driver at the pad.
@@ -29,4 +29,15 @@ Cw_burst BURST VSS 5f
 Cw_g G VSS 20f
 Cw_pu PU VSS 10f
 
+.ends
+
+* The drawn row and its schematic code driver. RET is the loop's return at
+* S0, where ring_buf also sits.
+.subckt delay_line P RING STBY CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 RET VDD VSS
+Xdrv CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RING STBY EN0 EN1 EN2 EN3 EN4 EN5 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5
++ ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5 ENL0 ENL1 ENL2 ENL3 ENL4 ENL5
++ ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5 BP BPB BL BLB VDD VSS code_drv
+Xrow P T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 RET EN0 EN1 EN2 EN3 EN4 EN5
++ ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5
++ ENL0 ENL1 ENL2 ENL3 ENL4 ENL5 ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5 BP BPB BL BLB VDD VSS dl_row
 .ends

@@ -37,24 +37,24 @@ C {devices/ipin.sym} -400 1740 0 0 {name=p30 lab=BL}
 C {devices/ipin.sym} -400 1800 0 0 {name=p31 lab=BLB}
 C {devices/iopin.sym} -400 1860 0 0 {name=p32 lab=VDD}
 C {devices/iopin.sym} -400 1920 0 0 {name=p33 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPE_pb L=0.4 W=44.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPE_pb L=0.4 W=44.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l35 lab=ppb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l36 lab=BPB}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l37 lab=VDD}
 T {base leg switched by mode} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPI_pb L=0.15 W=44.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPI_pb L=0.15 W=44.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l38 lab=ppb}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l39 lab=OUT}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l40 lab=P}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l41 lab=VDD}
 T {PRF bank: dl_stage legs at 2.0x PMOS and 1.6x NMOS, so T0 has the edge of a tap despite the idle loop bank} 340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNI_pb L=0.15 W=14.78 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNI_pb L=0.15 W=14.78 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l42 lab=OUT}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l43 lab=npb}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l44 lab=P}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNE_pb L=0.4 W=14.78 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNE_pb L=0.4 W=14.78 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l46 lab=npb}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l48 lab=BP}
@@ -139,42 +139,42 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l110 lab=np3}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l112 lab=ENP3}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l113 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPE_p4 L=0.4 W=32.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPE_p4 L=0.4 W=32.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l114 lab=VDD}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l115 lab=pp4}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l116 lab=ENPB4}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l117 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPI_p4 L=0.15 W=32.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPI_p4 L=0.15 W=32.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l118 lab=pp4}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l119 lab=OUT}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l120 lab=P}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l121 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNI_p4 L=0.15 W=10.75 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNI_p4 L=0.15 W=10.75 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l122 lab=OUT}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l123 lab=np4}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l124 lab=P}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l125 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNE_p4 L=0.4 W=10.75 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNE_p4 L=0.4 W=10.75 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l126 lab=np4}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l128 lab=ENP4}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l129 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPE_p5 L=0.4 W=64.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPE_p5 L=0.4 W=64.0 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l130 lab=VDD}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l131 lab=pp5}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l132 lab=ENPB5}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l133 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MPI_p5 L=0.15 W=64.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MPI_p5 L=0.15 W=64.0 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l134 lab=pp5}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l135 lab=OUT}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l136 lab=P}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l137 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNI_p5 L=0.15 W=21.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNI_p5 L=0.15 W=21.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l138 lab=OUT}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l139 lab=np5}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l140 lab=P}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MNE_p5 L=0.4 W=21.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MNE_p5 L=0.4 W=21.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 770 0 0 {name=l142 lab=np5}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l144 lab=ENP5}
@@ -261,22 +261,22 @@ C {devices/lab_pin.sym} 320 1370 0 0 {name=l206 lab=OUT}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=l207 lab=nl2}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l208 lab=ENL2}
 C {devices/lab_pin.sym} 320 1400 0 0 {name=l209 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPE_l3 L=0.4 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPE_l3 L=0.4 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l210 lab=VDD}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l211 lab=pl3}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l212 lab=ENLB3}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l213 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MPI_l3 L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MPI_l3 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1370 0 0 {name=l214 lab=pl3}
 C {devices/lab_pin.sym} 920 1430 0 0 {name=l215 lab=OUT}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l216 lab=T16}
 C {devices/lab_pin.sym} 920 1400 0 0 {name=l217 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MNI_l3 L=0.15 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MNI_l3 L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1370 0 0 {name=l218 lab=nl3}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l220 lab=T16}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l221 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=MNE_l3 L=0.4 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=MNE_l3 L=0.4 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1370 0 0 {name=l222 lab=OUT}
 C {devices/lab_pin.sym} 1520 1430 0 0 {name=l223 lab=nl3}
 C {devices/lab_pin.sym} 1480 1400 0 0 {name=l224 lab=ENL3}
@@ -301,22 +301,22 @@ C {devices/lab_pin.sym} 920 1570 0 0 {name=l238 lab=OUT}
 C {devices/lab_pin.sym} 920 1630 0 0 {name=l239 lab=nl4}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l240 lab=ENL4}
 C {devices/lab_pin.sym} 920 1600 0 0 {name=l241 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MPE_l5 L=0.4 W=32.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MPE_l5 L=0.4 W=32.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l242 lab=VDD}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l243 lab=pl5}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l244 lab=ENLB5}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l245 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MPI_l5 L=0.15 W=32.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MPI_l5 L=0.15 W=32.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1570 0 0 {name=l246 lab=pl5}
 C {devices/lab_pin.sym} 1520 1630 0 0 {name=l247 lab=OUT}
 C {devices/lab_pin.sym} 1480 1600 0 0 {name=l248 lab=T16}
 C {devices/lab_pin.sym} 1520 1600 0 0 {name=l249 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MNI_l5 L=0.15 W=13.44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MNI_l5 L=0.15 W=13.44 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l250 lab=nl5}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l251 lab=VSS}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l252 lab=T16}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l253 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=MNE_l5 L=0.4 W=13.44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=MNE_l5 L=0.4 W=13.44 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 0 {name=l254 lab=OUT}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l255 lab=nl5}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l256 lab=ENL5}

@@ -1,12 +1,12 @@
 # hazel-pulse
 
-hazel-pulse is an all-digital IR-UWB pulse generator, built as a hard macro for SKY130 with 1.8 V devices only, for a body-area sensor radio. Each rising edge of the pulse-repetition clock PRF runs down a 17-stage delay line, and an XOR of each tap pair followed by a NAND-NOR tree turns 16 tap edges into a burst of 8 cycles at fc = 1/(2 Td). A self-referencing AND gate passes the burst of the rising edge only, and a push-pull pad driver sends it through 10 pF into 50 ohms. There is no oscillator and no bias current. The 6-bit delay code is trimmed in production in ring mode, where the line closes into a ring whose frequency is fc/17 and a search FSM in SystemVerilog counts its edges against the tester's reference.
+hazel-pulse is an all-digital IR-UWB pulse generator, built as a hard macro for SKY130 with 1.8 V devices only, for a body-area sensor radio. Each rising edge of the pulse-repetition clock PRF runs down a 17-stage delay line (S0 to S16), and an XOR of each tap pair followed by a NAND-NOR tree turns 16 tap edges into a burst of 8 cycles at fc = 1/(2 Td). A self-referencing AND gate passes the burst of the rising edge only, and a push-pull pad driver sends it through 10 pF into 50 ohms. There is no oscillator and no bias current. The 6-bit delay code is trimmed in production in ring mode, where the line and two more stages (S17 and S18, which drive the loop's return so that T16 is loaded like every other tap) close into a 19-stage ring whose frequency is near fc/19, and a search FSM in SystemVerilog counts its edges against the tester's reference.
 
 ```
-PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--+
-                |    ^  (PRF bank / loop bank)                         |
-                |    +----------------------- RING --------------------+
-                |         T0..T15                     T16 --[ring_buf]--> RING_CLK
+PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--> S17 --> S18 --+
+                |    ^  (PRF bank / loop bank)                                        |
+                |    +------------------------------ RET, RING -----------------------+
+                |         T0..T15                      RET --[ring_buf]--> RING_CLK
                 |            |                                  |
                 |    [combiner: 8 xor2, NAND-NOR tree]    [trim_search.sv]
                 |            |                           counter, SAR FSM

@@ -84,4 +84,10 @@ The pulse bench with six fixed-seed mismatch samples at tt (`signoff sim signoff
 
 ## Extracted row: T0 and T16 heavier than the other taps
 
-The first extraction of the drawn row (signoff/delay_line.toml, capacitance only) gives about 40 fF of wiring on T1 to T15, but 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carry. T0 carries S0's output strap across both of its banks, about 44 um, and T16 the 432 um return wire to S0. The taps bench on the extracted row gives 18.5 to 21.4% at every corner against the 5% row. The fix is in the drawing: S0's banks interleaved or stacked so that its output strap is as short as a stage's, and a shorter return path for T16, for example a folded row with S0 next to S16. Still open.
+The first extraction of the drawn row (signoff/delay_line.toml, capacitance only) gave about 40 fF of wiring on T1 to T15, but 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carried. T0 carries S0's output strap across both of its banks, and T16 carried the 432 um return wire to S0. The taps bench on the extracted row gave 18.5 to 21.4% at every corner against the 5% row.
+
+Printing every interval showed that only S16's was out (25% long at tt, code 18). T0's extra load moves S1 by about 2%, which the PRF bank's width already covers. The row now continues past T16 with two more stages, S17 and S18, on the same code, and S18 drives the return. T16 then carries a stage input and a tap wire like every other tap, and the long wire hangs on S18, whose delay only sets the ring's period. The ring has 19 stages, so the trim takes the ring frequency as fc/19 through k_ring. S16's interval is now 2% short of the mean at tt.
+
+## Tap intervals on the first PRF edge
+
+With S16 fixed, the extracted row still gave 5.1% at tt. On the first PRF edge after the operating point, every rising interval was 6% longer than on the second edge. The idle legs' PMOS stack nodes sit at their leakage level (near VSS) in the operating point, and the first rising edge of each stage has to charge them through the input device. After that they stay at VDD, because the enable device is off and the input device reconnects them only when OUT is high. The taps benches therefore time both edges of the second PRF period, which is how the line runs. Only the first pulse after a long rest sees the slower edge, and the wake rows judge that pulse. The PRF half period in those benches is 5.5 ns, because at 4 ns the end of the previous edge at ss_hot (code 18) was still in S17 and S18 when the next edge entered S1, and T1's falling interval came out 12 ps (5.5%) short. At 5.5 ns it is within 2% of the mean.
