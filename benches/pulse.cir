@@ -41,20 +41,26 @@ Cclk RING_CLK 0 20f
 set code_ch1 = 21
 set code_ch2 = 27
 save v(load) v(xdut.g) i(vdd) i(vline) i(vcomb) i(vdrv)
+let supply = @vdd[dc]
+set supply = $&supply
 foreach ch 1 2
   if $ch = 1
-    alterparam code = $code_ch1
+    set code = $code_ch1
   else
-    alterparam code = $code_ch2
+    set code = $code_ch2
   end
-  reset
+  let bit = 0
+  foreach source vc0 vc1 vc2 vc3 vc4 vc5
+    let level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+    alter $source dc = $&level
+    let bit = bit + 1
+  end
 
 * The burst alone at a fixed 1 ps step, for the spectrum and swing.
   tran 1p 8n 0 1p
   write pulse_burst_ch{$ch}.raw v(load)
 
 * One whole PRF period at the default step, for edges and energy.
-  reset
   tran 5p 21n
   write pulse_period_ch{$ch}.raw v(xdut.g) i(vdd) i(vline) i(vcomb) i(vdrv)
 end

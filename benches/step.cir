@@ -31,15 +31,23 @@ Cclk RING_CLK 0 20f
 
 .control
 save v(vdd) v(t1) v(t15)
+let supply = @vdd[dc]
+set supply = $&supply
 let td = vector(64)
 
-* Code 0 is the slowest and sets the run length of the others.
+* Code 0 is the slowest and sets the run length of the others. The code
+* sources are altered in place, because alterparam and reset parse the
+* extracted row again for every code.
 let stop0 = 12n
 let t15_0 = 0
 let c = 0
 while c < 64
-  alterparam code = $&c
-  reset
+  let bit = 0
+  foreach source vc0 vc1 vc2 vc3 vc4 vc5
+    let level = $supply * (floor(c / 2^bit) - 2 * floor(c / 2^(bit + 1)))
+    alter $source dc = $&level
+    let bit = bit + 1
+  end
   if c = 0
     tran 10p $&stop0
   else

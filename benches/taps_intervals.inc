@@ -1,31 +1,37 @@
 .control
 set code_ch1 = 21
 set code_ch2 = 27
+let supply = @vdd[dc]
+set supply = $&supply
 save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
 foreach code $code_ch1 $code_ch2
-  alterparam code = $code
-  reset
-  tran 2p 21.5n
+  let bit = 0
+  foreach source vc0 vc1 vc2 vc3 vc4 vc5
+    let level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+    alter $source dc = $&level
+    let bit = bit + 1
+  end
+  tran 2p 14n
   let half = v(vdd)[0] / 2
 
-* Both edges of the second PRF period, so every stage is timed in both
-* directions. The first period is skipped because its first edge finds the
-* idle legs' stack nodes at their leakage level, which only the first pulse
-* after a long rest sees. An interval takes the direction of the edge at its
-* later tap, and odd taps rise after a rising PRF edge because every stage
+* The second and third PRF edges, so every stage is timed in both
+* directions. The first edge is skipped because it finds the idle legs'
+* stack nodes at their leakage level, which only the first pulse after a
+* long rest sees. An interval takes the direction of the edge at its later
+* tap, and odd taps rise after a rising PRF edge because every stage
 * inverts.
   let rise = vector(32)
   let fall = vector(32)
   let nrise = 0
   let nfall = 0
-  foreach edge 3 4
+  foreach edge 2 3
     meas tran tp when v(t0)=$&half cross=$edge
     let k = 1
     foreach tap t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
       meas tran tn when v($tap)=$&half cross=$edge
       let interval = tn - tp
       let direction = k - 2 * floor(k / 2)
-      if $edge = 4
+      if $edge = 2
         let direction = 1 - direction
       end
       if direction = 1

@@ -3,7 +3,7 @@
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
-Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 5.4n 11n)
+Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 4.4n 9n)
 Rp p_s P 50
 Vring ring_s 0 0
 Rring ring_s RING 50

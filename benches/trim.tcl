@@ -33,7 +33,7 @@ set ring_step 10p
 set ring_start 0.2e-9                   ;# RING leaves 0 V
 set ring_edge 100.0e-12
 set ring_settle 1                       ;# periods left out after start-up
-set ring_periods 3                      ;# periods averaged
+set ring_periods 2                      ;# periods averaged
 set ring_attempts 3
 set sar_calls 12
 set prf_rise 1.0e-9

@@ -30,10 +30,10 @@ in ``signoff/pending``.
    * - R3
      - The idle loop bank loads T0, so 17 f_ring reads about 1.8% below fc.
      - high
-     - fc is predicted as 17 f_ring / k_ring with one constant k_ring, taken at tt. The idle
-       drains are kept small. The combiner passes no burst at code 32 at tt, so k_ring is taken
-       at code 24 instead: 0.976 (``tclsh benches/trim.tcl --calibrate`` through the trim
-       bench at tt).
+     - fc is predicted as 19 f_ring / k_ring with one constant k_ring, taken at tt (the ring
+       has 19 stages since L11). The idle drains are kept small. k_ring is taken at channel
+       2's code 27 rather than 32: 0.957 on the extracted row (``tclsh benches/trim.tcl
+       --calibrate`` through the trim bench at tt).
      - trim bench (ring_predict)
    * - R4
      - Burst shape and combiner skew were missing from the ring budget, which then summed to
@@ -69,11 +69,14 @@ in ``signoff/pending``.
    * - R9
      - A line drawn one device a finger extracts to about 6,500 devices and CI takes hours.
      - high
-     - Legs are drawn with as few and as wide fingers as their width allows. The drawn row
-       extracts to 1,094 transistors (the schematic's finger counts), 37% above the plan's
-       800; fewer, wider fingers on the base and 32-unit legs would bring it down.
+     - Legs are drawn with as few and as wide fingers as the 11.5 um PMOS and 5.12 um NMOS
+       rows allow (the 8-unit leg in one finger, the 32-unit leg in three). The row with S17
+       and S18 extracts to 988 transistors, one a finger (607 after LVS merges parallel
+       fingers), against the plan's 800 for the line. The benches' code changes alter the
+       code sources in place, because alterparam and reset parse the extracted row again
+       (about 20 s a code at tt).
      - ``signoff/delay_line.toml`` (DRC, LVS, extraction and the extracted row's taps bench);
-       the macro's benches still run the schematic line
+       every bench of ``signoff/hazel_pulse.toml`` runs the extracted row; CI wall time
    * - R10
      - The bench table costs about 216 CPU-minutes with fault reruns.
      - medium
@@ -188,3 +191,20 @@ in ``signoff/pending``.
      - None on the schematic. The crossings become distinct once extracted wiring or kit
        passives enter the netlist.
      - ``doc/crossings.md``; to be run again on the extracted line
+   * - L11
+     - On the first extraction, S16's interval was 25% long at tt: T16 carried the 432 um return
+       wire to S0 (98 fF against about 40 fF on T1 to T15).
+     - high
+     - Two more stages on the same code, S17 and S18, follow T16, and S18 drives the return.
+       T16 then carries a stage input and a tap wire like every other tap. The ring has 19
+       stages and runs near fc/19.
+     - ``signoff/delay_line.toml`` (tap_match_row); taps bench (tap_match, tap_match_mc)
+   * - L12
+     - The first PRF edge after the operating point gave every rising interval 6% long, which
+       read as 5.1% mismatch at tt. The idle legs' PMOS stack nodes start at their leakage
+       level and are charged once, through the input device.
+     - medium
+     - The taps benches time the second and third PRF edges, with a 4.5 ns half period so
+       that S17 and S18 have settled at ss_hot. The first pulse after a long rest is judged by
+       the wake rows.
+     - taps benches; wake bench (wake_pulse, wake_edges)

@@ -1,6 +1,6 @@
 # Runs at the crossings
 
-The configured corners pair slow transistors with low supply, heat and high passives (ss_hot), and fast transistors with high supply, cold and low passives (ff_cold). We ran each block's shortest bench once, outside CI, at four crossings that break those pairings. Every figure is from the schematic of commit 2554dbc (transistors with junction areas and estimated wire loads).
+The configured corners pair slow transistors with low supply, heat and high passives (ss_hot), and fast transistors with high supply, cold and low passives (ff_cold). We ran each block's shortest bench once, outside CI, at four crossings that break those pairings. Every figure is from the schematic of commit 2554dbc (transistors with junction areas and estimated wire loads, and a 17-stage ring). They have not been run again on the extracted row.
 
 | Crossing | Corner name | Process | VDD | Temperature | Res and cap |
 |---|---|---|---|---|---|
