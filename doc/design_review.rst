@@ -69,10 +69,12 @@ in ``signoff/pending``.
    * - R9
      - A line drawn one device a finger extracts to about 6,500 devices and CI takes hours.
      - high
-     - Legs are drawn with as few and as wide fingers as the 11.5 um PMOS and 5.12 um NMOS
-       rows allow (the 8-unit leg in one finger, the 32-unit leg in three). The row with S17
-       and S18 extracts to 988 transistors, one a finger (607 after LVS merges parallel
-       fingers), against the plan's 800 for the line. The benches' code changes alter the
+     - Legs are drawn with as few fingers as the 11.5 um PMOS and 5.12 um NMOS rows allow,
+       except the 8-unit and 32-unit legs, which keep 4.0 and 8.0 um fingers: in one and
+       three wider fingers the kit's width bins made the 32-unit leg too strong and the code
+       step from 31 to 32 reached 6.1% at ff_cold (4.1% worst with the narrower fingers).
+       The row with S17 and S18 extracts to 1,148 transistors, one a finger (607 after LVS
+       merges parallel fingers), against the plan's 800 for the line. The benches' code changes alter the
        code sources in place, because alterparam and reset parse the extracted row again
        (about 20 s a code at tt).
      - ``signoff/delay_line.toml`` (DRC, LVS, extraction and the extracted row's taps bench);

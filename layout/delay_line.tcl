@@ -114,18 +114,19 @@ proc tap {diffusion contact x bottom top strap} {
 # an input device, so OUT gets the fewest drain contacts, as the schematic's
 # ad and pd assume.
 proc draw_dl_stage {} {
-    # Each leg has the fewest fingers that fit the rows, at most 11.0 um of
-    # PMOS and 4.62 um of NMOS a finger. Leg 5's PMOS is rounded to 10.67 um
-    # a finger, 0.03% over the schematic.
+    # Legs 3 and 5 keep 4.0 and 8.0 um fingers although the rows would take
+    # 8.0 and 10.67 um. With the wider fingers the model's width bins made
+    # leg 5 stronger than legs 0 to 4 plus one unit, and the step from code
+    # 31 to 32 reached 6.1% at ff_cold.
     # leg  pmos_w  nmos_w  nf  pmos_gate  nmos_gate
     set legs {
         b  11.0   4.62  2  {EN1 ENB1}  VDD
         0   1.0   0.42  1  ENB0  EN0
         1   2.0   0.84  1  ENB1  EN1
         2   4.0   1.68  1  ENB2  EN2
-        3   8.0   3.36  1  ENB3  EN3
+        3   4.0   1.68  2  ENB3  EN3
         4   8.0   3.36  2  ENB4  EN4
-        5  10.67  4.48  3  ENB5  EN5
+        5   8.0   3.36  4  ENB5  EN5
     }
     set top_tracks {EN1 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5}
     set bottom_tracks {EN0 EN1 EN2 EN3 EN4 EN5}
@@ -505,10 +506,9 @@ proc draw_mux_bank {legs x rows order input} {
 # stage's EN tracks start at the same heights.
 proc draw_dl_mux_stage {} {
     # PRF bank at 2.0 times the PMOS and 1.6 times the NMOS width of a stage.
-    # Every leg has the fewest fingers that fit the rows, as in dl_stage.
-    # Widths that do not split into fingers on the 10 nm grid are rounded per
-    # finger (PMOS p4, p5 and l5, NMOS pb and p4), at most 0.14% off the
-    # schematic.
+    # The loop bank's fingers are dl_stage's. Widths that do not split into
+    # fingers on the 10 nm grid are rounded per finger (PMOS p4 and p5, NMOS
+    # pb and p4), at most 0.14% off the schematic.
     # leg  pmos_w  pmos_nf  nmos_w  nmos_nf  pmos_gate  nmos_gate
     set prf_legs {
         pb  11.0   4  3.70  4  BPB    BP
@@ -524,9 +524,9 @@ proc draw_dl_mux_stage {} {
         l0   1.0   1  0.42  1  ENLB0  ENL0
         l1   2.0   1  0.84  1  ENLB1  ENL1
         l2   4.0   1  1.68  1  ENLB2  ENL2
-        l3   8.0   1  3.36  1  ENLB3  ENL3
+        l3   4.0   2  1.68  2  ENLB3  ENL3
         l4   8.0   2  3.36  2  ENLB4  ENL4
-        l5  10.67  3  4.48  3  ENLB5  ENL5
+        l5   8.0   4  3.36  4  ENLB5  ENL5
     }
     set top_tracks {BPB ENPB0 ENPB1 ENPB2 ENPB3 ENPB4 ENPB5 BLB ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5}
     set bottom_tracks {T16 BP ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 BL ENL0 ENL1 ENL2 ENL3 ENL4 ENL5}

@@ -261,22 +261,22 @@ C {devices/lab_pin.sym} 320 1370 0 0 {name=l206 lab=OUT}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=l207 lab=nl2}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l208 lab=ENL2}
 C {devices/lab_pin.sym} 320 1400 0 0 {name=l209 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPE_l3 L=0.4 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPE_l3 L=0.4 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l210 lab=VDD}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l211 lab=pl3}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l212 lab=ENLB3}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l213 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MPI_l3 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MPI_l3 L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1370 0 0 {name=l214 lab=pl3}
 C {devices/lab_pin.sym} 920 1430 0 0 {name=l215 lab=OUT}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l216 lab=T16}
 C {devices/lab_pin.sym} 920 1400 0 0 {name=l217 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MNI_l3 L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MNI_l3 L=0.15 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1370 0 0 {name=l218 lab=nl3}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l220 lab=T16}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l221 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=MNE_l3 L=0.4 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=MNE_l3 L=0.4 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1370 0 0 {name=l222 lab=OUT}
 C {devices/lab_pin.sym} 1520 1430 0 0 {name=l223 lab=nl3}
 C {devices/lab_pin.sym} 1480 1400 0 0 {name=l224 lab=ENL3}
@@ -301,22 +301,22 @@ C {devices/lab_pin.sym} 920 1570 0 0 {name=l238 lab=OUT}
 C {devices/lab_pin.sym} 920 1630 0 0 {name=l239 lab=nl4}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l240 lab=ENL4}
 C {devices/lab_pin.sym} 920 1600 0 0 {name=l241 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MPE_l5 L=0.4 W=32.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MPE_l5 L=0.4 W=32.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l242 lab=VDD}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l243 lab=pl5}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l244 lab=ENLB5}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l245 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MPI_l5 L=0.15 W=32.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MPI_l5 L=0.15 W=32.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1570 0 0 {name=l246 lab=pl5}
 C {devices/lab_pin.sym} 1520 1630 0 0 {name=l247 lab=OUT}
 C {devices/lab_pin.sym} 1480 1600 0 0 {name=l248 lab=T16}
 C {devices/lab_pin.sym} 1520 1600 0 0 {name=l249 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MNI_l5 L=0.15 W=13.44 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MNI_l5 L=0.15 W=13.44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l250 lab=nl5}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l251 lab=VSS}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l252 lab=T16}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l253 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=MNE_l5 L=0.4 W=13.44 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=MNE_l5 L=0.4 W=13.44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 0 {name=l254 lab=OUT}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l255 lab=nl5}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l256 lab=ENL5}

@@ -106,23 +106,23 @@ C {devices/lab_pin.sym} 920 370 0 0 {name=l77 lab=n2}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l79 lab=EN2}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPE_3 L=0.4 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPE_3 L=0.4 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l82 lab=p3}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l83 lab=ENB3}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MPI_3 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MPI_3 L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l85 lab=p3}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l86 lab=OUT}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l87 lab=IN}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l88 lab=VDD}
 T {8 units} 1540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNI_3 L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNI_3 L=0.15 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l89 lab=OUT}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l90 lab=n3}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l91 lab=IN}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNE_3 L=0.4 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNE_3 L=0.4 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l93 lab=n3}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l95 lab=EN3}
@@ -148,23 +148,23 @@ C {devices/lab_pin.sym} 1520 570 0 0 {name=l109 lab=n4}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l111 lab=EN4}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPE_5 L=0.4 W=32.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPE_5 L=0.4 W=32.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l114 lab=p5}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l115 lab=ENB5}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MPI_5 L=0.15 W=32.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MPI_5 L=0.15 W=32.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l117 lab=p5}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l118 lab=OUT}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l119 lab=IN}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l120 lab=VDD}
 T {32 units} 340 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNI_5 L=0.15 W=13.44 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNI_5 L=0.15 W=13.44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l121 lab=OUT}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l122 lab=n5}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l123 lab=IN}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MNE_5 L=0.4 W=13.44 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MNE_5 L=0.4 W=13.44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 770 0 0 {name=l125 lab=n5}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l127 lab=EN5}

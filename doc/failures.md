@@ -91,3 +91,7 @@ Printing every interval showed that only S16's was out (25% long at tt, code 18)
 ## Tap intervals on the first PRF edge
 
 With S16 fixed, the extracted row still gave 5.1% at tt. On the first PRF edge after the operating point, every rising interval was 6% longer than on the second edge. The idle legs' PMOS stack nodes sit at their leakage level (near VSS) in the operating point, and the first rising edge of each stage has to charge them through the input device. After that they stay at VDD, because the enable device is off and the input device reconnects them only when OUT is high. The taps benches therefore time the second and third PRF edges, which is how the line runs. Only the first pulse after a long rest sees the slower edge, and the wake rows judge that pulse. The PRF half period in those benches is 4.5 ns. At 4 ns and code 18 the end of the previous edge at ss_hot was still in S17 and S18 when the next edge entered S1, and T1's falling interval came out 12 ps (5.5%) short; at 5.5 ns it was within 2% of the mean. The nominal codes are now 21 and 27, where 4.5 ns leaves about 0.7 ns at ss_hot.
+
+## Code step at ff_cold with wider fingers
+
+Drawing the 8-unit leg in one 8.0 um finger and the 32-unit leg in three 10.67 um fingers (instead of two 4.0 um and four 8.0 um) took the extracted row from 1,148 to 988 transistors. The step bench then gave 6.13% from code 31 to 32 at ff_cold (Td 78.1 to 73.3 ps), against 5%, and 4.61% from 7 to 8 at tt. The 32-unit leg came out stronger than legs 0 to 4 plus one unit, which we put down to the kit's model bins by finger width; we did not simulate the legs apart. With the narrower fingers back, the worst step is 4.11% at ff_cold and 4.57% at tt (code 15 to 16), so both legs keep them.
