@@ -1,5 +1,5 @@
 * pulse: whole macro at the nominal codes, PRF at 50 MHz with a 9 ns high phase, supply split by block
-.param code=21
+.param code=20
 
 .include $ROOT/spice/hazel_pulse.spice
 
@@ -38,8 +38,8 @@ Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
 .control
-set code_ch1 = 21
-set code_ch2 = 27
+set code_ch1 = 20
+set code_ch2 = 26
 save v(load) v(xdut.g) i(vdd) i(vline) i(vcomb) i(vdrv)
 let supply = @vdd[dc]
 set supply = $&supply

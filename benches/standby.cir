@@ -1,5 +1,5 @@
 * standby: supply current of the whole macro in standby, from a transient, split by block
-.param code=27 prf=0
+.param code=26 prf=0
 
 .include $ROOT/spice/hazel_pulse.spice
 

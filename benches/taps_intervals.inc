@@ -1,6 +1,6 @@
 .control
-set code_ch1 = 21
-set code_ch2 = 27
+set code_ch1 = 20
+set code_ch2 = 26
 let supply = @vdd[dc]
 set supply = $&supply
 save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)

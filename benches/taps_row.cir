@@ -1,5 +1,5 @@
 * taps_row: tap intervals at the nominal codes on the drawn row, with code_drv and the combiner as schematic
-.param code=21
+.param code=20
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
@@ -36,6 +36,6 @@ Xcomb T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 Y VDD 0 combiner
 Xring RET RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
-* Tap intervals at codes 21 and 27, shared with the other taps bench.
+* Tap intervals at codes 20 and 26, shared with the other taps bench.
 .include $ROOT/benches/taps_intervals.inc
 .end

@@ -52,8 +52,8 @@ puts $deck ".param vdd=1.8"
 foreach netlist [lsort [glob -directory [file join $root build netlists] *.spice]] {
     puts $deck ".include $netlist"
 }
-puts $deck ".include [file join $root build extracted dl_row.spice]"
-puts $deck ".include [file join $root spice combiner.spice]
+puts $deck ".include $extracted"
+puts $deck ".include [file join $root spice combiner.spice]"
 puts -nonewline $deck $body
 close $deck
 

@@ -1,5 +1,5 @@
 * wake: leaving standby and ring mode, first pulse against a settled one
-.param code=21
+.param code=20
 .param prf0=0 tp1=1e-9 tp2=10e-9 tp3=21e-9 tp4=30e-9
 .param stby0=0 ts1=1 ts2=2
 .param tr1=1
@@ -41,7 +41,7 @@ Cclk RING_CLK 0 20f
 .option method=gear
 
 .control
-set code_ch1 = 21
+set code_ch1 = 20
 alterparam code = $code_ch1
 save v(vdd) v(out) v(load) v(xdut.xcore.g)
 let worst = 0

@@ -58,11 +58,13 @@ The pulse bench prints the supply energy of each block group, from one supply so
 
 The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22 in 127 s on this commit. All 8 cycles reach the load; the first is the smallest because the first pulse of a burst arrives at the pad about 60 to 70 ps wide against 100 to 170 ps for the rest.
 
-The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators): S0 with its two banks, a dummy stage, S1 to S16 at a 25.27 um pitch, and a dummy stage, with the code bus along the row, T16 returned to S0 over 432 um of metal4, and every tap T0 to T16 brought out on metal3 at the stage pitch with the same 14.91 um wire. The row (`dl_row`, 501.8 by 57.1 um, 28,653 um2) is judged by `signoff/delay_line.toml`, of kind analog, in CI: zero DRC errors, an LVS match against `spice/dl_row.spice`, and its extracted netlist in the taps bench (`benches/taps_row.cir`, with code_drv and the combiner as schematic). A leg drawn with a finger too few is planted as a fault and LVS refuses it. It extracts to 1,094 transistors (one per finger, 578 after parallel fingers merge), against the plan's 800 for the line. Its wiring is about 40 fF on T1 to T15, 92 fF on T0 and 98 fF on T16, against the 5 fF a tap that the schematic's estimates carry, so the extracted row's tap intervals at T0 and T16 run long (18.5 to 21.4% against the 5% row at every corner, pending). The macro's benches still run the schematic line. The plot below is written by `make layout-png` (`layout/png.py`).
+The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch and the code bus along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire, and S18 returns the loop to S0 over 482 um of metal4. code_drv stays schematic and is not part of the drawn cell. The row (`dl_row`, 527.1 by 57.1 um, 30,096 um2) extracts to 1,148 transistors, one a finger (607 devices after LVS merges parallel fingers), against the plan's 800 for the line. Its extracted wiring is 39.6 fF on each of T1 to T16, 91.9 fF on T0 (S0's output strap, which the wider PRF bank covers) and 101.4 fF on the return, which hangs on S18 and only sets the ring's period.
+
+The row is judged twice in CI. `signoff/delay_line.toml`, of kind analog, requires zero DRC errors, an LVS match against `spice/dl_row.spice` and its one row, tap matching on the extracted row (`benches/taps_row.cir`, with code_drv and the combiner as schematic); a leg drawn with a finger too few is planted as a fault there and LVS refuses it. `signoff/hazel_pulse.toml` gives `dl_row` its layout, so every macro bench simulates the extracted row. The plot below is written by `make layout-png` (`layout/png.py`).
 
 ![The drawn delay line row](doc/layout_dl_row.png)
 
-The open problem of this cut is the speed of the combiner, gate and driver. The combiner passes no burst at code 28 or 32 at tt, so k_ring is taken at code 24. At ss_hot the burst is lost before the pad at the trimmed codes, so every trim and wake row that needs a pulse there is pending (four attempts are recorded in `doc/failures.md`). At ff_cold the nominal codes run near 5 GHz, where channel 2's burst breaks up. The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
+The open problem of this cut is the speed of the combiner, gate and driver. At ss_hot the burst is lost before the pad at the trimmed codes, so every trim and wake row that needs a pulse there is pending (four attempts are recorded in `doc/failures.md`). At ff_cold the nominal codes run above 5 GHz, where the burst breaks up. The runs at the crossings of the supply and temperature ranges (`doc/crossings.md`) were made on the schematic line and have not been repeated on the extracted row.
 
 ## Use
 
@@ -85,7 +87,7 @@ Other targets: `make corners` (the pulse bench at every corner), `make trim CORN
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells; `cells.tcl` writes `xor2.sch`, `nand2.sch`, `nor2.sch` and `ring_buf.sch` |
-| `spice/` | delay_line, combiner, the drawn row's LVS schematic `dl_row` and the macro `hazel_pulse` (with its body `hazel_pulse_blocks`, one supply pin per block group) |
+| `spice/` | the combiner, the drawn row's schematic `dl_row`, and the levels above the leaf cells in `hazel_pulse.spice` (delay_line, the macro's body `hazel_pulse_blocks` with one supply pin per block group, and `hazel_pulse`) |
 | `rtl/`, `tb/` | `trim_search.sv` and its Icarus benches |
 | `benches/` | ngspice decks and their post-processing |
 | `meas/` | the spectral and pulse measurement, with `tests/meas` |
