@@ -21,7 +21,7 @@ proc fail {message} {
 # tt, and held for every corner and code. It is taken at channel 2's
 # nominal code rather than at code 32, where the schematic line ran near
 # 4.6 GHz and the combiner passed no burst.
-set k_ring 0.957                        ;# printed at code 27 before legs 3 and 5 took back their narrower fingers
+set k_ring 0.957
 set k_ring_code 26
 set ring_stages 19                      ;# S0 to S18 in ring mode
 set window 256                          ;# reference cycles

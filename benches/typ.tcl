@@ -102,7 +102,7 @@ set png [file join $work pulse_ch$channel.png]
 set script [open [file join $work plot.gp] w]
 puts $script "set terminal pngcairo size 900,360 font ',9'
 set output '$png'
-set multiplot layout 1,2 title 'Channel $channel at tt, schematic (make typ CH=$channel)'
+set multiplot layout 1,2 title 'Channel $channel at tt, extracted row (make typ CH=$channel)'
 set xlabel 'time (ns)'
 set ylabel 'v(load) (mV)'
 set grid

@@ -44,19 +44,19 @@ All figures are from the schematic (transistors with junction areas and estimate
 
 The step, taps and rest figures come from runs of the same benches on the delay line of this commit before the combiner's and gate's PMOS became high-threshold, which does not touch the line or the combiner's inputs.
 
-The pulse bench prints the supply energy of each block group, from one supply source per group on the macro's body (`hazel_pulse_blocks`, which `hazel_pulse` ties to one VDD). At tt, in pJ per PRF period:
+The pulse bench prints the supply energy of each block group, from one supply source per group on the macro's body (`hazel_pulse_blocks`, which `hazel_pulse` ties to one VDD). At tt with the extracted row, in pJ per PRF period (CI run of commit 6afff3e):
 
-| Block | Channel 1 (code 18) | Channel 2 (code 24) | Plan |
+| Block | Channel 1 (code 20) | Channel 2 (code 26) | Plan |
 |---|---|---|---|
-| delay line with code_drv | 15.05 | 14.93 | 50 |
-| combiner and gate_and | 6.54 | 6.14 | 15 |
-| pad driver | 41.94 | 34.33 | 45 |
-| prf_in and ring_buf | 1.43 | 1.43 | 5 |
-| total | 64.97 | 56.83 | 115 |
+| delay line with code_drv | 19.29 | 19.18 | 50 |
+| combiner and gate_and | 6.63 | 6.16 | 15 |
+| pad driver | 39.95 | 26.49 | 45 |
+| prf_in and ring_buf | 1.50 | 1.50 | 5 |
+| total | 67.38 | 53.33 | 115 |
 
 ![Channel 2 at tt: pulse at the load and its spectrum](doc/pulse_ch2_tt.png)
 
-The plot above is channel 2 at tt from the schematic, written by `make typ CH=2` (benches/typ.tcl) on 2026-12-22 in 127 s on this commit. All 8 cycles reach the load; the first is the smallest because the first pulse of a burst arrives at the pad about 60 to 70 ps wide against 100 to 170 ps for the rest.
+The plot above is channel 2 at tt with the extracted row, written by `make typ CH=2` (benches/typ.tcl, which runs the pulse bench with the kit's typical corner) on 2026-12-23 on commit 6afff3e, in 632 s while other simulations ran: 3.974 GHz (-0.64%), 16 edges, BW10 810 MHz. The first cycle at the load is the smallest of the eight.
 
 The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch and the code bus along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire, and S18 returns the loop to S0 over 482 um of metal4. code_drv stays schematic and is not part of the drawn cell. The row (`dl_row`, 527.1 by 57.1 um, 30,096 um2) extracts to 1,148 transistors, one a finger (607 devices after LVS merges parallel fingers), against the plan's 800 for the line. Its extracted wiring is 39.6 fF on each of T1 to T16, 91.9 fF on T0 (S0's output strap, which the wider PRF bank covers) and 101.4 fF on the return, which hangs on S18 and only sets the ring's period.
 
