@@ -29,6 +29,11 @@ Xcomb T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 Y VDD 0 combiner
 Xring RET RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
+* KLU takes about a third less time here than Sparse 1.3. The other benches
+* keep Sparse, because in the one CI run with KLU throughout, the wake and
+* trim benches at ff_cold did not finish within their time limits.
+.option klu
+
 .control
 save v(vdd) v(t1) v(t15)
 let supply = @vdd[dc]

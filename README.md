@@ -16,33 +16,29 @@ PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--> S17 -->
 
 ## Results
 
-All figures are from the schematic (transistors with junction areas and estimated wire loads; nothing is drawn yet), from single-bench runs of 2026-12-22 on this commit: `signoff sim signoff/hazel_pulse.toml BENCH --corner CORNER`. The nominal codes are the ones the trim search lands on at tt, 18 for channel 1 and 24 for channel 2. Rows not met yet are in `signoff/pending`, which CI prints.
+Every figure below comes from the CI run of commit 6afff3e on 2026-12-23 (`bash .ci/run` in a clean clone, `signoff run` on both configurations), except where the Run column names a single-bench run (`signoff sim signoff/hazel_pulse.toml BENCH --corner CORNER`) on the same design. In the Source column, "extracted row" means that the delay line is the drawn row `dl_row`, extracted by signoff from the GDS of `make layout` (capacitance only), while code_drv, prf_in, the combiner, gate_and, pad_driver and ring_buf are schematics with junction areas and estimated wires between the blocks. "Schematic" means schematics only, and "RTL" the search logic in Icarus. The nominal codes are the ones the trim search lands on at tt, 20 for channel 1 and 26 for channel 2. Rows not met yet are in `signoff/pending`, which CI prints.
 
-| Figure | Value | Corner | Bench | Limit | Met |
-|---|---|---|---|---|---|
-| Centre frequency, channel 1 (code 18) | 3.484 GHz (-0.46%) | tt | pulse | within 4% | yes |
-| Centre frequency, channel 2 (code 24) | 4.007 GHz (+0.17%) | tt | pulse | within 4% | yes |
-| Edges per rising PRF edge, channel 1 and 2 | 16 and 16 | tt | pulse | 16 | yes |
-| Edges from the falling PRF edge | 0 | tt | pulse | 0 | yes |
-| 10 dB bandwidth, channel 1 and 2 | 671 and 812 MHz | tt | pulse | at least 500 MHz | yes |
-| Swing at the load, channel 1 and 2 | 870 and 796 mV peak to peak | tt | pulse | at least 400 mV at ss_hot | tt only |
-| Supply energy per PRF period, channel 1 and 2 | 65.0 and 56.8 pJ | tt | pulse | at most 150 pJ | yes |
-| Trimmed fc, channel 1 and 2 | code 18 at -0.46%, code 24 at +0.17% | tt | trim | within 4% | tt only |
-| Ring prediction error (k_ring 0.976) | 0.38% | tt | trim | within 1.5% | tt only |
-| Search lands on the nearest count | 0 extra counts | tt | trim | 0 | tt only |
-| Ring start-up | 8.37 ns | tt | trim | at most 10 ns | tt only |
-| First pulse after standby against a settled one (channel 1) | fc shift 0.054%, 16 edges, swing ratio 1.0 | tt | wake | 16 edges, ratio at least 0.9 | tt and ff_cold |
-| OUT away from VDD in standby and at wake, every case | 5.1 mV (43.6 mV at ss_hot, in CI) | all | wake | at most 100 mV | yes |
-| Td(0), Td(63) | 263.5, 65.8 ps | tt | step | | |
-| Largest code step | 4.36% (4.74% at ss_hot, 4.03% at ff_cold, in CI) | all | step | at most 5% | yes |
-| Tap interval mismatch | 2.96% (3.29% at ss_hot in CI, 2.60% at ff_cold) | all | taps | at most 5% | yes |
-| Tap interval mismatch, 10 mismatch samples | 3.49% (CI) | tt | taps | at most 5% | yes |
-| Standby current | 3.29 uA (combiner and gate 2.81, delay line 0.35, prf_in and ring_buf 0.12, driver 0.002) | ff_cold at 80 C | standby | at most 5 uA | yes |
-| Taps at rest with PRF held (own row) | 0.00005% from a rail | tt | rest | at most 5% | yes |
-| Search logic bench and reset test | 0 failures, 0 unknown outputs | RTL | logic | 0 | yes |
-| Devices | 1,056 transistors (delay line 706, combiner 282, others 68) | | netlists | | |
-
-The step, taps and rest figures come from runs of the same benches on the delay line of this commit before the combiner's and gate's PMOS became high-threshold, which does not touch the line or the combiner's inputs.
+| Figure | Value | Corner | Limit | Met | Source | Run |
+|---|---|---|---|---|---|---|
+| Centre frequency, channel 1 (code 20) | 3.496 GHz (-0.12%) | tt | within 4% | yes | extracted row | CI, pulse |
+| Centre frequency, channel 2 (code 26) | 3.975 GHz (-0.64%) | tt | within 4% | yes | extracted row | CI, pulse |
+| Edges per rising PRF edge, channel 1 and 2 | 16 and 16, none from the falling edge | tt | 16 | yes | extracted row | CI, pulse |
+| 10 dB bandwidth, channel 1 and 2 | 670 and 810 MHz | tt | at least 500 MHz | yes | extracted row | CI, pulse |
+| Swing at the load, channel 1 and 2 | 860 and 522 mV peak to peak | tt | at least 400 mV at ss_hot | pending at ss_hot | extracted row | CI, pulse |
+| Supply energy per PRF period, channel 1 and 2 | 67.4 and 53.3 pJ | tt | at most 150 pJ | yes | extracted row | CI, pulse |
+| Trimmed fc, channel 1 and 2 | tt: code 20 at -0.12%, code 26 at -0.64%; ff_cold: not finished in that run | tt, ff_cold | within 4% | pending at ss_hot | extracted row | CI, trim |
+| Ring prediction error (k_ring 0.957) | 0.26% at tt; ff_cold not finished in that run | tt, ff_cold | within 1.5% | pending at ss_hot | extracted row | CI, trim |
+| Ring start-up | 9.61 ns at tt; ff_cold not finished in that run | tt, ff_cold | at most 10 ns | pending at ss_hot | extracted row | CI, trim |
+| First pulse after standby (channel 1) | tt: fc shift 0.46%, 16 edges, swing ratio 0.996; ff_cold not finished in that run | tt, ff_cold | 16 edges, ratio at least 0.9 | pending at ss_hot | extracted row | CI, wake |
+| OUT away from VDD in standby and at wake | 4.45 mV at tt, 39.5 mV at ss_hot; ff_cold not finished in that run | all | at most 100 mV | yes | extracted row | CI, wake |
+| Largest code step | 4.57% tt, 4.92% ss_hot, 4.11% ff_cold (code 15 to 16) | all | at most 5% | yes | extracted row | CI, step |
+| Tap interval mismatch, macro | 2.49% tt, 2.33% ss_hot, 2.69% ff_cold | all | at most 5% | yes | extracted row | CI, taps |
+| Tap interval mismatch, 10 mismatch samples | 2.81% worst of the 10 samples | tt | at most 5% | yes | extracted row | CI, taps |
+| Tap interval mismatch, row alone | 2.41% tt, 2.24% ss_hot, 2.61% ff_cold (single runs of taps_row on the row with the wider fingers, codes 21 and 27); not reached in that CI run | all | at most 5% | not measured on this row | extracted row | CI, taps_row |
+| Standby current | 3.33 uA (combiner and gate 2.81, delay line 0.40, prf_in and ring_buf 0.12, driver 0.002) | ff_cold at 80 C | at most 5 uA | yes | extracted row | CI, standby |
+| Taps at rest with PRF held (own row) | 0.00004% from a rail | tt | at most 5% | yes | extracted row | CI, rest |
+| Search logic bench and reset test | 0 failures, 0 unknown outputs | RTL | 0 | yes | RTL | CI, logic |
+| DRC, LVS of the row | 0 errors, match (607 devices) | | 0 | yes | layout | CI |
 
 The pulse bench prints the supply energy of each block group, from one supply source per group on the macro's body (`hazel_pulse_blocks`, which `hazel_pulse` ties to one VDD). At tt with the extracted row, in pJ per PRF period (CI run of commit 6afff3e):
 
@@ -78,7 +74,7 @@ The tests (the measurement's own tests, the search-logic bench, the layout, and 
 
     make test
 
-On this machine (8 cores) the whole of CI took 1532 s in a clean clone on 2026-12-22 (commit 88ef140), almost all of it in `signoff run`: 931 s for the rows and 300 s for the planted fault of `signoff/hazel_pulse.toml`, then about 290 s for `signoff/delay_line.toml` (DRC, LVS, extraction, the taps bench on the extracted row and the layout fault). Both ended SIGNOFF OPEN. The wall times of the benches at tt in the run before it (commit 25071d1), eight at a time, were: pulse 314 s, wake 463 s, step 453 s, taps 175 s plus 92 to 136 s for each of the ten mismatch samples, rest 67 s, trim 823 s (two ngspice processes), standby 48 s (ff_cold at 80 C) and logic 22 s. `make layout` (Magic, the whole row with its DRC) takes about 8 s.
+CI does not pass on this landing. The last CI run (commit 6afff3e, with the KLU solver in every bench) stopped after 40 minutes with SIGNOFF still running: wake_hold at ff_cold had not finished within the wake bench's 20 minutes, and the trim bench at ff_cold was still in its pulse run. The run before it (commit 0b5a460, Sparse 1.3 throughout) reached 44 minutes in the rows of `signoff/hazel_pulse.toml` alone, with the step bench at ss_hot past its 30 minutes. On the extracted row every ngspice process spends about 30 s parsing the netlist and every code change about 20 s if it goes through alterparam and reset, so the benches now alter the code sources in place, the step bench uses KLU and may take 45 minutes, and the trim averages two ring periods. `make layout` (Magic, the whole row with its DRC) takes about 8 s.
 
 Other targets: `make corners` (the pulse bench at every corner), `make trim CORNER=tt|ss_hot|ff_cold`, `make netlists`, `make signoff`. `make model` and `make datasheet` are not built yet and say so.
 
