@@ -16,7 +16,7 @@ PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--> S17 -->
 
 ## Results
 
-Every figure below comes from the CI run of commit 6afff3e on 2026-12-23 (`bash .ci/run` in a clean clone, `signoff run` on both configurations), except where the Run column names a single-bench run (`signoff sim signoff/hazel_pulse.toml BENCH --corner CORNER`) on the same design. In the Source column, "extracted row" means that the delay line is the drawn row `dl_row`, extracted by signoff from the GDS of `make layout` (capacitance only), while code_drv, prf_in, the combiner, gate_and, pad_driver and ring_buf are schematics with junction areas and estimated wires between the blocks. "Schematic" means schematics only, and "RTL" the search logic in Icarus. The nominal codes are the ones the trim search lands on at tt, 20 for channel 1 and 26 for channel 2. Rows not met yet are in `signoff/pending`, which CI prints.
+Every figure below comes from the CI run of commit 6afff3e on 2026-12-23 (`bash .ci/run` in a clean clone, `signoff run` on both configurations, all benches with the KLU solver, which a pulse run at tt put within 0.01% of Sparse 1.3; the run was stopped before its end, see Use), except where the Run column names a single-bench run (`signoff sim signoff/hazel_pulse.toml BENCH --corner CORNER`) on the same design. In the Source column, "extracted row" means that the delay line is the drawn row `dl_row`, extracted by signoff from the GDS of `make layout` (capacitance only), while code_drv, prf_in, the combiner, gate_and, pad_driver and ring_buf are schematics with junction areas and estimated wires between the blocks. "Schematic" means schematics only, and "RTL" the search logic in Icarus. The nominal codes are the ones the trim search lands on at tt, 20 for channel 1 and 26 for channel 2. Rows not met yet are in `signoff/pending`, which CI prints.
 
 | Figure | Value | Corner | Limit | Met | Source | Run |
 |---|---|---|---|---|---|---|
