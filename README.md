@@ -29,8 +29,8 @@ Every figure below comes from the CI run of commit 6afff3e on 2026-12-23 (`bash 
 | Trimmed fc, channel 1 and 2 | tt: code 20 at -0.12%, code 26 at -0.64%; ff_cold: not finished in that run | tt, ff_cold | within 4% | pending at ss_hot | extracted row | CI, trim |
 | Ring prediction error (k_ring 0.957) | 0.26% at tt; ff_cold not finished in that run | tt, ff_cold | within 1.5% | pending at ss_hot | extracted row | CI, trim |
 | Ring start-up | 9.61 ns at tt; ff_cold not finished in that run | tt, ff_cold | at most 10 ns | pending at ss_hot | extracted row | CI, trim |
-| First pulse after standby (channel 1) | tt: fc shift 0.46%, 16 edges, swing ratio 0.996; ff_cold not finished in that run | tt, ff_cold | 16 edges, ratio at least 0.9 | pending at ss_hot | extracted row | CI, wake |
-| OUT away from VDD in standby and at wake | 4.45 mV at tt, 39.5 mV at ss_hot; ff_cold not finished in that run | all | at most 100 mV | yes | extracted row | CI, wake |
+| First pulse after standby (channel 1) | tt: fc shift 0.46%, 16 edges, swing ratio 0.996; ff_cold: 12 edges, ratio 0.43 (single run on 2075bda) | tt, ff_cold | 16 edges, ratio at least 0.9 | tt only | extracted row | CI, wake |
+| OUT away from VDD in standby and at wake | 4.45 mV at tt, 39.5 mV at ss_hot; 0.04 mV at ff_cold (single run on 2075bda) | all | at most 100 mV | yes | extracted row | CI, wake |
 | Largest code step | 4.57% tt, 4.92% ss_hot, 4.11% ff_cold (code 15 to 16) | all | at most 5% | yes | extracted row | CI, step |
 | Tap interval mismatch, macro | 2.49% tt, 2.33% ss_hot, 2.69% ff_cold | all | at most 5% | yes | extracted row | CI, taps |
 | Tap interval mismatch, 10 mismatch samples | 2.81% worst of the 10 samples | tt | at most 5% | yes | extracted row | CI, taps |
