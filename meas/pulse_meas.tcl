@@ -19,7 +19,7 @@ namespace eval ::pulse_meas {
     variable edge_low 0.30                 ;# of VDD
     variable edge_high 0.70                ;# of VDD
 
-    namespace export read_raw variables column spectrum swing edges energy parse_value
+    namespace export read_raw variables column spectrum swing edges load_edges energy parse_value
 }
 
 # RAW FILE READER
@@ -335,6 +335,22 @@ proc ::pulse_meas::resample {raw times values t0 t1} {
     return $samples
 }
 
+# A coarser fixed step than 1 ps is allowed where a bench has shown that
+# it agrees with 1 ps. The window is then resampled at that step.
+proc ::pulse_meas::with_step {step command args} {
+    variable sample_step
+    if {!($step >= 0.5e-12 && $step <= 10e-12)} {
+        fail "sample step [format %g $step] s is outside 0.5 ps to 10 ps"
+    }
+    set saved $sample_step
+    set sample_step $step
+    try {
+        return [$command {*}$args]
+    } finally {
+        set sample_step $saved
+    }
+}
+
 proc ::pulse_meas::burst {raw node t0 t1} {
     set times [column $raw time]
     set values [column $raw $node]
@@ -384,6 +400,22 @@ proc ::pulse_meas::crossing {samples above below threshold} {
 }
 
 proc ::pulse_meas::spectrum {raw node t0 t1 args} {
+    variable sample_step
+    variable rest_fraction
+
+    set restFraction $rest_fraction
+    set step $sample_step
+    foreach {option value} $args {
+        switch -- $option {
+            -rest { set restFraction $value }
+            -step { set step $value }
+            default { fail "unknown spectrum option \"$option\"" }
+        }
+    }
+    return [with_step $step spectrum_of $raw $node $t0 $t1 $restFraction]
+}
+
+proc ::pulse_meas::spectrum_of {raw node t0 t1 restFraction} {
     variable grid_low
     variable grid_high
     variable grid_step
@@ -391,15 +423,6 @@ proc ::pulse_meas::spectrum {raw node t0 t1 args} {
     variable main_floor
     variable sample_step
     variable rest_time
-    variable rest_fraction
-
-    set restFraction $rest_fraction
-    foreach {option value} $args {
-        switch -- $option {
-            -rest { set restFraction $value }
-            default { fail "unknown spectrum option \"$option\"" }
-        }
-    }
 
     set samples [burst $raw $node $t0 $t1]
 
@@ -507,7 +530,19 @@ proc ::pulse_meas::spectrum {raw node t0 t1 args} {
 
 # SWING
 
-proc ::pulse_meas::swing {raw node t0 t1} {
+proc ::pulse_meas::swing {raw node t0 t1 args} {
+    variable sample_step
+    set step $sample_step
+    foreach {option value} $args {
+        switch -- $option {
+            -step { set step $value }
+            default { fail "unknown swing option \"$option\"" }
+        }
+    }
+    return [with_step $step swing_of $raw $node $t0 $t1]
+}
+
+proc ::pulse_meas::swing_of {raw node t0 t1} {
     variable swing_hysteresis
 
     set samples [burst $raw $node $t0 $t1]
@@ -614,6 +649,59 @@ proc ::pulse_meas::edges {raw node t0 t1 vdd} {
     return [dict create edges [expr {$rising + $falling}] rising $rising falling $falling]
 }
 
+# EDGES AT THE LOAD
+# The AC-coupled burst rides on a baseband lobe, so each sample is compared
+# with the mean of one RF period (2 Td) centred on it. The first excursion
+# past the hysteresis band only sets the state, because the centred mean
+# already moves half a period ahead of the first edge.
+
+proc ::pulse_meas::load_edges {raw node t0 t1 period hysteresis} {
+    if {!($period > 0.0) || !($hysteresis > 0.0)} {
+        fail "period and hysteresis must be positive, got $period and $hysteresis"
+    }
+    set times [column $raw time]
+    set values [column $raw $node]
+    check_window $raw $times $t0 $t1
+    lassign [window_points $times $values $t0 $t1] times values
+
+    set step [expr {$period / 200.0}]
+    set count [expr {int(floor(($t1 - $t0) / $step)) + 1}]
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend samples [interpolate $times $values [expr {$t0 + $n * $step}]]
+    }
+
+    set sums [list 0.0]
+    set total 0.0
+    foreach value $samples {
+        set total [expr {$total + $value}]
+        lappend sums $total
+    }
+    set half 100
+    set band [expr {$hysteresis / 2.0}]
+    set state unknown
+    set rising 0
+    set falling 0
+    for {set n 0} {$n < $count} {incr n} {
+        set first [expr {max(0, $n - $half)}]
+        set last [expr {min($count - 1, $n + $half)}]
+        set mean [expr {([lindex $sums $last+1] - [lindex $sums $first]) / ($last - $first + 1)}]
+        set deviation [expr {[lindex $samples $n] - $mean}]
+        if {$deviation > $band} {
+            if {$state eq "low"} {
+                incr rising
+            }
+            set state high
+        } elseif {$deviation < -$band} {
+            if {$state eq "high"} {
+                incr falling
+            }
+            set state low
+        }
+    }
+    return [dict create edges [expr {$rising + $falling}] rising $rising falling $falling]
+}
+
 # ENERGY
 
 proc ::pulse_meas::energy {raw node t0 t1 vdd sign} {
@@ -670,9 +758,10 @@ proc ::pulse_meas::parse_value {text} {
 
 proc ::pulse_meas::usage {} {
     return "usage: tclsh pulse_meas.tcl COMMAND ARGUMENTS
-  spectrum RAW NODE T0 T1 ?-rest FRACTION?
-  swing    RAW NODE T0 T1
+  spectrum RAW NODE T0 T1 ?-rest FRACTION? ?-step STEP?
+  swing    RAW NODE T0 T1 ?-step STEP?
   edges    RAW NODE T0 T1 VDD
+  load-edges RAW NODE T0 T1 PERIOD HYSTERESIS
   energy   RAW NODE T0 T1 VDD SIGN
   header   RAW"
 }
@@ -680,13 +769,13 @@ proc ::pulse_meas::usage {} {
 proc ::pulse_meas::main {arguments} {
     set command [lindex $arguments 0]
     set rest [lrange $arguments 1 end]
-    set counts {spectrum 4 swing 4 edges 5 energy 6 header 1}
+    set counts {spectrum 4 swing 4 edges 5 load-edges 6 energy 6 header 1}
     if {![dict exists $counts $command]} {
         puts stderr [usage]
         return 2
     }
     set needed [dict get $counts $command]
-    if {[llength $rest] < $needed || ($command ne "spectrum" && [llength $rest] != $needed)} {
+    if {[llength $rest] < $needed || ($command ni {spectrum swing} && [llength $rest] != $needed)} {
         puts stderr [usage]
         return 2
     }
@@ -709,18 +798,28 @@ proc ::pulse_meas::main {arguments} {
                 if {[llength $options] % 2} {
                     fail "spectrum options come in pairs"
                 }
-                set result [spectrum $raw $node $t0 $t1 {*}[lmap {key value} $options {list $key [parse_value $value]}]]
+                set result [spectrum $raw $node $t0 $t1 {*}[concat {*}[lmap {key value} $options {list $key [parse_value $value]}]]]
                 foreach key {fc_ghz bw10_mhz fm_ghz fl_ghz fh_ghz} digits {4 1 4 4 4} {
                     puts "$key = [format %.${digits}f [dict get $result $key]]"
                 }
             }
             swing {
-                set result [swing $raw $node $t0 $t1]
+                set options [lrange $rest 4 end]
+                if {[llength $options] % 2} {
+                    fail "swing options come in pairs"
+                }
+                set result [swing $raw $node $t0 $t1 {*}[concat {*}[lmap {key value} $options {list $key [parse_value $value]}]]]
                 puts "swing_mv = [format %.2f [dict get $result swing_mv]]"
                 puts "cycles = [dict get $result cycles]"
             }
             edges {
                 set result [edges $raw $node $t0 $t1 [parse_value [lindex $rest 4]]]
+                foreach key {edges rising falling} {
+                    puts "$key = [dict get $result $key]"
+                }
+            }
+            load-edges {
+                set result [load_edges $raw $node $t0 $t1 [parse_value [lindex $rest 4]] [parse_value [lindex $rest 5]]]
                 foreach key {edges rising falling} {
                     puts "$key = [dict get $result $key]"
                 }

@@ -116,7 +116,7 @@ file delete -force $scratch
 file mkdir $scratch
 set startCpu [clock microseconds]
 
-foreach deck {tones.cir supply.cir} {
+foreach deck {tones.cir supply.cir load.cir} {
     expect_pass "ngspice $deck" {
         set here [pwd]
         cd $scratch
@@ -263,6 +263,71 @@ expect_pass "edges window from high" {
     return "edges = 2 in 1.1 ns to 1.6 ns"
 }
 
+# EDGES AT THE LOAD
+
+set load ""
+expect_pass "read load.raw" {
+    set load [pulse_meas::read_raw [file join $scratch load.raw]]
+    return "load.raw [dict get $load points] points"
+}
+expect_pass "load edges full burst" {
+    set result [pulse_meas::load_edges $load v(lfull) 0.5e-9 6e-9 250e-12 0.05]
+    if {[dict get $result edges] != 16 || [dict get $result falling] != 8} {
+        error "edges = [dict get $result edges], falling = [dict get $result falling], expected 16 and 8"
+    }
+    return "edges = 16 (8 falling) at the load"
+}
+expect_pass "load edges with a lost pulse" {
+    set result [pulse_meas::load_edges $load v(lgap) 0.5e-9 6e-9 250e-12 0.05]
+    if {[dict get $result edges] != 14} {
+        error "edges = [dict get $result edges], expected 14"
+    }
+    return "edges = 14 with the fourth pulse missing"
+}
+expect_pass "load edges inside the hysteresis" {
+    set result [pulse_meas::load_edges $load v(lsmall) 0.5e-9 6e-9 250e-12 0.05]
+    if {[dict get $result edges] != 0} {
+        error "edges = [dict get $result edges], expected 0"
+    }
+    return "edges = 0 for a 40 mV source swing"
+}
+expect_pass "load edges before the burst" {
+    set result [pulse_meas::load_edges $load v(lfull) 0.1e-9 0.9e-9 250e-12 0.05]
+    if {[dict get $result edges] != 0} {
+        error "edges = [dict get $result edges], expected 0"
+    }
+    return "edges = 0 in 0.1 ns to 0.9 ns"
+}
+expect_error "load edges with no period" {must be positive} {
+    pulse_meas::load_edges $load v(lfull) 0.5e-9 6e-9 0 0.05
+}
+expect_error "load edges of a missing node" {no variable} {
+    pulse_meas::load_edges $load v(nothere) 0.5e-9 6e-9 250e-12 0.05
+}
+
+# COARSER STEP
+
+expect_pass "spectrum and swing resampled at 5 ps" {
+    set fine [pulse_meas::spectrum $load v(lfull) 0.5e-9 6e-9]
+    set coarse [pulse_meas::spectrum $load v(lfull) 0.5e-9 6e-9 -step 5e-12]
+    near [dict get $coarse fc_ghz] [dict get $fine fc_ghz] 0.001 fc_ghz
+    set fineSwing [pulse_meas::swing $load v(lfull) 0.5e-9 6e-9]
+    set coarseSwing [pulse_meas::swing $load v(lfull) 0.5e-9 6e-9 -step 5e-12]
+    near [dict get $coarseSwing swing_mv] [dict get $fineSwing swing_mv] 0.01 swing_mv
+}
+expect_error "spectrum step past 10 ps" {outside 0.5 ps to 10 ps} {
+    pulse_meas::spectrum $load v(lfull) 0.5e-9 6e-9 -step 20e-12
+}
+expect_error "1 ps spectrum of a 5 ps transient" {a fixed 1e-12 s step is needed} {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 1200} {incr n} {
+        lappend values [expr {$n * 5e-12}] [expr {sin(2.2e10 * $n * 5e-12)}]
+    }
+    set coarseRaw [dict create file coarse names {time v(x)} values $values points 1201]
+    pulse_meas::spectrum $coarseRaw v(x) 0.5e-9 5.5e-9
+}
+
 # ENERGY
 
 expect_pass "energy of the supply" {
@@ -379,6 +444,13 @@ expect_pass "cli swing, edges, energy" {
         lappend lines [lindex [split $output \n] 0]
     }
     return [join $lines ", "]
+}
+expect_pass "cli load edges" {
+    lassign [run_cli load-edges [file join $scratch load.raw] lgap 0.5n 6n 250p 50m] exit output
+    if {$exit != 0 || ![regexp -line {^edges = 14$} $output]} {
+        error "load-edges gave exit $exit: $output"
+    }
+    return [lindex [split $output \n] 0]
 }
 expect_pass "cli failures exit non-zero" {
     lassign [run_cli spectrum [file join $scratch absent.raw] v(t35) 0.5n 3.5n] missingExit missingOutput

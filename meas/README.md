@@ -16,9 +16,10 @@ tclsh meas/pulse_meas.tcl COMMAND ARGUMENTS
 
 | Command | Arguments | Prints |
 | --- | --- | --- |
-| `spectrum` | `RAW NODE T0 T1` and optionally `-rest FRACTION` | `fc_ghz`, `bw10_mhz`, `fm_ghz`, `fl_ghz`, `fh_ghz` |
-| `swing` | `RAW NODE T0 T1` | `swing_mv`, `cycles` |
+| `spectrum` | `RAW NODE T0 T1` and optionally `-rest FRACTION`, `-step STEP` | `fc_ghz`, `bw10_mhz`, `fm_ghz`, `fl_ghz`, `fh_ghz` |
+| `swing` | `RAW NODE T0 T1` and optionally `-step STEP` | `swing_mv`, `cycles` |
 | `edges` | `RAW NODE T0 T1 VDD` | `edges`, `rising`, `falling` |
+| `load-edges` | `RAW NODE T0 T1 PERIOD HYSTERESIS` | `edges`, `rising`, `falling` |
 | `energy` | `RAW NODE T0 T1 VDD SIGN` | `energy_pj` |
 | `header` | `RAW` | plot name, format, point count and variable names |
 
@@ -98,3 +99,11 @@ The procedures `spectrum`, `swing`, `edges` and `energy` return dictionaries wit
 ## Tests
 
 `tclsh tests/meas/run.tcl` runs the decks in `tests/cases/meas/` with `ngspice -b` into a scratch folder and checks the results against tones and waveforms whose answers are known. The -10 dB width of a rectangular-gated tone of length T is 1.476 / T, so a 2 ns burst has a BW10 of 738 MHz. The spectrum cases allow 1% on fc and 10% on BW10.
+
+## Edges at the load
+
+Edges are counted on the load itself, so a cycle that the pad loses is a lost edge. Each sample is compared with the mean of one RF period (PERIOD, which is 2 Td) centred on it, and an edge is counted each time the difference passes through the hysteresis band (50 mV in the benches) from one side to the other. The first excursion only sets the state, because the centred mean moves ahead of the first edge by half a period. The waveform is interpolated onto a grid of PERIOD/200, so this count needs no fixed step.
+
+## Coarser steps
+
+A bench may run its fixed-step transient at a step coarser than 1 ps where it has shown that the figures agree with a 1 ps run, within 0.1% in fc and 1% in swing. `-step` then sets the resampling grid and the largest step allowed in the window (1.5 times the step). Steps outside 0.5 ps to 10 ps are refused.
