@@ -38,14 +38,27 @@ proc note {x y text {size 0.2}} {
 
 # One transistor with a label on every pin. The kit's pfet has its source
 # on top and the nfet its drain, so top and bottom are given as nets.
-proc device {type name x y width top gate bottom {flavour ""}} {
+# A side named in bare shares its diffusion with the device beside it in a
+# stack, which carries the area, so it gets none of its own.
+proc device {type name x y width top gate bottom {flavour ""} {nf 1} {bare ""}} {
     global lines junction
     set model [expr {$type eq "p" ? "pfet_01v8" : "nfet_01v8"}]
     if {$flavour eq "hvt"} {
         append model _hvt
     }
     set bulk [expr {$type eq "p" ? "VDD" : "VSS"}]
-    lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=0.15 W=$width nf=1 mult=1 $junction model=$model spiceprefix=X}"
+    set areas $junction
+    foreach side $bare {
+        set drain [expr {($type eq "p") == ($side eq "bottom")}]
+        if {$drain} {
+            set areas [regsub {ad="[^"]*"} $areas ad=0]
+            set areas [regsub {pd="[^"]*"} $areas pd=0]
+        } else {
+            set areas [regsub {as="[^"]*"} $areas as=0]
+            set areas [regsub {ps="[^"]*"} $areas ps=0]
+        }
+    }
+    lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=0.15 W=$width nf=$nf mult=1 $areas model=$model spiceprefix=X}"
     label [expr {$x + 20}] [expr {$y - 30}] $top
     label [expr {$x - 20}] $y $gate
     label [expr {$x + 20}] [expr {$y + 30}] $bottom
@@ -53,12 +66,43 @@ proc device {type name x y width top gate bottom {flavour ""}} {
 }
 
 # An inverter drawn with its input and output wires.
-proc inverter {name x y wp wn in out {flavour ""}} {
+proc inverter {name x y wp wn in out {flavour ""} {nfp 1} {nfn 1}} {
     global lines
-    device p MP_$name $x $y $wp VDD $in $out $flavour
-    device n MN_$name $x [expr {$y + 120}] $wn $out $in VSS
+    device p MP_$name $x $y $wp VDD $in $out $flavour $nfp
+    device n MN_$name $x [expr {$y + 120}] $wn $out $in VSS "" $nfn
     lappend lines "N [expr {$x - 20}] $y [expr {$x - 20}] [expr {$y + 120}] {lab=$in}"
     lappend lines "N [expr {$x + 20}] [expr {$y + 30}] [expr {$x + 20}] [expr {$y + 90}] {lab=$out}"
+}
+
+# Series devices from top to bottom, 120 apart and joined by wires. Each
+# entry is {name gate width ?nf?}, and the inner nets are prefix1, prefix2 and
+# so on. With bare_top the first device's top is carried by a neighbour.
+proc stack {type x y top bottom prefix devices {flavour ""} {bare_top 0}} {
+    global lines
+    set count [llength $devices]
+    set upper $top
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $devices $i] name gate width nf
+        if {$nf eq ""} {
+            set nf 1
+        }
+        set lower [expr {$i == $count - 1 ? $bottom : "$prefix[expr {$i + 1}]"}]
+        set bare {}
+        if {$i > 0 || $bare_top} {
+            lappend bare top
+        }
+        set position [expr {$y + 120 * $i}]
+        device $type $name $x $position $width $upper $gate $lower $flavour $nf $bare
+        if {$i > 0} {
+            lappend lines "N [expr {$x + 20}] [expr {$position - 90}] [expr {$x + 20}] [expr {$position - 30}] {lab=$upper}"
+        }
+        set upper $lower
+    }
+}
+
+proc wire {x1 y1 x2 y2 net} {
+    global lines
+    lappend lines "N $x1 $y1 $x2 $y2 {lab=$net}"
 }
 
 # A pass gate that is always on.
@@ -171,3 +215,56 @@ device p MP_1b 250 120 3.0 p1 A Y
 device n MN_a 0 360 1.2 Y A VSS
 device n MN_b 250 360 1.2 Y B VSS
 finish nor2
+
+# GATE_AND
+begin
+pins {PU STBY RING} {EN}
+
+note -300 -260 {LINE CLEAN} 0.3
+note -300 -230 {RING clears it, and PU or STBY high sets it once RING is low. The arm latch
+waits for it, so a PU low phase in which RING fell never arms: ring edges may still be in the line}
+stack p -200 0 VDD cleanb clean_p {{MP_cs STBY 1.0} {MP_cp PU 1.0} {MP_cc clean 1.0}} hvt
+device n MN_cs -200 480 0.42 cleanb STBY VSS
+device n MN_cp 50 480 0.42 cleanb PU VSS
+device n MN_cc 300 480 0.42 cleanb clean VSS
+wire -180 450 320 450 cleanb
+wire -180 270 -180 450 cleanb
+stack p 550 0 VDD clean clean_q {{MP_lr RING 1.0} {MP_lb cleanb 1.0}} hvt
+device n MN_lr 550 360 0.42 clean RING VSS
+device n MN_lb 800 360 0.42 clean cleanb VSS
+wire 570 150 570 330 clean
+wire 570 330 820 330 clean
+
+note 1100 -260 {ARM} 0.3
+note 1100 -230 {arm = not (STBY or RING or armb and (PU or cleanb)). It sets only while PU is low and
+the line is clean, and STBY or RING clears it at once. STBY forces both latches, so an operating
+point in standby leaves neither metastable. armb and armed buffer it into the NAND}
+stack p 1200 0 VDD arm_top arm_p {{MP_as STBY 1.0} {MP_ar RING 1.0}} hvt
+device p MP_ah 1200 240 1.0 arm_top armb arm hvt 1 top
+stack p 1450 240 arm_top arm arm_q {{MP_ap PU 1.0} {MP_ac cleanb 1.0}} hvt 1
+wire 1220 210 1470 210 arm_top
+wire 1220 270 1220 450 arm
+wire 1220 450 1470 450 arm
+device n MN_as 1200 600 2.0 arm STBY VSS
+device n MN_ar 1450 600 2.0 arm RING VSS
+device n MN_ah 1700 600 0.42 arm armb arm_n
+device n MN_ap 1700 720 0.42 arm_n PU VSS "" 1 top
+device n MN_ac 1950 720 0.42 arm_n cleanb VSS "" 1 top
+wire 1220 570 1720 570 arm
+wire 1720 630 1720 690 arm_n
+wire 1720 690 1970 690 arm_n
+inverter hold 2200 0 6.0 1.0 arm armb hvt
+inverter armed 2200 360 4.0 16.0 armb armed hvt
+
+note 2500 -260 {ENABLE} 0.3
+note 2500 -230 {EN = PU and armed into 17 tap_buf NAND inputs and the row, about 1.3 pF. armed is
+static by the time PU rises, so it sits at the bottom of the stack. Both stages favour the edge that
+raises EN, which reaches 0.9 VDD at T1's end of the row 85 ps ahead of T1 at ff_cold, code 63.
+MP_na, 48 um, drops EN 0.2 to 0.4 ns after RING or STBY rises. PMOS off in standby are hvt}
+device p MP_np 2600 0 16.0 VDD PU enb "" 2
+device p MP_na 2850 0 48.0 VDD armed enb "" 6
+wire 2620 30 2870 30 enb
+stack n 2600 240 enb VSS enable_n {{MN_np PU 64.0 8} {MN_na armed 64.0 8}}
+wire 2620 30 2620 210 enb
+inverter drive 3100 0 320.0 80.0 enb EN hvt 32 8
+finish gate_and
