@@ -13,20 +13,17 @@ Xrx PRF STBY P PU VDD_REST VSS prf_in
 * DELAY LINE
 Xline P RING STBY CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 RET VDD_LINE VSS delay_line
 
-* COMBINER AND GATE
-Xcomb T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 BURST VDD_COMB VSS combiner
-Xgate P PU BURST STBY RING G VDD_COMB VSS gate_and
+* GATE AND COMBINER
+Xgate PU STBY RING EN VDD_COMB VSS gate_and
+Xcomb EN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 VDD_COMB VSS combiner
 
 * DRIVER
-Xdrv G STBY OUT VDD_DRV VSS pad_driver
+Xdrv B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 OUT VDD_DRV VSS pad_driver
 
 * RING CLOCK
 Xring RET RING RING_CLK VDD_REST VSS ring_buf
 
 * WIRE ESTIMATES
-* The tree's root sits beside gate_and, and the driver at the pad.
-Cw_burst BURST VSS 5f
-Cw_g G VSS 20f
 Cw_pu PU VSS 10f
 
 .ends

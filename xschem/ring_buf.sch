@@ -10,7 +10,7 @@ C {devices/opin.sym} -400 120 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} -400 180 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 240 0 0 {name=p5 lab=VSS}
 T {INPUT} -300 -160 0 0 0.3 0.3 {}
-T {xor2's input inverter, so T16 carries the same load as T0 to T15} -300 -130 0 0 0.2 0.2 {}
+T {a tap buffer's input size, as on every tap} -300 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MP_s L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l2 lab=IN}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 670 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l22 lab=RING}
 C {devices/lab_pin.sym} 670 30 0 0 {name=l23 lab=nd}
 C {devices/lab_pin.sym} 670 0 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=MN_n0 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=MN_n0 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l25 lab=nd}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l26 lab=int}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l27 lab=ns}
