@@ -1,14 +1,17 @@
-* pulse: whole macro at the nominal codes, PRF at 50 MHz with a 9 ns high phase, supply split by block
-.param code=20
-
-.include $ROOT/spice/hazel_pulse.spice
+* pulse: whole macro at one code, a running rising PRF edge after a 9 ns low phase, supply split by block
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@MACRO@"
+.param code=@CODE@
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
 Vline VDD_LINE 0 {vdd}
 Vcomb VDD_COMB 0 {vdd}
 Vdrv VDD_DRV 0 {vdd}
-Vprf prf_s 0 PULSE(0 {vdd} 1n 100p 100p 8.9n 20n)
+* PRF is high in the operating point and falls at 0.2 ns, so the rising edge
+* at 9.3 ns finds every stage as it is in operation.
+Vprf prf_s 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0 9.3n 0 9.4n {vdd})
 Rprf prf_s PRF 50
 Vring ring_s 0 0
 Rring ring_s RING 50
@@ -27,7 +30,6 @@ Rc3 c3 CODE3 50
 Rc4 c4 CODE4 50
 Rc5 c5 CODE5 50
 
-* The macro's body with one source per block group, all at VDD.
 Xdut PRF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RING STBY OUT RING_CLK VDD VDD_LINE VDD_COMB VDD_DRV 0 hazel_pulse_blocks
 
 * LOAD
@@ -38,31 +40,8 @@ Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
 .control
-set code_ch1 = 20
-set code_ch2 = 26
-save v(load) v(xdut.g) i(vdd) i(vline) i(vcomb) i(vdrv)
-let supply = @vdd[dc]
-set supply = $&supply
-foreach ch 1 2
-  if $ch = 1
-    set code = $code_ch1
-  else
-    set code = $code_ch2
-  end
-  let bit = 0
-  foreach source vc0 vc1 vc2 vc3 vc4 vc5
-    let level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
-    alter $source dc = $&level
-    let bit = bit + 1
-  end
-
-* The burst alone at a fixed 1 ps step, for the spectrum and swing.
-  tran 1p 8n 0 1p
-  write pulse_burst_ch{$ch}.raw v(load)
-
-* One whole PRF period at the default step, for edges and energy.
-  tran 5p 21n
-  write pulse_period_ch{$ch}.raw v(xdut.g) i(vdd) i(vline) i(vcomb) i(vdrv)
-end
+save v(load) v(xdut.en) v(xdut.@ENABLE_INPUT@) i(vdd) i(vline) i(vcomb) i(vdrv)
+tran @STEP@ @STOP@ 0 @STEP@
+write @RAW@ v(load) v(xdut.en) v(xdut.@ENABLE_INPUT@) i(vdd) i(vline) i(vcomb) i(vdrv)
 .endc
 .end

@@ -16,13 +16,10 @@ proc fail {message} {
 }
 
 # DESIGN CONSTANTS
-# k_ring = ring_stages f_ring / fc at code k_ring_code, printed by
-# `tclsh benches/trim.tcl --calibrate` in the bench's signoff environment at
-# tt, and held for every corner and code. It is taken at channel 2's
-# nominal code rather than at code 32, where the schematic line ran near
-# 4.6 GHz and the combiner passed no burst.
+# k_ring = ring_stages f_ring / fc at channel 2's nominal code at tt, on a
+# running edge, printed by `tclsh benches/trim.tcl --calibrate` in the
+# bench's signoff environment at tt, and held for every corner and code.
 set k_ring 0.957
-set k_ring_code 26
 set ring_stages 19                      ;# S0 to S18 in ring mode
 set window 256                          ;# reference cycles
 set fref 10.0e6
@@ -34,10 +31,9 @@ set ring_start 0.2e-9                   ;# RING leaves 0 V
 set ring_edge 100.0e-12
 set ring_settle 1                       ;# periods left out after start-up
 set ring_periods 2                      ;# periods averaged
+set ring_alive 10                       ;# periods the ring must still run after start-up
 set ring_attempts 3
 set sar_calls 12
-set prf_rise 1.0e-9
-set pulse_stop 8.0e-9
 set base_units 22                       ;# dl_stage base leg, for run lengths only
 set slow_td32 175.0e-12                 ;# above ss_hot, for the first run length only
 set run_margin 1.1
@@ -50,113 +46,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_COR
 set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
 
-# FILES
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc deck_text {template values} {
-    global root env
-    set path [file join $root benches $template]
-    if {![file readable $path]} {
-        fail "missing deck template $path"
-    }
-    set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-                 @MACRO@ [file join $root spice hazel_pulse.spice]]
-    foreach {key value} $values {
-        lappend map @$key@ $value
-    }
-    set text [string map $map [read_file $path]]
-    if {[regexp {@[A-Z_]+@} $text left]} {
-        fail "$template: $left is not filled in"
-    }
-    return $text
-}
-
-proc nanoseconds {seconds} {
-    return [format %.4gn [expr {$seconds * 1e9}]]
-}
-
-# NGSPICE RUNS
-# Every run has its own folder and start-up file. bash times each run, so
-# the CPU time is that of ngspice alone.
-
-proc start_run {name text} {
-    global work
-    set folder [file join $work $name]
-    file delete -force $folder
-    file mkdir $folder
-    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    write_file [file join $folder $name.cir] $text
-    set script {cd "$1" && export SPICE_USERINIT_DIR="$1" && TIMEFORMAT='cpu %U %S' && time ngspice -b "$2.cir" > "$2.log" 2>&1}
-    return [open |[list bash -c $script bash $folder $name 2>@1] r]
-}
-
-proc log_errors {text} {
-    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid|^\s*Undefined parameter|Unable to open|[Cc]annot open|Too (few|many) parameters|[Uu]nknown subckt|could not find}
-    set found {}
-    foreach line [split $text "\n"] {
-        if {[regexp $pattern $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
-proc finish_run {name pipe} {
-    global work runs
-    set timing [read $pipe]
-    set status [catch {close $pipe} message]
-    set folder [file join $work $name]
-    set log [file join $folder $name.log]
-    if {![file exists $log]} {
-        fail "$name: ngspice wrote no log ($message)"
-    }
-    set text [read_file $log]
-    set errors [log_errors $text]
-    if {$errors ne {}} {
-        fail "$name: ngspice error \"[lindex $errors 0]\", see $log"
-    }
-    if {$status} {
-        fail "$name: ngspice failed ($message), see $log"
-    }
-    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
-        fail "$name: no CPU time in \"[string trim $timing]\""
-    }
-    if {![file exists [file join $folder $name.raw]]} {
-        fail "$name: ngspice wrote no raw file, see $log"
-    }
-    # A failed operating point turns into a transient one, which can leave
-    # the arm latch metastable, so it is reported.
-    if {[string match "*Transient op finished*" $text]} {
-        puts "$name: note, the operating point converged only as a transient"
-    }
-    set cpu [expr {$user + $system}]
-    lappend runs $name $cpu
-    return $cpu
-}
-
-proc run {name text} {
-    return [finish_run $name [start_run $name $text]]
-}
-
-proc read_raw {name} {
-    global work
-    if {[catch {pulse_meas::read_raw [file join $work $name $name.raw]} raw]} {
-        fail "$name: $raw"
-    }
-    return $raw
-}
+source [file join $root benches runs.tcl]
+source [file join $root benches pulse_figures.tcl]
+source [file join $root benches nominal_codes.tcl]
 
 # RING MODE
 # Edges of RING_CLK at half VDD, each confirmed at 30% or 70% of VDD.
@@ -205,40 +97,47 @@ proc period_guess {code} {
 }
 
 # One ring run at a code with PRF held at a level. Start-up ends at the
-# first RING_CLK rise after a fall, and the period is the mean over the
-# periods after the settling ones.
-proc ring_run {code level periods} {
-    global ring_start ring_edge ring_step ring_attempts ring_settle run_margin
+# first RING_CLK rise that the running loop causes, the first rise after a
+# transition of the loop's return RET, and the period is the mean over the
+# periods after the settling ones. A start-up run goes on for ring_alive
+# periods and fails if the ring has stopped by then.
+proc ring_run {code level periods {startup 0}} {
+    global ring_start ring_edge ring_step ring_attempts ring_settle run_margin ring_alive
     set skip [expr {$periods > 0 ? $ring_settle : 0}]
+    set needed [expr {$startup ? max($skip + $periods, $ring_alive) : $skip + $periods}]
     set period [period_guess $code]
     set begin [expr {$ring_start + 0.5 * $ring_edge}]
     for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
         set name ring_c${code}_prf${level}_$attempt
-        set stop [expr {$ring_start + $run_margin * $period * ($skip + $periods + 2)}]
+        set stop [expr {$ring_start + $run_margin * $period * ($needed + 2)}]
         set cpu [run $name [deck_text trim_ring.cir [list CODE $code PRF $level STEP $ring_step \
             STOP [nanoseconds $stop] RING_START [nanoseconds $ring_start] \
             RING_HIGH [nanoseconds [expr {$ring_start + $ring_edge}]] RAW $name.raw]]]
 
-        set rises {}
-        set fallen 0
-        foreach {kind time} [clock_edges [read_raw $name] v(ring_clk)] {
-            if {$time <= $begin} {
-                continue
-            }
-            if {$kind eq "fall"} {
-                set fallen 1
-            } elseif {$fallen} {
-                lappend rises $time
+        set raw [read_raw $name]
+        set moved ""
+        foreach {kind time} [clock_edges $raw v(xdut.xcore.ret)] {
+            if {$time > $begin} {
+                set moved $time
+                break
             }
         }
-        if {[llength $rises] >= $skip + $periods + 1} {
+        set rises {}
+        if {$moved ne ""} {
+            foreach {kind time} [clock_edges $raw v(ring_clk)] {
+                if {$kind eq "rise" && $time > $moved} {
+                    lappend rises $time
+                }
+            }
+        }
+        if {[llength $rises] >= $needed + 1} {
             set result [dict create start [expr {[lindex $rises 0] - $begin}] cpu $cpu attempts $attempt]
             if {$periods > 0} {
-                set rises [lrange $rises $skip [expr {$skip + $periods}]]
-                set mean [expr {([lindex $rises end] - [lindex $rises 0]) / $periods}]
+                set measured [lrange $rises $skip [expr {$skip + $periods}]]
+                set mean [expr {([lindex $measured end] - [lindex $measured 0]) / $periods}]
                 set spread 0.0
                 for {set n 1} {$n <= $periods} {incr n} {
-                    set one [expr {[lindex $rises $n] - [lindex $rises $n-1]}]
+                    set one [expr {[lindex $measured $n] - [lindex $measured $n-1]}]
                     set spread [expr {max($spread, abs($one - $mean) / $mean)}]
                 }
                 dict set result hz [expr {1.0 / $mean}]
@@ -253,9 +152,9 @@ proc ring_run {code level periods} {
         } else {
             set period [expr {2.0 * $period}]
         }
-        puts "ring code $code, PRF level $level: [llength $rises] rises after the first fall in [format %.2f [expr {$stop * 1e9}]] ns, run again"
+        puts "ring code $code, PRF level $level: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
     }
-    fail "ring code $code, PRF level $level: RING_CLK did not run [expr {$skip + $periods}] periods in $ring_attempts runs"
+    fail "ring code $code, PRF level $level: RING_CLK did not run $needed periods after start-up in $ring_attempts runs"
 }
 
 # SHARED RESULTS
@@ -291,13 +190,8 @@ proc publish {key result} {
 proc fastest_pulse {} {
     set key [shared_key pulse_c63]
     if {[claim $key]} {
-        set fastest [finish_pulse [start_pulse 63]]
-        if {[dict exists $fastest error]} {
-            puts "pulse code 63: [dict get $fastest error]"
-        } else {
-            puts [format "pulse code 63: fc %.4f GHz, BW10 %.1f MHz, %.1f s CPU" [expr {[dict get $fastest fc] / 1e9}] \
-                [dict get $fastest bw10] [dict get $fastest cpu]]
-        }
+        set fastest [finish_pulse [start_pulse 63] 4.5e9]
+        puts [pulse_summary 63 $fastest]
         publish $key $fastest
     }
 }
@@ -330,28 +224,48 @@ proc shared_ring {code level periods} {
 }
 
 # PULSE MODE
+# The pulse bench's deck and figures, on a running rising edge.
 
 proc start_pulse {code} {
-    global prf_rise pulse_stop
+    global pulse_step pulse_timing pulse_enable_input
     set name pulse_c$code
-    return [list $name [start_run $name [deck_text trim_pulse.cir [list CODE $code \
-        PRF_RISE [nanoseconds $prf_rise] STOP [nanoseconds $pulse_stop] RAW $name.raw]]]]
+    return [list $name [start_run $name [deck_text pulse.cir [list CODE $code \
+        STEP [format %gp [expr {$pulse_step * 1e12}]] STOP [nanoseconds [dict get $pulse_timing stop]] \
+        ENABLE_INPUT $pulse_enable_input RAW $name.raw]]]]
 }
 
-# Measured as benches/pulse_post.tcl does, on the load from PRF's rise to 8 ns.
-proc finish_pulse {started} {
-    global prf_rise pulse_stop
+proc finish_pulse {started goal} {
+    global pulse_step pulse_enable_input vdd
     lassign $started name pipe
     set cpu [finish_run $name $pipe]
-    set raw [read_raw $name]
-    if {[catch {
-        set spectrum [pulse_meas::spectrum $raw v(load) $prf_rise $pulse_stop]
-        set swing [pulse_meas::swing $raw v(load) $prf_rise $pulse_stop]
-    } message]} {
-        return [dict create error $message cpu $cpu]
+    set figures [pulse_figures [read_raw $name] $vdd $goal $pulse_step $pulse_enable_input]
+    dict set figures cpu $cpu
+    # A trimmed pulse counts only with 16 edges at the load and none from
+    # the falling PRF edge.
+    if {![dict exists $figures edges_rise]} {
+        dict set figures valid 0
+    } else {
+        dict set figures valid [expr {[dict get $figures edges_rise] == 16 && [dict get $figures edges_fall] == 0}]
     }
-    return [dict create fc [expr {1e9 * [dict get $spectrum fc_ghz]}] bw10 [dict get $spectrum bw10_mhz] \
-        swing [dict get $swing swing_mv] cpu $cpu]
+    return $figures
+}
+
+proc pulse_summary {code pulse} {
+    set text "pulse code $code:"
+    foreach {key format scale} {fc " fc %.4f GHz" 1e-9 bw10 ", BW10 %.1f MHz" 1 swing ", swing %.1f mV" 1} {
+        if {[dict exists $pulse $key]} {
+            append text [format $format [expr {$scale * [dict get $pulse $key]}]]
+        }
+    }
+    if {[dict exists $pulse edges_rise]} {
+        append text ", edges [dict get $pulse edges_rise] rising and [dict get $pulse edges_fall] falling"
+    }
+    if {[dict exists $pulse errors]} {
+        dict for {part message} [dict get $pulse errors] {
+            append text ", $part: $message"
+        }
+    }
+    return [append text [format ", %.1f s CPU" [dict get $pulse cpu]]]
 }
 
 # SEARCH
@@ -415,10 +329,9 @@ proc search {channel target table} {
 # frequency through trim_search's counter for the whole window, so each
 # count is the one the counter gives over 256 reference cycles.
 proc measure_ring {code table} {
-    global ring_hz ring_starts ring_periods
+    global ring_hz ring_periods
     set ring [shared_ring $code 0 $ring_periods]
     dict set ring_hz $code [dict get $ring hz]
-    dict set ring_starts $code [dict get $ring start]
     puts [format "ring code %d: %.4f MHz, start-up %.3f ns, period spread %.3f%%, %.1f s CPU" \
         $code [expr {1e-6 * [dict get $ring hz]}] [expr {1e9 * [dict get $ring start]}] \
         [expr {100 * [dict get $ring spread]}] [dict get $ring cpu]]
@@ -430,7 +343,7 @@ proc measure_ring {code table} {
 # CHANNEL
 
 proc trim_channel {channel} {
-    global goal_hz k_ring window fref work ring_hz ring_starts runs ring_stages
+    global goal_hz k_ring window fref work ring_hz runs ring_stages ring_alive
     set goal [dict get $goal_hz $channel]
     set target [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
     set table [file join $work ring.tbl]
@@ -473,21 +386,22 @@ proc trim_channel {channel} {
     }
     set extra [expr {abs([dict get $count $code] - $target) - $best}]
 
-    # START-UP WITH PRF HIGH
-    set high [shared_ring $code 1 0]
-    puts [format "ring code %d, PRF high: start-up %.3f ns, %.1f s CPU" \
-        $code [expr {1e9 * [dict get $high start]}] [dict get $high cpu]]
-
-    # PULSES
-    set pulse [finish_pulse [start_pulse $code]]
-    if {[dict exists $pulse error]} {
-        fail "pulse code $code: [dict get $pulse error]"
+    # PULSE AND START-UP
+    # The pulse runs beside the two start-up runs, which go on for
+    # ring_alive periods at the trimmed code from both PRF levels.
+    set started [start_pulse $code]
+    set starts {}
+    foreach level {0 1} {
+        set startup [ring_run $code $level 0 1]
+        dict set starts $level [dict get $startup start]
+        puts [format "ring code %d, PRF %s: start-up %.3f ns, still running %d periods later, %.1f s CPU" \
+            $code [expr {$level ? "high" : "low"}] [expr {1e9 * [dict get $startup start]}] $ring_alive [dict get $startup cpu]]
     }
-    puts [format "pulse code %d: fc %.4f GHz, BW10 %.1f MHz, swing %.1f mV, %.1f s CPU" $code \
-        [expr {[dict get $pulse fc] / 1e9}] [dict get $pulse bw10] [dict get $pulse swing] [dict get $pulse cpu]]
+    set pulse [finish_pulse $started $goal]
+    puts [pulse_summary $code $pulse]
     set result [dict create channel $channel goal $goal target $target code $code \
         visited [dict get $answer visited] counts [dict get $answer counts] around $around count $count \
-        extra $extra ring_hz $ring_hz start_low [dict get $ring_starts $code] start_high [dict get $high start] \
+        extra $extra ring_hz $ring_hz start_low [dict get $starts 0] start_high [dict get $starts 1] \
         pulse $pulse]
 
     fastest_pulse
@@ -496,19 +410,21 @@ proc trim_channel {channel} {
 }
 
 # CALIBRATION
-# The ring and the pulse at k_ring_code, side by side.
+# The ring and the pulse at channel 2's nominal code at tt, side by side.
 
 proc calibrate {} {
-    global ring_hz ring_periods ring_settle runs k_ring_code ring_stages
-    set started [start_pulse $k_ring_code]
-    set ring [ring_run $k_ring_code 0 $ring_periods]
-    set pulse [finish_pulse $started]
-    if {[dict exists $pulse error]} {
-        fail "pulse code $k_ring_code: [dict get $pulse error]"
+    global ring_periods ring_settle runs ring_stages nominal_codes
+    set code [dict get $nominal_codes tt ch2]
+    set started [start_pulse $code]
+    set ring [ring_run $code 0 $ring_periods]
+    set pulse [finish_pulse $started 4.0e9]
+    if {![dict exists $pulse fc]} {
+        fail "[pulse_summary $code $pulse]"
     }
     set ratio [expr {$ring_stages * [dict get $ring hz] / [dict get $pulse fc]}]
-    puts [format "# ring code $k_ring_code: period spread %.3f%% over %d periods after %d settling" \
+    puts [format "# ring code $code: period spread %.3f%% over %d periods after %d settling" \
         [expr {100 * [dict get $ring spread]}] $ring_periods $ring_settle]
+    puts "# [pulse_summary $code $pulse]"
     puts [format "f_ring_mhz = %.4f" [expr {1e-6 * [dict get $ring hz]}]]
     puts [format "fc_ghz = %.5f" [expr {1e-9 * [dict get $pulse fc]}]]
     puts [format "k_ring_fit = %.5f" $ratio]
@@ -517,7 +433,6 @@ proc calibrate {} {
 
 # MAIN
 set ring_hz [dict create]
-set ring_starts [dict create]
 set runs {}
 set ring_wait_s 1500
 set mode [lindex $argv 0]
@@ -579,54 +494,73 @@ if {$failed ne {}} {
 }
 
 # FIGURES
+# Every figure that a channel has is printed. A row whose figure is missing
+# fails, so a lost pulse still leaves search and ring_start judged.
 puts "# trim at $corner, window $window, reference [expr {$fref / 1e6}] MHz, k_ring $k_ring"
 set starts {}
 set bw10 {}
 set swing {}
 set ring_error ""
+set complete 1
 set extra 0
 set cpu 0.0
 dict for {channel result} $results {
     set code [dict get $result code]
     set goal [dict get $result goal]
-    set fc [dict get $result pulse fc]
-    set predicted [expr {$ring_stages * [dict get $result ring_hz $code] / $k_ring}]
-    set error [expr {100.0 * ($predicted - $fc) / $fc}]
-    if {$ring_error eq "" || abs($error) > abs($ring_error)} {
-        set ring_error $error
-    }
+    set pulse [dict get $result pulse]
     lappend starts [dict get $result start_low] [dict get $result start_high]
-    lappend bw10 [dict get $result pulse bw10]
-    lappend swing [dict get $result pulse swing]
     set extra [expr {max($extra, [dict get $result extra])}]
 
     puts "# channel $channel: code $code, target [dict get $result target] counts, visited [dict get $result visited], counts [dict get $result counts]"
     dict for {neighbour value} [dict get $result count] {
         puts [format "#   code %d: %.4f MHz, count %d" $neighbour [expr {1e-6 * [dict get $result ring_hz $neighbour]}] $value]
     }
-    puts [format "#   fc %.4f GHz, predicted %.4f GHz (%+.3f%%), BW10 %.1f MHz, swing %.1f mV" [expr {$fc / 1e9}] \
-        [expr {$predicted / 1e9}] $error [dict get $result pulse bw10] [dict get $result pulse swing]]
     puts [format "#   start-up %.3f ns with PRF low, %.3f ns with PRF high" \
         [expr {1e9 * [dict get $result start_low]}] [expr {1e9 * [dict get $result start_high]}]]
+    puts "#   [pulse_summary $code $pulse]"
     puts "code_ch$channel = $code"
-    puts [format "fc_ch%d_ghz = %.4f" $channel [expr {$fc / 1e9}]]
-    puts [format "fc_err_ch%d_pct = %.3f" $channel [expr {100.0 * ($fc - $goal) / $goal}]]
+    if {[dict exists $pulse edges_rise]} {
+        puts "edges_ch$channel = [expr {[dict get $pulse edges_fall] == 0 ? [dict get $pulse edges_rise] : 0}]"
+    }
+    if {[dict get $pulse valid] && [dict exists $pulse fc]} {
+        set fc [dict get $pulse fc]
+        set predicted [expr {$ring_stages * [dict get $result ring_hz $code] / $k_ring}]
+        set error [expr {100.0 * ($predicted - $fc) / $fc}]
+        if {$ring_error eq "" || abs($error) > abs($ring_error)} {
+            set ring_error $error
+        }
+        puts [format "#   fc %.4f GHz, predicted %.4f GHz (%+.3f%%)" [expr {$fc / 1e9}] [expr {$predicted / 1e9}] $error]
+        puts [format "fc_ch%d_ghz = %.4f" $channel [expr {$fc / 1e9}]]
+        puts [format "fc_err_ch%d_pct = %.3f" $channel [expr {100.0 * ($fc - $goal) / $goal}]]
+        lappend bw10 [dict get $pulse bw10]
+        if {[dict exists $pulse swing]} {
+            lappend swing [dict get $pulse swing]
+        } else {
+            set complete 0
+        }
+    } else {
+        puts "#   channel $channel: no valid pulse at code $code, so fc, BW10, swing and the ring prediction are not printed"
+        set complete 0
+    }
     foreach {name seconds} [dict get $result runs] {
         set cpu [expr {$cpu + $seconds}]
     }
 }
 
-puts [format "bw10_mhz = %.1f" [tcl::mathfunc::min {*}$bw10]]
-puts [format "swing_mv = %.1f" [tcl::mathfunc::min {*}$swing]]
-puts [format "ring_err_pct = %.3f" $ring_error]
+# Figures over both channels only where both have them.
+if {$complete} {
+    puts [format "bw10_mhz = %.1f" [tcl::mathfunc::min {*}$bw10]]
+    puts [format "swing_mv = %.1f" [tcl::mathfunc::min {*}$swing]]
+    puts [format "ring_err_pct = %.3f" $ring_error]
+}
 puts "search_extra_counts = $extra"
 puts [format "ring_start_ns = %.3f" [expr {1e9 * [tcl::mathfunc::max {*}$starts]}]]
+
 # A code-63 band that leaves the measurement grid is reported, not
 # widened, and leaves fmax unprinted.
 set fastest [read_file [shared_key pulse_c63].dict]
-if {[dict exists $fastest error]} {
-    puts "# code 63: [dict get $fastest error]"
-} else {
+puts "# [pulse_summary 63 $fastest]"
+if {[dict get $fastest valid] && [dict exists $fastest fc]} {
     puts [format "fmax_ghz = %.4f" [expr {[dict get $fastest fc] / 1e9}]]
 }
 puts [format "# CPU of all ngspice runs %.1f s, wall %.1f s" $cpu [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -34,10 +34,8 @@ Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
 .control
-save v(ring_clk)
-* The print step also caps the time step. At 10 ps the period at code 32
-* reads 0.09% long against a 2 ps run, and k_ring takes that up.
+save v(ring_clk) v(xdut.xcore.ret)
 tran @STEP@ @STOP@
-write @RAW@ v(ring_clk)
+write @RAW@ v(ring_clk) v(xdut.xcore.ret)
 .endc
 .end

@@ -32,64 +32,64 @@ set work [file join $root build typ ch$channel]
 file delete -force $work
 file mkdir $work
 
+source [file join $root benches runs.tcl]
+source [file join $root benches pulse_figures.tcl]
+source [file join $root benches nominal_codes.tcl]
+set code [dict get $nominal_codes tt ch$channel]
+set goal [expr {$channel == 1 ? 3.5e9 : 4.0e9}]
+set vdd 1.8
+
 # DECK
-# The signoff deck with the kit's typical corner in front, the extracted row
-# and one channel.
-set handle [open [file join $root benches pulse.cir]]
-set body [read $handle]
-close $handle
-set body [string map [list {$ROOT} $root] $body]
-if {![regsub {\nforeach ch 1 2\n} $body "\nforeach ch $channel\n" body]} {
-    fail "benches/pulse.cir has no channel loop"
-}
-set body [regsub {^[^\n]*\n} $body ""]
-
-set deck [open [file join $work typ.cir] w]
-puts $deck "* typ: pulse bench at tt, channel $channel"
-puts $deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
-puts $deck ".temp 27"
-puts $deck ".param vdd=1.8"
+# The pulse bench's deck with the kit's typical corner in front and the
+# extracted row in place of its schematic.
+set header [file join $work header.spice]
+write_file $header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=$vdd\n"
+set cells [file join $work cells.spice]
+set lines {}
 foreach netlist [lsort [glob -directory [file join $root build netlists] *.spice]] {
-    puts $deck ".include $netlist"
+    lappend lines ".include $netlist"
 }
-puts $deck ".include $extracted"
-puts $deck ".include [file join $root spice combiner.spice]"
-puts -nonewline $deck $body
-close $deck
-
-set init [open [file join $work .spiceinit] w]
-puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $init
+lappend lines ".include $extracted" ".include [file join $root spice combiner.spice]"
+write_file $cells "[join $lines \n]\n"
+set env(SIGNOFF_HEADER) $header
+set env(SIGNOFF_NETLIST) $cells
 
 # SIMULATION
-puts "typ: ngspice on channel $channel at tt (a few minutes)"
-set env(SPICE_USERINIT_DIR) $work
-if {[catch {exec sh -c "cd '$work' && ngspice -b typ.cir > typ.log 2>&1"}]} {
-    fail "ngspice failed, see [file join $work typ.log]"
+puts "typ: ngspice on channel $channel at code $code, tt (a few minutes)"
+set name typ_ch$channel
+run $name [deck_text pulse.cir [list CODE $code STEP [format %gp [expr {$pulse_step * 1e12}]] \
+    STOP [nanoseconds [dict get $pulse_timing stop]] ENABLE_INPUT $pulse_enable_input RAW $name.raw]]
+set raw [read_raw $name]
+set figures [pulse_figures $raw $vdd $goal $pulse_step $pulse_enable_input]
+if {[dict exists $figures errors]} {
+    dict for {part message} [dict get $figures errors] {
+        puts "# $part: $message"
+    }
 }
-
-set env(SIGNOFF_DIR) $work
-set env(SIGNOFF_VDD) 1.8
-if {[catch {exec tclsh [file join $root benches pulse_post.tcl] --channels $channel} figures]} {
-    fail $figures
+foreach {key label format scale} {fc fc_ghz %.4f 1e-9 bw10 bw10_mhz %.1f 1 swing swing_mv %.1f 1 \
+        edges_rise edges_rise %d 1 edges_fall edges_fall %d 1 lead en_lead_ps %.1f 1e12} {
+    if {[dict exists $figures $key]} {
+        puts "$label = [format $format [expr {$scale * [dict get $figures $key]}]]"
+    }
 }
-puts $figures
+if {[dict exists $figures energy]} {
+    puts [format "energy_pj = %.2f" [tcl::mathop::+ {*}[dict values [dict get $figures energy]]]]
+}
 
 # PLOT
-set raw [pulse_meas::read_raw [file join $work pulse_burst_ch$channel.raw]]
 set handle [open [file join $work pulse.dat] w]
 foreach time [pulse_meas::column $raw time] value [pulse_meas::column $raw v(load)] {
     puts $handle "[expr {$time * 1e9}] [expr {$value * 1e3}]"
 }
 close $handle
 
-set samples [pulse_meas::burst $raw v(load) 1.0e-9 8.0e-9]
+set samples [pulse_meas::with_step $pulse_step pulse_meas::burst $raw v(load) [dict get $pulse_timing rise] [dict get $pulse_timing stop]]
 set baseline [expr {([lindex $samples 0] + [lindex $samples end]) / 2.0}]
 set samples [lmap value $samples {expr {$value - $baseline}}]
 set levels {}
 for {set step 0} {$step <= 450} {incr step} {
     set frequency [expr {0.5e9 + $step * 20.0e6}]
-    lappend levels $frequency [pulse_meas::magnitude $samples $frequency]
+    lappend levels $frequency [pulse_meas::with_step $pulse_step pulse_meas::magnitude $samples $frequency]
 }
 set peak [tcl::mathfunc::max {*}[dict values $levels]]
 set handle [open [file join $work spectrum.dat] w]

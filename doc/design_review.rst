@@ -210,3 +210,103 @@ in ``signoff/pending``.
        that S17 and S18 have settled at ss_hot. The first pulse after a long rest is judged by
        the wake rows.
      - taps benches; wake bench (wake_pulse, wake_edges)
+   * - D1
+     - ss_hot at the trimmed codes. The XOR pair level, the NAND-NOR tree, gate_and and the
+       four-stage predriver carried Td-wide pulses through about 13 stages of 60 to 100 ps an
+       edge, so the burst was lost before the pad.
+     - high
+     - The pulse is formed on the pad. Seventeen tap_buf carry one edge each to eight
+       two-NMOS windows on OUT against a ratioed PMOS pull-up, gated by EN.
+     - every row at ss_hot; pulse bench (main_corners) at every corner
+   * - D2
+     - Every pulse was measured on the first PRF edge after the operating point, where the
+       disabled legs' stack nodes sit at their leakage level. At tt, code 20, that edge gave
+       fc 2.74% below a running edge, and k_ring was fitted on it.
+     - high
+     - Every pulse is measured on a running edge: PRF starts high, falls, and the measured
+       rising edge follows a 9 ns low phase. The wake bench compares the first pulse after
+       standby with a running pulse. The history-free stage is later work and stays listed.
+     - pulse, trim and wake benches (``benches/pulse.cir``, ``benches/wake.cir``)
+   * - D3
+     - Edges were counted at gate_and's output, so a driver that merged two pulses passed.
+     - high
+     - Edges are counted at the load, about a running mean over 2 Td with 50 mV of hysteresis
+       (``pulse_meas::load_edges``, with its own tests).
+     - pulse, trim and wake benches; ``tests/meas``
+   * - D4
+     - The pulse and wake benches ran tt's codes at every corner, above 5 GHz at ff_cold and
+       near 2.3 GHz at ss_hot.
+     - medium
+     - Each corner runs its own nominal codes from ``benches/nominal_codes.tcl``, whose entries
+       name the trim run that gave them. The wake bench adds a case at a code of 32 or more.
+     - pulse bench (main_corners); wake bench
+   * - D5
+     - Pending keys cover a row at every corner, so a regression at a met corner could pass.
+     - medium
+     - While a locked row is pending at one corner, an own row on the same figure holds the
+       corners where it is met.
+     - own rows in ``signoff/hazel_pulse.toml``
+   * - D6
+     - The trim bench stopped at a lost pulse before printing search and ring_start.
+     - medium
+     - The trim and wake benches print every figure that they have. A trimmed pulse without 16
+       edges at the load prints no fc, and an unreduced first pulse prints first_edges = 0.
+     - trim bench (search, ring_start); wake bench
+   * - D7
+     - k_ring was printed on a row with wider fingers, and the bench and this table named
+       different codes.
+     - medium
+     - k_ring is calibrated again at tt on the landed line at channel 2's nominal code, on a
+       running edge (``tclsh benches/trim.tcl --calibrate`` through the trim bench).
+     - trim bench (ring_predict)
+   * - D8
+     - The cases that start standby at a burst's end could not tell a recharged coupling
+       capacitor from a burst that never reached the pad.
+     - low
+     - Those cases count the burst's edges at the load first and give no deviation without 16.
+     - wake bench (wake_hold)
+   * - D9
+     - CI took 96 minutes and 432 CPU-minutes and ended SIGNOFF FAIL, with three benches past
+       their time limits.
+     - high
+     - Fixed-step windows of one burst at a 5 ps step, other runs at the default step with a
+       tight tolerance, channels and cases run side by side, the pad-driver fault aimed at a
+       short bench. ``.ci/run`` prints wall and CPU time.
+     - ``.ci/run``'s printed times
+   * - P1
+     - With windows on (T(2k), T(2k+1)) no window ever has both gates high, because S0
+       inverts and T1 is the first tap that rises on a rising PRF edge.
+     - high
+     - Windows pair (T(2k+1), T(2k+2)), and T0 drives a dummy tap_buf.
+     - pulse bench (main_typ, main_corners)
+   * - P2
+     - ss_hot, first window. EN from P through a NAND and three inverters into 1.3 pF could
+       arrive 40 ps after T1's edge, and the first cycle became a runt.
+     - medium
+     - EN = PU and armed, from prf_in's early ungated copy. The pulse bench prints EN's lead at
+       the nominal codes and at code 63.
+     - pulse bench (en_lead, an own row of at least 50 ps)
+   * - P3
+     - Standby at ff, 80 C: seventeen standard 42 um last-stage PMOS would leak about 16 uA.
+     - high
+     - Every PMOS that is off in standby is high-threshold and sized alike in every copy.
+     - standby bench (leakage)
+   * - P4
+     - ss_hot ring start-up taken to the first RING_CLK rise after a fall reads 9.9 to 10.3 ns.
+     - medium
+     - Start-up is taken to the first RING_CLK rise after a transition of the loop's return,
+       from both PRF levels, and the ring must still run ten periods later.
+     - trim bench (ring_start)
+   * - P5
+     - A fault reruns its row at every corner, and the taps runs alone came to about 195
+       CPU-minutes.
+     - medium
+     - Faults aim at short benches, the taps runs use the default step, and every bench uses
+       the step that agrees with a 1 ps Sparse run.
+     - ``.ci/run``'s printed times
+   * - P6
+     - RING falls late in a PRF low phase, and the arm latch sets while ring edges are still
+       in the line.
+     - low
+     - The arm latch sets only in a low phase that began after RING fell.
+     - wake bench, case with RING falling 1 ns before PRF rises (wake_hold)

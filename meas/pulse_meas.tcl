@@ -682,6 +682,7 @@ proc ::pulse_meas::load_edges {raw node t0 t1 period hysteresis} {
     set state unknown
     set rising 0
     set falling 0
+    set edgeTimes {}
     for {set n 0} {$n < $count} {incr n} {
         set first [expr {max(0, $n - $half)}]
         set last [expr {min($count - 1, $n + $half)}]
@@ -690,16 +691,18 @@ proc ::pulse_meas::load_edges {raw node t0 t1 period hysteresis} {
         if {$deviation > $band} {
             if {$state eq "low"} {
                 incr rising
+                lappend edgeTimes [expr {$t0 + $n * $step}]
             }
             set state high
         } elseif {$deviation < -$band} {
             if {$state eq "high"} {
                 incr falling
+                lappend edgeTimes [expr {$t0 + $n * $step}]
             }
             set state low
         }
     }
-    return [dict create edges [expr {$rising + $falling}] rising $rising falling $falling]
+    return [dict create edges [expr {$rising + $falling}] rising $rising falling $falling times $edgeTimes]
 }
 
 # ENERGY

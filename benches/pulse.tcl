@@ -1,0 +1,108 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root meas]
+package require pulse_meas
+
+proc fail {message} {
+    puts stderr "pulse: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set (run the bench through signoff sim)"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set corner $env(SIGNOFF_CORNER)
+
+source [file join $root benches runs.tcl]
+source [file join $root benches pulse_figures.tcl]
+source [file join $root benches nominal_codes.tcl]
+
+# SETTINGS
+set goal_hz {1 3.5e9 2 4.0e9}
+set lead_code 63                        ;# S0 and S1 fastest, so EN's lead is least
+set lead_stop 11.0e-9
+set work [file join $env(SIGNOFF_DIR) pulse]
+file delete -force $work
+file mkdir $work
+
+if {![dict exists $nominal_codes $corner]} {
+    fail "no nominal codes for corner $corner in benches/nominal_codes.tcl"
+}
+set entry [dict get $nominal_codes $corner]
+
+proc pulse_deck {code step stop raw} {
+    global pulse_enable_input
+    return [deck_text pulse.cir [list CODE $code STEP [format %gp [expr {$step * 1e12}]] STOP [nanoseconds $stop] \
+        RAW $raw ENABLE_INPUT $pulse_enable_input]]
+}
+
+# RUNS
+# Both channels and the lead run go side by side, one process each.
+set started {}
+foreach channel {1 2} {
+    set name pulse_ch$channel
+    set code [dict get $entry ch$channel]
+    dict set started $name [start_run $name [pulse_deck $code $pulse_step [dict get $pulse_timing stop] $name.raw]]
+}
+set name lead_c$lead_code
+dict set started $name [start_run $name [pulse_deck $lead_code 10e-12 $lead_stop $name.raw]]
+
+set cpu 0.0
+dict for {name pipe} $started {
+    set seconds [finish_run $name $pipe]
+    puts [format "# run %s: %.1f s CPU" $name $seconds]
+    set cpu [expr {$cpu + $seconds}]
+}
+
+# FIGURES
+puts "# $corner, codes from [dict get $entry run]"
+foreach channel {1 2} {
+    set code [dict get $entry ch$channel]
+    set goal [dict get $goal_hz $channel]
+    set figures [pulse_figures [read_raw pulse_ch$channel] $vdd $goal $pulse_step $pulse_enable_input]
+    puts "# channel $channel, code $code"
+    if {[dict exists $figures errors]} {
+        dict for {part message} [dict get $figures errors] {
+            puts "# $part: $message"
+        }
+    }
+    if {[dict exists $figures fc]} {
+        set fc [dict get $figures fc]
+        puts [format "fc_ghz = %.4f" [expr {$fc / 1e9}]]
+        puts [format "fc_err_pct = %.3f" [expr {100.0 * ($fc - $goal) / $goal}]]
+        puts [format "bw10_mhz = %.1f" [dict get $figures bw10]]
+    }
+    if {[dict exists $figures swing]} {
+        puts [format "swing_mv = %.1f" [dict get $figures swing]]
+    }
+    if {[dict exists $figures edges_rise]} {
+        set rising [dict get $figures edges_rise]
+        set falling [dict get $figures edges_fall]
+        puts "edges_rise = $rising"
+        puts "edges_fall = $falling"
+        # A pulse counts only if the falling PRF edge emitted nothing.
+        puts "edges = [expr {$falling == 0 ? $rising : 0}]"
+    }
+    if {[dict exists $figures energy]} {
+        set energy [dict get $figures energy]
+        puts [format "energy_pj = %.2f" [tcl::mathop::+ {*}[dict values $energy]]]
+        dict for {block value} $energy {
+            puts [format "energy_%s_pj = %.2f" $block $value]
+        }
+    }
+    if {[dict exists $figures lead]} {
+        puts [format "en_lead_ps = %.1f" [expr {1e12 * [dict get $figures lead]}]]
+    }
+}
+
+puts "# code $lead_code, EN against the first tap buffer's NAND input"
+if {[catch {enable_lead [read_raw lead_c$lead_code] $vdd [dict get $pulse_timing rise] $pulse_enable_input} lead]} {
+    puts "# lead: $lead"
+} else {
+    puts [format "en_lead_ps = %.1f" [expr {1e12 * $lead}]]
+}
+puts [format "# CPU of all ngspice runs %.1f s" $cpu]
