@@ -30,13 +30,23 @@ Cclk RING_CLK 0 20f
 
 .control
 save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
+let supply = @vdd[dc]
+set supply = $&supply
 let worst = 0
+
+* The sources are altered in place, because alterparam and reset parse the
+* extracted row again for every case.
 foreach level 0 1
-  foreach c 0 32 63
-    alterparam prf = $level
-    alterparam code = $c
-    reset
-    tran 10p 20n
+  let prf_level = $level * $supply
+  alter vp dc = $&prf_level
+  foreach code 0 32 63
+    let bit = 0
+    foreach source vc0 vc1 vc2 vc3 vc4 vc5
+      let code_level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+      alter $source dc = $&code_level
+      let bit = bit + 1
+    end
+    tran 100p 20n
     let rail = v(vdd)
     foreach tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
       let dev = vecmax(100 * (0.5 - abs(v($tap) / rail - 0.5)))

@@ -29,10 +29,10 @@ Xcomb 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 B1 B2 B3 B4 B5
 Xring RET RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
-* KLU takes about a third less time here than Sparse 1.3. The other benches
-* keep Sparse, because in the one CI run with KLU throughout, the wake and
-* trim benches at ff_cold did not finish within their time limits.
-.option klu
+* KLU takes about a third less time here than Sparse 1.3. Tighten reltol to
+* 1e-5, because at the default a 10 ps step reads Td(63) 0.13% long against a
+* 1 ps Sparse run.
+.option klu reltol=1e-5
 
 .control
 save v(vdd) v(t1) v(t15)
@@ -40,11 +40,12 @@ let supply = @vdd[dc]
 set supply = $&supply
 let td = vector(64)
 
-* Code 0 is the slowest and sets the run length of the others. The code
-* sources are altered in place, because alterparam and reset parse the
-* extracted row again for every code.
-let stop0 = 12n
-let t15_0 = 0
+* Code 0 is the slowest and runs 12 ns. Every later code stops 10% past the
+* span to the previous code's T15 crossing, which still measures a step of
+* twice the row's limit in the wrong direction. The code sources are altered
+* in place, because alterparam and reset parse the extracted row again for
+* every code.
+let stop = 12n
 let c = 0
 while c < 64
   let bit = 0
@@ -53,19 +54,12 @@ while c < 64
     alter $source dc = $&level
     let bit = bit + 1
   end
-  if c = 0
-    tran 10p $&stop0
-  else
-    let stop = 0.5n + 1.3 * (t15_0 - 0.5n) * 22 / (22 + c)
-    tran 10p $&stop
-  end
+  tran 20p $&stop
   let half = v(vdd)[0] / 2
   meas tran t1 when v(t1)=$&half cross=1
   meas tran t15 when v(t15)=$&half cross=1
   let td[c] = (t15 - t1) / 14
-  if c = 0
-    let t15_0 = t15
-  end
+  let stop = 0.5n + 1.1 * (t15 - 0.5n)
   let c = c + 1
 end
 

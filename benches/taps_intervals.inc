@@ -1,3 +1,7 @@
+* Tighten reltol to 1e-5 at the 10 ps step, because at 1e-4 the rising Td
+* reads up to 0.17% long against a 1 ps Sparse run.
+.option klu reltol=1e-5
+
 .control
 set code_ch1 = 20
 set code_ch2 = 26
@@ -11,7 +15,10 @@ foreach code $code_ch1 $code_ch2
     alter $source dc = $&level
     let bit = bit + 1
   end
-  tran 2p 14n
+
+* The run ends 0.5 ns after T16's third crossing at ss_hot, the slowest
+* case.
+  tran 10p 13.5n
   let half = v(vdd)[0] / 2
 
 * The second and third PRF edges, so every stage is timed in both

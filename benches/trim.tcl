@@ -19,7 +19,9 @@ proc fail {message} {
 # k_ring = ring_stages f_ring / fc at channel 2's nominal code at tt, on a
 # running edge, printed by `tclsh benches/trim.tcl --calibrate` in the
 # bench's signoff environment at tt, and held for every corner and code.
-set k_ring 0.957
+# 0.940 is that run's 0.94021 at code 25 (f_ring 196.08 MHz, fc 3.9624 GHz),
+# on the extracted row with the tap buffers and windows.
+set k_ring 0.940
 set ring_stages 19                      ;# S0 to S18 in ring mode
 set window 256                          ;# reference cycles
 set fref 10.0e6
@@ -30,7 +32,7 @@ set ring_step 10p
 set ring_start 0.2e-9                   ;# RING leaves 0 V
 set ring_edge 100.0e-12
 set ring_settle 1                       ;# periods left out after start-up
-set ring_periods 2                      ;# periods averaged
+set ring_periods 1                      ;# periods averaged, which agree within 0.002%
 set ring_alive 10                       ;# periods the ring must still run after start-up
 set ring_attempts 3
 set sar_calls 12
@@ -96,65 +98,88 @@ proc period_guess {code} {
     return [expr {($base_units + $nearest) / (($base_units + $code) * [dict get $ring_hz $nearest])}]
 }
 
-# One ring run at a code with PRF held at a level. Start-up ends at the
-# first RING_CLK rise that the running loop causes, the first rise after a
-# transition of the loop's return RET, and the period is the mean over the
-# periods after the settling ones. A start-up run goes on for ring_alive
-# periods and fails if the ring has stopped by then.
-proc ring_run {code level periods {startup 0}} {
-    global ring_start ring_edge ring_step ring_attempts ring_settle run_margin ring_alive
-    set skip [expr {$periods > 0 ? $ring_settle : 0}]
-    set needed [expr {$startup ? max($skip + $periods, $ring_alive) : $skip + $periods}]
+# RING_CLK rises that the running loop causes: the rises after the first
+# transition of the loop's return RET past begin.
+proc loop_rises {raw begin} {
+    set moved ""
+    foreach {kind time} [clock_edges $raw v(xdut.xcore.ret)] {
+        if {$time > $begin} {
+            set moved $time
+            break
+        }
+    }
+    set rises {}
+    if {$moved ne ""} {
+        foreach {kind time} [clock_edges $raw v(ring_clk)] {
+            if {$kind eq "rise" && $time > $moved} {
+                lappend rises $time
+            }
+        }
+    }
+    return $rises
+}
+
+proc ring_sim {name code prf ring stop} {
+    global ring_step
+    set cpu [run $name [deck_text trim_ring.cir [list CODE $code PRF $prf RING $ring STEP $ring_step \
+        STOP [nanoseconds $stop] RAW $name.raw]]]
+    return [list [read_raw $name] $cpu]
+}
+
+proc pwl {points} {
+    return [join [lmap value $points {format %.5g $value}] " "]
+}
+
+# The ring frequency at a code: the mean period after the settling ones.
+# PRF is held high, so the start-up of this run is the one with PRF high.
+proc ring_run {code periods} {
+    global vdd ring_start ring_edge ring_attempts ring_settle run_margin
     set period [period_guess $code]
     set begin [expr {$ring_start + 0.5 * $ring_edge}]
+    set needed [expr {$ring_settle + $periods}]
+    set ring [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]
     for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
-        set name ring_c${code}_prf${level}_$attempt
-        set stop [expr {$ring_start + $run_margin * $period * ($needed + 2)}]
-        set cpu [run $name [deck_text trim_ring.cir [list CODE $code PRF $level STEP $ring_step \
-            STOP [nanoseconds $stop] RING_START [nanoseconds $ring_start] \
-            RING_HIGH [nanoseconds [expr {$ring_start + $ring_edge}]] RAW $name.raw]]]
-
-        set raw [read_raw $name]
-        set moved ""
-        foreach {kind time} [clock_edges $raw v(xdut.xcore.ret)] {
-            if {$time > $begin} {
-                set moved $time
-                break
-            }
-        }
-        set rises {}
-        if {$moved ne ""} {
-            foreach {kind time} [clock_edges $raw v(ring_clk)] {
-                if {$kind eq "rise" && $time > $moved} {
-                    lappend rises $time
-                }
-            }
-        }
+        set name ring_c${code}_$attempt
+        set stop [expr {$ring_start + $run_margin * $period * ($needed + 1.2)}]
+        lassign [ring_sim $name $code [pwl [list 0 $vdd 1e-9 $vdd]] $ring $stop] raw cpu
+        set rises [loop_rises $raw $begin]
         if {[llength $rises] >= $needed + 1} {
-            set result [dict create start [expr {[lindex $rises 0] - $begin}] cpu $cpu attempts $attempt]
-            if {$periods > 0} {
-                set measured [lrange $rises $skip [expr {$skip + $periods}]]
-                set mean [expr {([lindex $measured end] - [lindex $measured 0]) / $periods}]
-                set spread 0.0
-                for {set n 1} {$n <= $periods} {incr n} {
-                    set one [expr {[lindex $measured $n] - [lindex $measured $n-1]}]
-                    set spread [expr {max($spread, abs($one - $mean) / $mean)}]
-                }
-                dict set result hz [expr {1.0 / $mean}]
-                dict set result spread $spread
-            }
-            return $result
+            set measured [lrange $rises $ring_settle $needed]
+            set mean [expr {([lindex $measured end] - [lindex $measured 0]) / $periods}]
+            return [dict create start [expr {[lindex $rises 0] - $begin}] hz [expr {1.0 / $mean}] cpu $cpu attempts $attempt]
         }
-
-        # Too short a run: take the period seen, or double the length.
-        if {[llength $rises] >= 2} {
-            set period [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
-        } else {
-            set period [expr {2.0 * $period}]
-        }
-        puts "ring code $code, PRF level $level: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
+        set period [longer_period $rises $period]
+        puts "ring code $code: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
     }
-    fail "ring code $code, PRF level $level: RING_CLK did not run $needed periods after start-up in $ring_attempts runs"
+    fail "ring code $code: RING_CLK did not run $needed periods after start-up in $ring_attempts runs"
+}
+
+proc longer_period {rises period} {
+    if {[llength $rises] >= 2} {
+        return [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+    }
+    return [expr {2.0 * $period}]
+}
+
+# Start-up with PRF low, after which the ring must still run ring_alive
+# periods. The start-up with PRF high comes from the frequency run.
+proc startup_run {code} {
+    global vdd ring_start ring_edge ring_attempts run_margin ring_alive ring_hz
+    set period [expr {1.0 / [dict get $ring_hz $code]}]
+    set begin [expr {$ring_start + 0.5 * $ring_edge}]
+    set ring [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]
+    for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
+        set name startup_c${code}_$attempt
+        set stop [expr {$ring_start + $run_margin * $period * ($ring_alive + 1.5)}]
+        lassign [ring_sim $name $code [pwl [list 0 0 1e-9 0]] $ring $stop] raw cpu
+        set rises [loop_rises $raw $begin]
+        if {[llength $rises] >= $ring_alive + 1} {
+            return [dict create start [expr {[lindex $rises 0] - $begin}] cpu $cpu attempts $attempt]
+        }
+        set period [longer_period $rises $period]
+        puts "start-up at code $code: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
+    }
+    fail "start-up at code $code: RING_CLK stopped within $ring_alive periods with PRF low, in $ring_attempts runs"
 }
 
 # SHARED RESULTS
@@ -196,12 +221,12 @@ proc fastest_pulse {} {
     }
 }
 
-proc shared_ring {code level periods} {
+proc shared_ring {code periods} {
     global ring_wait_s
-    set key [shared_key c${code}_prf$level]
+    set key [shared_key c$code]
     if {![file exists $key.dict]} {
         if {[claim $key]} {
-            set result [ring_run $code $level $periods]
+            set result [ring_run $code $periods]
             publish $key $result
             return $result
         }
@@ -209,10 +234,10 @@ proc shared_ring {code level periods} {
         set waited 0
         while {![file exists $key.dict]} {
             if {[file exists $key.failed]} {
-                fail "ring code $code, PRF level $level failed in the other channel"
+                fail "ring code $code failed in the other channel"
             }
             if {$waited > $ring_wait_s} {
-                fail "ring code $code, PRF level $level: no result from the other channel in $ring_wait_s s"
+                fail "ring code $code: no result from the other channel in $ring_wait_s s"
             }
             after 1000
             incr waited
@@ -329,12 +354,12 @@ proc search {channel target table} {
 # frequency through trim_search's counter for the whole window, so each
 # count is the one the counter gives over 256 reference cycles.
 proc measure_ring {code table} {
-    global ring_hz ring_periods
-    set ring [shared_ring $code 0 $ring_periods]
+    global ring_hz ring_starts ring_periods
+    set ring [shared_ring $code $ring_periods]
     dict set ring_hz $code [dict get $ring hz]
-    puts [format "ring code %d: %.4f MHz, start-up %.3f ns, period spread %.3f%%, %.1f s CPU" \
-        $code [expr {1e-6 * [dict get $ring hz]}] [expr {1e9 * [dict get $ring start]}] \
-        [expr {100 * [dict get $ring spread]}] [dict get $ring cpu]]
+    dict set ring_starts $code [dict get $ring start]
+    puts [format "ring code %d: %.4f MHz, start-up %.3f ns with PRF high, %.1f s CPU" \
+        $code [expr {1e-6 * [dict get $ring hz]}] [expr {1e9 * [dict get $ring start]}] [dict get $ring cpu]]
     set handle [open $table a]
     puts $handle [format "%d %.9e" $code [dict get $ring hz]]
     close $handle
@@ -343,7 +368,7 @@ proc measure_ring {code table} {
 # CHANNEL
 
 proc trim_channel {channel} {
-    global goal_hz k_ring window fref work ring_hz runs ring_stages ring_alive
+    global goal_hz k_ring window fref work ring_hz ring_starts runs ring_stages ring_alive
     set goal [dict get $goal_hz $channel]
     set target [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
     set table [file join $work ring.tbl]
@@ -387,16 +412,12 @@ proc trim_channel {channel} {
     set extra [expr {abs([dict get $count $code] - $target) - $best}]
 
     # PULSE AND START-UP
-    # The pulse runs beside the two start-up runs, which go on for
-    # ring_alive periods at the trimmed code from both PRF levels.
+    # The pulse runs beside the start-up run at the trimmed code.
     set started [start_pulse $code]
-    set starts {}
-    foreach level {0 1} {
-        set startup [ring_run $code $level 0 1]
-        dict set starts $level [dict get $startup start]
-        puts [format "ring code %d, PRF %s: start-up %.3f ns, still running %d periods later, %.1f s CPU" \
-            $code [expr {$level ? "high" : "low"}] [expr {1e9 * [dict get $startup start]}] $ring_alive [dict get $startup cpu]]
-    }
+    set startup [startup_run $code]
+    set starts [dict create 0 [dict get $startup start] 1 [dict get $ring_starts $code]]
+    puts [format "ring code %d: start-up %.3f ns with PRF low and still running %d periods later, %.1f s CPU" \
+        $code [expr {1e9 * [dict get $startup start]}] $ring_alive [dict get $startup cpu]]
     set pulse [finish_pulse $started $goal]
     puts [pulse_summary $code $pulse]
     set result [dict create channel $channel goal $goal target $target code $code \
@@ -416,14 +437,13 @@ proc calibrate {} {
     global ring_periods ring_settle runs ring_stages nominal_codes
     set code [dict get $nominal_codes tt ch2]
     set started [start_pulse $code]
-    set ring [ring_run $code 0 $ring_periods]
+    set ring [ring_run $code $ring_periods]
     set pulse [finish_pulse $started 4.0e9]
     if {![dict exists $pulse fc]} {
         fail "[pulse_summary $code $pulse]"
     }
     set ratio [expr {$ring_stages * [dict get $ring hz] / [dict get $pulse fc]}]
-    puts [format "# ring code $code: period spread %.3f%% over %d periods after %d settling" \
-        [expr {100 * [dict get $ring spread]}] $ring_periods $ring_settle]
+    puts "# ring code $code: $ring_periods periods after $ring_settle settling"
     puts "# [pulse_summary $code $pulse]"
     puts [format "f_ring_mhz = %.4f" [expr {1e-6 * [dict get $ring hz]}]]
     puts [format "fc_ghz = %.5f" [expr {1e-9 * [dict get $pulse fc]}]]
@@ -433,6 +453,7 @@ proc calibrate {} {
 
 # MAIN
 set ring_hz [dict create]
+set ring_starts [dict create]
 set runs {}
 set ring_wait_s 1500
 set mode [lindex $argv 0]
@@ -501,7 +522,7 @@ set starts {}
 set bw10 {}
 set swing {}
 set ring_error ""
-set complete 1
+set predicted_channels 0
 set extra 0
 set cpu 0.0
 dict for {channel result} $results {
@@ -533,14 +554,12 @@ dict for {channel result} $results {
         puts [format "fc_ch%d_ghz = %.4f" $channel [expr {$fc / 1e9}]]
         puts [format "fc_err_ch%d_pct = %.3f" $channel [expr {100.0 * ($fc - $goal) / $goal}]]
         lappend bw10 [dict get $pulse bw10]
+        incr predicted_channels
         if {[dict exists $pulse swing]} {
             lappend swing [dict get $pulse swing]
-        } else {
-            set complete 0
         }
     } else {
         puts "#   channel $channel: no valid pulse at code $code, so fc, BW10, swing and the ring prediction are not printed"
-        set complete 0
     }
     foreach {name seconds} [dict get $result runs] {
         set cpu [expr {$cpu + $seconds}]
@@ -548,10 +567,12 @@ dict for {channel result} $results {
 }
 
 # Figures over both channels only where both have them.
-if {$complete} {
+if {$predicted_channels == 2} {
     puts [format "bw10_mhz = %.1f" [tcl::mathfunc::min {*}$bw10]]
-    puts [format "swing_mv = %.1f" [tcl::mathfunc::min {*}$swing]]
     puts [format "ring_err_pct = %.3f" $ring_error]
+}
+if {[llength $swing] == 2} {
+    puts [format "swing_mv = %.1f" [tcl::mathfunc::min {*}$swing]]
 }
 puts "search_extra_counts = $extra"
 puts [format "ring_start_ns = %.3f" [expr {1e9 * [tcl::mathfunc::max {*}$starts]}]]

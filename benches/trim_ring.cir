@@ -1,14 +1,14 @@
-* trim ring: whole macro in ring mode, PRF held, RING rising
+* trim ring: whole macro in ring mode, PRF and RING as given
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@MACRO@"
-.param code=@CODE@ prf=@PRF@
+.param code=@CODE@
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
-Vprf prf_s 0 {vdd*prf}
+Vprf prf_s 0 PWL(@PRF@)
 Rprf prf_s PRF 50
-Vring ring_s 0 PWL(0 0 @RING_START@ 0 @RING_HIGH@ {vdd})
+Vring ring_s 0 PWL(@RING@)
 Rring ring_s RING 50
 Vstby stby_s 0 0
 Rstby stby_s STBY 50

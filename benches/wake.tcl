@@ -72,8 +72,13 @@ proc deviation {raw t0 t1} {
 # 0.5 ns and rises 10 ns later.
 set running_rise 9.3e-9
 set first_rise 10.5e-9
+# Where the corner's channel 1 code is already 32 or more, it is the high case too.
+set labels [list ch1 [dict get $entry ch1]]
+if {[dict get $entry high] != [dict get $entry ch1]} {
+    lappend labels high [dict get $entry high]
+}
 set cases {}
-foreach {label code} [list ch1 [dict get $entry ch1] high [dict get $entry high]] {
+foreach {label code} $labels {
     dict set cases running_$label [start_case running_$label $code $pulse_step \
         [expr {$running_rise + $burst_length}] [levels 1 {0.2e-9 9.3e-9}] [levels 0 {}] [levels 0 {}]]
     dict set cases first_$label [start_case first_$label $code $pulse_step \
@@ -112,8 +117,7 @@ proc case_deviation {name value} {
 
 # FIRST PULSE AGAINST THE RUNNING ONE
 set burst_end {}
-foreach label {ch1 high} {
-    set code [dict get $entry [expr {$label eq "ch1" ? "ch1" : "high"}]]
+foreach {label code} $labels {
     set running [read_raw running_$label]
     set first [read_raw first_$label]
     puts "# code $code ($label), first pulse 10 ns after standby against a running pulse"

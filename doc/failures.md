@@ -95,3 +95,15 @@ With S16 fixed, the extracted row still gave 5.1% at tt. On the first PRF edge a
 ## Code step at ff_cold with wider fingers
 
 Drawing the 8-unit leg in one 8.0 um finger and the 32-unit leg in three 10.67 um fingers (instead of two 4.0 um and four 8.0 um) took the extracted row from 1,148 to 988 transistors. The step bench then gave 6.13% from code 31 to 32 at ff_cold (Td 78.1 to 73.3 ps), against 5%, and 4.61% from 7 to 8 at tt. The 32-unit leg came out stronger than legs 0 to 4 plus one unit, which we put down to the kit's model bins by finger width; we did not simulate the legs apart. With the narrower fingers back, the worst step is 4.11% at ff_cold and 4.57% at tt (code 15 to 16), so both legs keep them.
+
+## Pulse formed on the pad (the fix for "Burst lost at ss_hot")
+
+The combiner tree, gate_and and the predriver are gone. Seventeen tap buffers carry one edge each to eight two-NMOS windows on OUT against a 100 um PMOS pull-up, and EN gates the buffers. Each path from a tap to the pad now carries one edge per PRF edge, so no node but OUT has to pass a Td-wide pulse. In the first design runs on the extracted row, on a running edge and with a source standing in for EN, both channels gave 16 edges at the load at tt, ss_hot and ff_cold with nothing from the falling PRF edge, and the smallest cycle at ss_hot was 0.50 V (code 39) and 0.49 V (code 47). The figures of record are the pulse and trim benches' in the README.
+
+## Falling PRF edge kicked the load through the window gates
+
+While PRF is high every odd B is high. With an ordinary EN-side PMOS in the tap buffer's NAND, EN falling with PRF dropped all eight OUT-side window gates within about 60 ps, and their gate and channel charge kicked the load by -112 mV at tt, code 20 (extracted row), which the edge counter at the load saw as two edges on the falling PRF edge. The EN-side PMOS is now weak (0.42 um at L = 1), so EN falling barely moves B and each odd B falls with its own tap, 2 Td apart. The kick dropped to 18 mV at tt, 14 mV at ss_hot and 22 mV at ff_cold, with no edges, against the counter's 25 mV half band, so the margin at ff_cold is thin.
+
+## EN late behind a NAND and three inverters
+
+The first gate_and took PU from the old prf_in, where it hung off the receiver's first inverter, and drove EN through a NAND and three inverters. At code 63, where S0 and S1 are fastest, EN reached 0.9 VDD 183 ps after T1's edge at ff_cold and 241 ps after it at ss_hot (delay line extracted, EN loaded by a 1.3 pF ladder). PU now has a receiver of its own (PRF to an hvt 6/8 inverter to an hvt 32/8 inverter), and EN is a NAND of PU and armed into one 320/80 um inverter, four stages from PRF. EN then led T1 by 86 ps at ff_cold and 214 ps at ss_hot at T1's end of the row, and P became 5 to 8 ps earlier because prfb lost the old inverter's load.
