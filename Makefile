@@ -12,6 +12,10 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CH     ?= 2
 CORNER ?= tt
 
+# Every ngspice run of the macro holds about 1.2 GB and a command bench runs
+# two at a time, so signoff runs at most six benches at once.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 .PHONY: all netlists typ corners trim test signoff layout layout-png model datasheet clean check-ch check-corner
 
 all: netlists
@@ -51,12 +55,12 @@ trim: check-corner netlists
 test: netlists layout
 	tclsh tests/meas/run.tcl
 	tclsh benches/logic.tcl
-	signoff run $(CONFIG)
-	signoff run signoff/delay_line.toml
+	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) signoff/delay_line.toml
 
 signoff: netlists layout
-	signoff run $(CONFIG)
-	signoff run signoff/delay_line.toml
+	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) signoff/delay_line.toml
 
 # LAYOUT
 # The drawn row (dl_row, with its cells), by Magic in batch; the GDS stays in build/.

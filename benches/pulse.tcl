@@ -9,15 +9,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set (run the bench through signoff sim)"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-set corner $env(SIGNOFF_CORNER)
-
 source [file join $root benches runs.tcl]
+lassign [signoff_environment] vdd corner
 source [file join $root benches pulse_figures.tcl]
 source [file join $root benches nominal_codes.tcl]
 
@@ -41,19 +34,14 @@ proc pulse_deck {code step stop raw} {
 }
 
 # RUNS
-# Both channels and the lead run go side by side, one process each.
-set started {}
+set decks {}
 foreach channel {1 2} {
-    set name pulse_ch$channel
     set code [dict get $entry ch$channel]
-    dict set started $name [start_run $name [pulse_deck $code $pulse_step [dict get $pulse_timing stop] $name.raw]]
+    lappend decks [list pulse_ch$channel [pulse_deck $code $pulse_step [dict get $pulse_timing stop] pulse_ch$channel.raw]]
 }
-set name lead_c$lead_code
-dict set started $name [start_run $name [pulse_deck $lead_code 10e-12 $lead_stop $name.raw]]
-
+lappend decks [list lead_c$lead_code [pulse_deck $lead_code 10e-12 $lead_stop lead_c$lead_code.raw]]
 set cpu 0.0
-dict for {name pipe} $started {
-    set seconds [finish_run $name $pipe]
+dict for {name seconds} [run_batch $decks] {
     puts [format "# run %s: %.1f s CPU" $name $seconds]
     set cpu [expr {$cpu + $seconds}]
 }

@@ -3,6 +3,17 @@
 
 package require Tcl 8.6
 
+# A command bench runs under signoff, which sets these. Returns VDD and the corner.
+proc signoff_environment {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set (run the bench through signoff sim)"
+        }
+    }
+    return [list $env(SIGNOFF_VDD) $env(SIGNOFF_CORNER)]
+}
+
 proc read_file {path} {
     set handle [open $path]
     set text [read $handle]
@@ -99,6 +110,29 @@ proc finish_run {name pipe} {
 
 proc run {name text} {
     return [finish_run $name [start_run $name $text]]
+}
+
+# Runs the decks of a list of {name text} pairs, at most limit at a time, and
+# returns each run's CPU seconds by name. Every ngspice process holds about
+# 1.2 GB with the extracted row, and signoff runs several benches at once,
+# so a bench keeps its own share of the machine small.
+proc run_batch {decks {limit 2}} {
+    set cpu [dict create]
+    set running {}
+    foreach deck $decks {
+        lassign $deck name text
+        if {[llength $running] >= $limit} {
+            lassign [lindex $running 0] first pipe
+            dict set cpu $first [finish_run $first $pipe]
+            set running [lrange $running 1 end]
+        }
+        lappend running [list $name [start_run $name $text]]
+    }
+    foreach started $running {
+        lassign $started name pipe
+        dict set cpu $name [finish_run $name $pipe]
+    }
+    return $cpu
 }
 
 proc read_raw {name} {

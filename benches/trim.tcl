@@ -40,15 +40,8 @@ set base_units 22                       ;# dl_stage base leg, for run lengths on
 set slow_td32 175.0e-12                 ;# above ss_hot, for the first run length only
 set run_margin 1.1
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set (run the bench through signoff sim)"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-set corner $env(SIGNOFF_CORNER)
-
 source [file join $root benches runs.tcl]
+lassign [signoff_environment] vdd corner
 source [file join $root benches pulse_figures.tcl]
 source [file join $root benches nominal_codes.tcl]
 
@@ -411,14 +404,13 @@ proc trim_channel {channel} {
     }
     set extra [expr {abs([dict get $count $code] - $target) - $best}]
 
-    # PULSE AND START-UP
-    # The pulse runs beside the start-up run at the trimmed code.
-    set started [start_pulse $code]
+    # START-UP AND PULSE
+    # One after the other, so that a channel holds one ngspice process.
     set startup [startup_run $code]
     set starts [dict create 0 [dict get $startup start] 1 [dict get $ring_starts $code]]
     puts [format "ring code %d: start-up %.3f ns with PRF low and still running %d periods later, %.1f s CPU" \
         $code [expr {1e9 * [dict get $startup start]}] $ring_alive [dict get $startup cpu]]
-    set pulse [finish_pulse $started $goal]
+    set pulse [finish_pulse [start_pulse $code] $goal]
     puts [pulse_summary $code $pulse]
     set result [dict create channel $channel goal $goal target $target code $code \
         visited [dict get $answer visited] counts [dict get $answer counts] around $around count $count \

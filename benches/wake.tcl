@@ -9,15 +9,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set (run the bench through signoff sim)"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-set corner $env(SIGNOFF_CORNER)
-
 source [file join $root benches runs.tcl]
+lassign [signoff_environment] vdd corner
 source [file join $root benches pulse_figures.tcl]
 source [file join $root benches nominal_codes.tcl]
 
@@ -50,8 +43,8 @@ proc levels {start flips} {
     return [join $points " "]
 }
 
-proc start_case {name code step stop prf stby ring} {
-    return [start_run $name [deck_text wake.cir [list CODE $code PRF $prf STBY $stby RING $ring \
+proc wake_deck {name code step stop prf stby ring} {
+    return [list $name [deck_text wake.cir [list CODE $code PRF $prf STBY $stby RING $ring \
         STEP [format %gp [expr {$step * 1e12}]] STOP [nanoseconds $stop] RAW $name.raw]]]
 }
 
@@ -77,11 +70,11 @@ set labels [list ch1 [dict get $entry ch1]]
 if {[dict get $entry high] != [dict get $entry ch1]} {
     lappend labels high [dict get $entry high]
 }
-set cases {}
+set decks {}
 foreach {label code} $labels {
-    dict set cases running_$label [start_case running_$label $code $pulse_step \
+    lappend decks [wake_deck running_$label $code $pulse_step \
         [expr {$running_rise + $burst_length}] [levels 1 {0.2e-9 9.3e-9}] [levels 0 {}] [levels 0 {}]]
-    dict set cases first_$label [start_case first_$label $code $pulse_step \
+    lappend decks [wake_deck first_$label $code $pulse_step \
         [expr {$first_rise + $burst_length}] [levels 0 [list $first_rise]] [levels 1 {0.5e-9}] [levels 0 {}]]
 }
 
@@ -89,19 +82,18 @@ foreach {label code} $labels {
 # STBY falls with PRF high: nothing may leave before the rising edge that
 # follows a full low phase (16 ns).
 set code [dict get $entry ch1]
-dict set cases stby_prf_high [start_case stby_prf_high $code $default_step 16e-9 \
+lappend decks [wake_deck stby_prf_high $code $default_step 16e-9 \
     [levels 1 {6e-9}] [levels 1 {1e-9}] [levels 0 {}]]
 # RING rises with PRF high, 7 ns after a pulse, and a PRF edge arrives in ring mode.
-dict set cases ring_prf_high [start_case ring_prf_high $code $default_step 25e-9 \
+lappend decks [wake_deck ring_prf_high $code $default_step 25e-9 \
     [levels 0 {1e-9 10e-9 21e-9}] [levels 0 {}] [levels 0 {8e-9}]]
 # RING falls 1 ns before PRF rises, with ring edges still in the line. That
 # edge must emit nothing, and the next one after a full low phase a pulse.
-dict set cases ring_falls_late [start_case ring_falls_late $code $default_step 35e-9 \
+lappend decks [wake_deck ring_falls_late $code $default_step 35e-9 \
     [levels 0 {10e-9 19e-9 28e-9}] [levels 0 {}] [levels 0 {0.5e-9 9e-9}]]
 
 set cpu 0.0
-dict for {name pipe} $cases {
-    set seconds [finish_run $name $pipe]
+dict for {name seconds} [run_batch $decks] {
     puts [format "# run %s: %.1f s CPU" $name $seconds]
     set cpu [expr {$cpu + $seconds}]
 }
@@ -116,19 +108,25 @@ proc case_deviation {name value} {
 }
 
 # FIRST PULSE AGAINST THE RUNNING ONE
+# fc and swing of one burst at the load after its PRF rise.
+proc burst {raw rise} {
+    global burst_length pulse_step
+    set stop [expr {$rise + $burst_length}]
+    set spectrum [pulse_meas::spectrum $raw v(load) $rise $stop -step $pulse_step]
+    set swing [pulse_meas::swing $raw v(load) $rise $stop -step $pulse_step]
+    return [list [expr {1e9 * [dict get $spectrum fc_ghz]}] [dict get $swing swing_mv]]
+}
+
 set burst_end {}
 foreach {label code} $labels {
     set running [read_raw running_$label]
     set first [read_raw first_$label]
     puts "# code $code ($label), first pulse 10 ns after standby against a running pulse"
-    if {[catch {
-        set running_spectrum [pulse_meas::spectrum $running v(load) $running_rise [expr {$running_rise + $burst_length}] -step $pulse_step]
-        set running_swing [pulse_meas::swing $running v(load) $running_rise [expr {$running_rise + $burst_length}] -step $pulse_step]
-    } message]} {
-        puts "# running pulse: $message"
+    if {[catch {burst $running $running_rise} running_burst]} {
+        puts "# running pulse: $running_burst"
         continue
     }
-    set fc_running [expr {1e9 * [dict get $running_spectrum fc_ghz]}]
+    lassign $running_burst fc_running running_swing
     set period [expr {1.0 / $fc_running}]
     set running_edges [pulse_meas::load_edges $running v(load) $running_rise [expr {$running_rise + $burst_length}] $period $load_hysteresis]
     puts [format "running_fc_ghz = %.4f" [expr {$fc_running / 1e9}]]
@@ -141,16 +139,13 @@ foreach {label code} $labels {
     case_deviation "STBY falls with PRF low, code $code" [deviation $first 0.5e-9 $first_rise]
     set edges [dict get [pulse_meas::load_edges $first v(load) $first_rise [expr {$first_rise + $burst_length}] $period $load_hysteresis] edges]
     puts "first_edges_counted = $edges"
-    if {[catch {
-        set first_spectrum [pulse_meas::spectrum $first v(load) $first_rise [expr {$first_rise + $burst_length}] -step $pulse_step]
-        set first_swing [pulse_meas::swing $first v(load) $first_rise [expr {$first_rise + $burst_length}] -step $pulse_step]
-    } message]} {
+    if {[catch {burst $first $first_rise} first_burst]} {
         # An unreduced first pulse is no valid pulse.
-        puts "# first pulse: $message"
+        puts "# first pulse: $first_burst"
         puts "first_edges = 0"
         continue
     }
-    set fc_first [expr {1e9 * [dict get $first_spectrum fc_ghz]}]
+    lassign $first_burst fc_first first_swing
     set shift [expr {100.0 * ($fc_first - $fc_running) / $fc_running}]
     if {abs($shift) > $fc_tolerance_pct} {
         set edges 0
@@ -158,7 +153,7 @@ foreach {label code} $labels {
     puts [format "first_fc_ghz = %.4f" [expr {$fc_first / 1e9}]]
     puts [format "first_fc_shift_pct = %.3f" $shift]
     puts "first_edges = $edges"
-    puts [format "first_swing_ratio = %.3f" [expr {[dict get $first_swing swing_mv] / [dict get $running_swing swing_mv]}]]
+    puts [format "first_swing_ratio = %.3f" [expr {$first_swing / $running_swing}]]
 }
 
 case_deviation "STBY falls with PRF high" [deviation [read_raw stby_prf_high] 1e-9 16e-9]
@@ -181,14 +176,16 @@ if {[dict exists $burst_end ch1]} {
     foreach gap {10e-9 30e-9} {
         set name burst_end_[expr {round($gap * 1e9)}]ns
         set wake [expr {$end + $gap}]
-        dict set late_cases $name [list $gap $wake [start_case $name $code $default_step [expr {$wake + 6e-9}] \
-            [levels 1 {0.2e-9 9.3e-9}] [levels 0 [list $end $wake]] [levels 0 {}]]]
+        dict set late_cases $name [list $gap $wake]
+        lappend late_decks [wake_deck $name $code $default_step [expr {$wake + 6e-9}] \
+            [levels 1 {0.2e-9 9.3e-9}] [levels 0 [list $end $wake]] [levels 0 {}]]
     }
-    dict for {name started} $late_cases {
-        lassign $started gap wake pipe
-        set seconds [finish_run $name $pipe]
+    dict for {name seconds} [run_batch $late_decks] {
         puts [format "# run %s: %.1f s CPU" $name $seconds]
         set cpu [expr {$cpu + $seconds}]
+    }
+    dict for {name started} $late_cases {
+        lassign $started gap wake
         set raw [read_raw $name]
         set edges [dict get [pulse_meas::load_edges $raw v(load) $running_rise [expr {$end + $period}] $period $load_hysteresis] edges]
         puts "# $name: burst with $edges edges at the load before STBY rose"

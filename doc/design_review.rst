@@ -32,8 +32,9 @@ in ``signoff/pending``.
      - high
      - fc is predicted as 19 f_ring / k_ring with one constant k_ring, taken at tt (the ring
        has 19 stages since L11). The idle drains are kept small. k_ring is taken at channel
-       2's code 27 rather than 32: 0.957 on the extracted row (``tclsh benches/trim.tcl
-       --calibrate`` through the trim bench at tt).
+       2's nominal code at tt on a running edge, since D7: 0.940 at code 25 on the extracted
+       row with the pulse formed on the pad (``tclsh benches/trim.tcl --calibrate`` through
+       the trim bench at tt).
      - trim bench (ring_predict)
    * - R4
      - Burst shape and combiner skew were missing from the ring budget, which then summed to

@@ -107,3 +107,7 @@ While PRF is high every odd B is high. With an ordinary EN-side PMOS in the tap 
 ## EN late behind a NAND and three inverters
 
 The first gate_and took PU from the old prf_in, where it hung off the receiver's first inverter, and drove EN through a NAND and three inverters. At code 63, where S0 and S1 are fastest, EN reached 0.9 VDD 183 ps after T1's edge at ff_cold and 241 ps after it at ss_hot (delay line extracted, EN loaded by a 1.3 pF ladder). PU now has a receiver of its own (PRF to an hvt 6/8 inverter to an hvt 32/8 inverter), and EN is a NAND of PU and armed into one 320/80 um inverter, four stages from PRF. EN then led T1 by 86 ps at ff_cold and 214 ps at ss_hot at T1's end of the row, and P became 5 to 8 ps earlier because prfb lost the old inverter's load.
+
+## Ring prediction at ss_hot
+
+With the pulse formed on the pad, the trim bench on running edges gives a ring prediction error of +0.26% at tt (codes 19 and 25), +0.94% at ff_cold (codes 6 and 10) and -1.84% at ss_hot (codes 40 and 49), against 1.5%. k_ring is 0.940, taken at tt at channel 2's code 25 on a running edge. The same calibration at tt at code 40 gives 0.929, so about 1.2 points of the ss_hot figure come from the code alone: at codes 19 and 25 the 32-unit leg is disabled and its stack nodes slow a pulse that follows a 9 ns rest, while the ring, which never rests, does not see them (finding D2). At ss_hot's codes that leg is on, and the pulse is faster against the ring. Attempt 1 is this landing. The history-free stage, in which no disabled leg's stack node floats onto a tap, is the fix that we expect to bring the spread within the 0.7% design target, and it is the next piece of work. The row stays pending at ss_hot, and an own row holds tt and ff_cold.
