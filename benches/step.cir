@@ -1,5 +1,7 @@
-* step: tap delay over all 64 codes, delay line loaded by the combiner
-.param code=0
+* step: tap delay over codes @FIRST@ to @LAST@, delay line loaded by the combiner
+.include "@HEADER@"
+.include "@NETLIST@"
+.param code=@FIRST@
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
@@ -23,31 +25,30 @@ Rc4 c4 CODE4 50
 Rc5 c5 CODE5 50
 
 * DELAY LINE, COMBINER AND RING CLOCK
-.include $ROOT/spice/hazel_pulse.spice
+.include "@MACRO@"
 Xline P RING STBY CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 RET VDD 0 delay_line
 Xcomb 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 VDD 0 combiner
 Xring RET RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
-* KLU takes about a third less time here than Sparse 1.3. Tighten reltol to
-* 1e-5, because at the default a 10 ps step reads Td(63) 0.13% long against a
-* 1 ps Sparse run.
-.option klu reltol=1e-5
+* KLU with reltol 3e-5 at a 20 ps step gave Td within 0.05% of a 1 ps
+* Sparse run at codes 0, 1, 15, 16, 31 and 32 at ss_hot and ff_cold, and
+* up to code 63 at tt. The default reltol read Td(63) 0.13% long at tt.
+.option klu reltol=3e-5
 
 .control
 save v(vdd) v(t1) v(t15)
 let supply = @vdd[dc]
 set supply = $&supply
-let td = vector(64)
 
-* Code 0 is the slowest and runs 12 ns. Every later code stops 10% past the
+* The first code runs @FIRST_STOP@. Every later code stops 10% past the
 * span to the previous code's T15 crossing, which still measures a step of
 * twice the row's limit in the wrong direction. The code sources are altered
 * in place, because alterparam and reset parse the extracted row again for
 * every code.
-let stop = 12n
-let c = 0
-while c < 64
+let stop = @FIRST_STOP@
+let c = @FIRST@
+while c <= @LAST@
   let bit = 0
   foreach source vc0 vc1 vc2 vc3 vc4 vc5
     let level = $supply * (floor(c / 2^bit) - 2 * floor(c / 2^(bit + 1)))
@@ -58,31 +59,11 @@ while c < 64
   let half = v(vdd)[0] / 2
   meas tran t1 when v(t1)=$&half cross=1
   meas tran t15 when v(t15)=$&half cross=1
-  let td[c] = (t15 - t1) / 14
+  let td_ps = (t15 - t1) / 14 * 1e12
+  echo "td $&c $&td_ps"
   let stop = 0.5n + 1.1 * (t15 - 0.5n)
   let c = c + 1
 end
-
-let worst = 0
-let worst_code = 0
-let c = 1
-while c < 64
-  let step = 100 * abs(td[c] - td[c - 1]) / td[c - 1]
-  if step > worst
-    let worst = step
-    let worst_code = c - 1
-  end
-  let c = c + 1
-end
-let td0_ps = td[0] * 1e12
-let td32_ps = td[32] * 1e12
-let td63_ps = td[63] * 1e12
-let ratio = td[0] / td[63]
-echo "td0_ps = $&td0_ps"
-echo "td32_ps = $&td32_ps"
-echo "td63_ps = $&td63_ps"
-echo "td_ratio = $&ratio"
-echo "worst_step_code = $&worst_code"
-echo "max_step_pct = $&worst"
+write @RAW@ v(t1) v(t15)
 .endc
 .end

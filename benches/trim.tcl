@@ -123,8 +123,9 @@ proc pwl {points} {
     return [join [lmap value $points {format %.5g $value}] " "]
 }
 
-# The ring frequency at a code: the mean period after the settling ones.
-# PRF is held high, so the start-up of this run is the one with PRF high.
+# The ring frequency at a code, with PRF held low as k_ring was taken: the
+# mean period after the settling ones. S0's idle PRF bank loads T0 a little
+# differently with P high, and the ring then runs about 0.9% faster at tt.
 proc ring_run {code periods} {
     global vdd ring_start ring_edge ring_attempts ring_settle run_margin
     set period [period_guess $code]
@@ -134,7 +135,7 @@ proc ring_run {code periods} {
     for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
         set name ring_c${code}_$attempt
         set stop [expr {$ring_start + $run_margin * $period * ($needed + 1.2)}]
-        lassign [ring_sim $name $code [pwl [list 0 $vdd 1e-9 $vdd]] $ring $stop] raw cpu
+        lassign [ring_sim $name $code [pwl [list 0 0 1e-9 0]] $ring $stop] raw cpu
         set rises [loop_rises $raw $begin]
         if {[llength $rises] >= $needed + 1} {
             set measured [lrange $rises $ring_settle $needed]
@@ -154,8 +155,28 @@ proc longer_period {rises period} {
     return [expr {2.0 * $period}]
 }
 
+# Start-up with PRF high, to the first RING_CLK rise that the loop causes.
+proc start_high_run {code} {
+    global vdd ring_start ring_edge ring_attempts run_margin ring_hz
+    set period [expr {1.0 / [dict get $ring_hz $code]}]
+    set begin [expr {$ring_start + 0.5 * $ring_edge}]
+    set ring [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]
+    for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
+        set name start_high_c${code}_$attempt
+        set stop [expr {$ring_start + $run_margin * $period * 2.2}]
+        lassign [ring_sim $name $code [pwl [list 0 $vdd 1e-9 $vdd]] $ring $stop] raw cpu
+        set rises [loop_rises $raw $begin]
+        if {[llength $rises] >= 1} {
+            return [dict create start [expr {[lindex $rises 0] - $begin}] cpu $cpu attempts $attempt]
+        }
+        set period [expr {2.0 * $period}]
+        puts "start-up at code $code with PRF high: no RING_CLK rise after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
+    }
+    fail "start-up at code $code with PRF high: no RING_CLK rise in $ring_attempts runs"
+}
+
 # Start-up with PRF low, after which the ring must still run ring_alive
-# periods. The start-up with PRF high comes from the frequency run.
+# periods.
 proc startup_run {code} {
     global vdd ring_start ring_edge ring_attempts run_margin ring_alive ring_hz
     set period [expr {1.0 / [dict get $ring_hz $code]}]
@@ -347,11 +368,10 @@ proc search {channel target table} {
 # frequency through trim_search's counter for the whole window, so each
 # count is the one the counter gives over 256 reference cycles.
 proc measure_ring {code table} {
-    global ring_hz ring_starts ring_periods
+    global ring_hz ring_periods
     set ring [shared_ring $code $ring_periods]
     dict set ring_hz $code [dict get $ring hz]
-    dict set ring_starts $code [dict get $ring start]
-    puts [format "ring code %d: %.4f MHz, start-up %.3f ns with PRF high, %.1f s CPU" \
+    puts [format "ring code %d: %.4f MHz, start-up %.3f ns with PRF low, %.1f s CPU" \
         $code [expr {1e-6 * [dict get $ring hz]}] [expr {1e9 * [dict get $ring start]}] [dict get $ring cpu]]
     set handle [open $table a]
     puts $handle [format "%d %.9e" $code [dict get $ring hz]]
@@ -361,7 +381,7 @@ proc measure_ring {code table} {
 # CHANNEL
 
 proc trim_channel {channel} {
-    global goal_hz k_ring window fref work ring_hz ring_starts runs ring_stages ring_alive
+    global goal_hz k_ring window fref work ring_hz runs ring_stages ring_alive
     set goal [dict get $goal_hz $channel]
     set target [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
     set table [file join $work ring.tbl]
@@ -407,9 +427,12 @@ proc trim_channel {channel} {
     # START-UP AND PULSE
     # One after the other, so that a channel holds one ngspice process.
     set startup [startup_run $code]
-    set starts [dict create 0 [dict get $startup start] 1 [dict get $ring_starts $code]]
+    set high [start_high_run $code]
+    set starts [dict create 0 [dict get $startup start] 1 [dict get $high start]]
     puts [format "ring code %d: start-up %.3f ns with PRF low and still running %d periods later, %.1f s CPU" \
         $code [expr {1e9 * [dict get $startup start]}] $ring_alive [dict get $startup cpu]]
+    puts [format "ring code %d: start-up %.3f ns with PRF high, %.1f s CPU" \
+        $code [expr {1e9 * [dict get $high start]}] [dict get $high cpu]]
     set pulse [finish_pulse [start_pulse $code] $goal]
     puts [pulse_summary $code $pulse]
     set result [dict create channel $channel goal $goal target $target code $code \
@@ -445,7 +468,6 @@ proc calibrate {} {
 
 # MAIN
 set ring_hz [dict create]
-set ring_starts [dict create]
 set runs {}
 set ring_wait_s 1500
 set mode [lindex $argv 0]
