@@ -1,66 +1,71 @@
 # hazel-pulse
 
-hazel-pulse is an all-digital IR-UWB pulse generator, built as a hard macro for SKY130 with 1.8 V devices only, for a body-area sensor radio. Each rising edge of the pulse-repetition clock PRF runs down a 17-stage delay line (S0 to S16), and an XOR of each tap pair followed by a NAND-NOR tree turns 16 tap edges into a burst of 8 cycles at fc = 1/(2 Td). A self-referencing AND gate passes the burst of the rising edge only, and a push-pull pad driver sends it through 10 pF into 50 ohms. There is no oscillator and no bias current. The 6-bit delay code is trimmed in production in ring mode, where the line and two more stages (S17 and S18, which drive the loop's return so that T16 is loaded like every other tap) close into a 19-stage ring whose frequency is near fc/19, and a search FSM in SystemVerilog counts its edges against the tester's reference.
+hazel-pulse is an all-digital IR-UWB pulse generator, built as a hard macro for SKY130 with 1.8 V devices only, for a body-area sensor radio. Each rising edge of the pulse-repetition clock PRF runs down a 17-stage delay line (S0 to S16). The 16 tap edges T1 to T16 are combined on the pad itself: sixteen tap buffers carry one edge each to eight windows, each two NMOS in series on OUT, which pull the pad low against a ratioed PMOS pull-up. Window k conducts from T(2k+1) to T(2k+2), so OUT falls at every odd tap and rises at every even one, and carries 8 cycles at fc = 1/(2 Td) through 10 pF into 50 ohms. The tap buffers pass their taps only while EN is high, and EN is the ungated PRF receiver's copy ANDed with an arm latch, so only the rising PRF edge makes a pulse. There is no oscillator and no bias current. The 6-bit delay code is trimmed in production in ring mode, where the line and two more stages (S17 and S18, which drive the loop's return so that T16 is loaded like every other tap) close into a 19-stage ring near fc/19, and a search FSM in SystemVerilog counts its edges against the tester's reference.
 
 ```
 PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--> S17 --> S18 --+
                 |    ^  (PRF bank / loop bank)                                        |
                 |    +------------------------------ RET, RING -----------------------+
-                |         T0..T15                      RET --[ring_buf]--> RING_CLK
-                |            |                                  |
-                |    [combiner: 8 xor2, NAND-NOR tree]    [trim_search.sv]
-                |            |                           counter, SAR FSM
-                +--[gate_and: arm latch, AND]--[pad_driver]--> OUT --||10 pF-- 50 ohm
-                         STBY, RING            CODE[5:0] --> every stage's legs
+                |         T1..T16 (T0: a dummy tap_buf)      RET --[ring_buf]--> RING_CLK
+                |            |                                        |
+                |    [combiner: 17 x tap_buf, gated by EN]     [trim_search.sv]
+                |            |  B1..B16, one edge each           counter, SAR FSM
+                +--[gate_and: arm latch, EN = PU and armed]
+                             |
+                    [pad_driver: 8 windows (B2k+1, B2k+2), ratioed PMOS] --> OUT --||10 pF-- 50 ohm
+                             CODE[5:0] --> every stage's legs
 ```
 
 ## Results
 
-Every figure below comes from the CI run of commit 6afff3e on 2026-12-23 (`bash .ci/run` in a clean clone, `signoff run` on both configurations, all benches with the KLU solver, which a pulse run at tt put within 0.01% of Sparse 1.3; the run was stopped before its end, see Use), except where the Run column names a single-bench run (`signoff sim signoff/hazel_pulse.toml BENCH --corner CORNER`) on the same design. In the Source column, "extracted row" means that the delay line is the drawn row `dl_row`, extracted by signoff from the GDS of `make layout` (capacitance only), while code_drv, prf_in, the combiner, gate_and, pad_driver and ring_buf are schematics with junction areas and estimated wires between the blocks. "Schematic" means schematics only, and "RTL" the search logic in Icarus. The nominal codes are the ones the trim search lands on at tt, 20 for channel 1 and 26 for channel 2. Rows not met yet are in `signoff/pending`, which CI prints.
+Every figure comes from the transistors, with the delay line as the drawn row `dl_row` extracted by signoff from the GDS of `make layout` (capacitance only, "extracted row"), and code_drv, prf_in, gate_and, the tap buffers, the pad driver and ring_buf as schematics with junction areas and estimated wires. The Run column names `bash .ci/run` in a clean clone of commit 76136c5 on 2026-12-23 (CI), or a single-bench run (`signoff sim signoff/hazel_pulse.toml BENCH --corner CORNER`) on the same design. Every pulse is measured on a running edge, after a 9 ns PRF low phase, and its edges are counted at the load. The nominal codes are the ones that the trim search lands on at each corner (`benches/nominal_codes.tcl`): 19 and 25 at tt, 40 and 49 at ss_hot, 6 and 10 at ff_cold. Rows not met yet are in `signoff/pending`, which CI prints.
 
-| Figure | Value | Corner | Limit | Met | Source | Run |
+| Figure | tt | ss_hot | ff_cold | Limit | Met | Run |
 |---|---|---|---|---|---|---|
-| Centre frequency, channel 1 (code 20) | 3.496 GHz (-0.12%) | tt | within 4% | yes | extracted row | CI, pulse |
-| Centre frequency, channel 2 (code 26) | 3.975 GHz (-0.64%) | tt | within 4% | yes | extracted row | CI, pulse |
-| Edges per rising PRF edge, channel 1 and 2 | 16 and 16, none from the falling edge | tt | 16 | yes | extracted row | CI, pulse |
-| 10 dB bandwidth, channel 1 and 2 | 670 and 810 MHz | tt | at least 500 MHz | yes | extracted row | CI, pulse |
-| Swing at the load, channel 1 and 2 | 860 and 522 mV peak to peak | tt | at least 400 mV at ss_hot | pending at ss_hot | extracted row | CI, pulse |
-| Supply energy per PRF period, channel 1 and 2 | 67.4 and 53.3 pJ | tt | at most 150 pJ | yes | extracted row | CI, pulse |
-| Trimmed fc, channel 1 and 2 | tt: code 20 at -0.12%, code 26 at -0.64%; ff_cold: not finished in that run | tt, ff_cold | within 4% | pending at ss_hot | extracted row | CI, trim |
-| Ring prediction error (k_ring 0.957) | 0.26% at tt; ff_cold not finished in that run | tt, ff_cold | within 1.5% | pending at ss_hot | extracted row | CI, trim |
-| Ring start-up | 9.61 ns at tt; ff_cold not finished in that run | tt, ff_cold | at most 10 ns | pending at ss_hot | extracted row | CI, trim |
-| First pulse after standby (channel 1) | tt: fc shift 0.46%, 16 edges, swing ratio 0.996; ff_cold: 12 edges, ratio 0.43 (single run on 2075bda) | tt, ff_cold | 16 edges, ratio at least 0.9 | tt only | extracted row | CI, wake |
-| OUT away from VDD in standby and at wake | 4.45 mV at tt, 39.5 mV at ss_hot; 0.04 mV at ff_cold (single run on 2075bda) | all | at most 100 mV | yes | extracted row | CI, wake |
-| Largest code step | 4.57% tt, 4.92% ss_hot, 4.11% ff_cold (code 15 to 16) | all | at most 5% | yes | extracted row | CI, step |
-| Tap interval mismatch, macro | 2.49% tt, 2.33% ss_hot, 2.69% ff_cold | all | at most 5% | yes | extracted row | CI, taps |
-| Tap interval mismatch, 10 mismatch samples | 2.81% worst of the 10 samples | tt | at most 5% | yes | extracted row | CI, taps |
-| Tap interval mismatch, row alone | 2.49% tt, 2.33% ss_hot, 2.69% ff_cold | all | at most 5% | yes | extracted row | `signoff run signoff/delay_line.toml` on 943dad5 (SIGNOFF PASS, 458 s), outside CI |
-| Standby current | 3.33 uA (combiner and gate 2.81, delay line 0.40, prf_in and ring_buf 0.12, driver 0.002) | ff_cold at 80 C | at most 5 uA | yes | extracted row | CI, standby |
-| Taps at rest with PRF held (own row) | 0.00004% from a rail | tt | at most 5% | yes | extracted row | CI, rest |
-| Search logic bench and reset test | 0 failures, 0 unknown outputs | RTL | 0 | yes | RTL | CI, logic |
-| DRC, LVS of the row | 0 errors, match (607 devices) | | 0 | yes | layout | CI |
+| Edges at the load per rising PRF edge, channel 1 and 2 | 16, 16 | 16, 16 | 16, 16 | 16, none from the falling edge | yes | CI, pulse |
+| Centre frequency at the nominal codes, channel 1 and 2 | -1.08%, -0.94% | +2.23%, +2.13% | +0.59%, +0.05% | within 4% (tt) | yes | CI, pulse |
+| Centre frequency after trim, channel 1 and 2 (trim rows: single trim runs, see below) | -1.08%, -0.94% (codes 19, 25) | +2.23%, +2.13% (40, 49) | +0.59%, +0.05% (6, 10) | within 4% | yes | CI, trim |
+| 10 dB bandwidth after trim | 669 MHz | 679 MHz | 694 MHz | at least 500 MHz | yes | CI, trim |
+| Smallest RF cycle at the load after trim | 611 mV | 485 mV | 747 mV | at least 400 mV at ss_hot | yes | CI, trim |
+| Ring prediction error (k_ring 0.940) | +0.26% | -1.84% | +0.94% | within 1.5% | tt and ff_cold; pending at ss_hot | CI, trim |
+| Search beyond the nearest code's count | 0 | 0 | 0 | 0 counts | yes | CI, trim |
+| Ring start-up, worst of PRF low and high | 6.62 ns | 7.18 ns | 6.37 ns | at most 10 ns | yes | CI, trim |
+| Centre frequency at code 63 (stretch) | 7.09 GHz | 4.79 GHz | no main lobe above 2 GHz | at least 4.5 GHz | printed only | CI, trim |
+| Supply energy per PRF period, channel 1 and 2 | 113.0, 105.0 pJ | 74.1, 69.2 pJ | 169.8, 159.2 pJ | at most 150 pJ at tt | yes | CI, pulse |
+| EN ahead of T1's edge at its tap buffer's NAND, worst of the nominal codes and code 63 | 340 ps | 486 ps | 274 ps | at least 50 ps (own row) | yes | CI, pulse |
+| First pulse 10 ns after standby, swing against a running pulse | 1.030 | 1.013 | 1.043 | at least 0.9 | yes | CI, wake |
+| First pulse 10 ns after standby, fc against a running pulse | -2.59% (code 19), -1.84% (code 32) | -1.58% (code 40) | -2.06% (code 6) | within 0.7% for its 16 edges to count | no, pending | CI, wake |
+| OUT away from VDD while waking and in mode changes | 17.2 mV | 17.4 mV | 24.4 mV | at most 100 mV | yes | CI, wake |
+| Standby current at ff, 1.98 V, 80 C | | | 0.535 uA (line 0.400, prf_in and ring_buf 0.121, tap buffers and gate_and 0.010, driver 0.003) | at most 5 uA | yes | CI, standby |
+| Largest code step (code 15 to 16) | 4.57% | 4.92% | 4.13% | at most 5% | yes | CI, step |
+| Td(0), Td(32), Td(63) | 273.1, 109.9, 70.0 ps | 403.5, 162.2, 103.5 ps | 179.2, 74.4, 47.8 ps | | | CI, step |
+| Tap interval mismatch, codes 20 and 26 | 1.40%, 1.53% | 1.05%, 1.31% | 1.71%, 1.38% | at most 5% | yes | CI, taps |
+| Tap interval mismatch, 10 fixed-seed mismatch samples | 2.12% worst | | | at most 5% | yes | CI, taps |
+| Taps at rest with PRF held | 0.00004% from a rail | | | at most 5% (own row) | yes | CI, rest |
+| Search logic bench and reset test | 0 failures, 0 unknown outputs (RTL) | | | 0 | yes | CI, logic |
+| DRC and LVS of the drawn row | 0 errors, LVS match (607 devices) in the last CI run that reached `signoff/delay_line.toml` (commit 1f4c2da); the row is unchanged since | | | 0, match | yes | CI |
 
-The pulse bench prints the supply energy of each block group, from one supply source per group on the macro's body (`hazel_pulse_blocks`, which `hazel_pulse` ties to one VDD). At tt with the extracted row, in pJ per PRF period (CI run of commit 6afff3e):
+The pulse bench splits the supply energy by block group (`hazel_pulse_blocks` has one supply pin per group). At tt, in pJ per PRF period, against the budgets of the plan:
 
-| Block | Channel 1 (code 20) | Channel 2 (code 26) | Plan |
+| Block | Channel 1 (code 19) | Channel 2 (code 25) | Budget |
 |---|---|---|---|
-| delay line with code_drv | 19.29 | 19.18 | 50 |
-| combiner and gate_and | 6.63 | 6.16 | 15 |
-| pad driver | 39.95 | 26.49 | 45 |
-| prf_in and ring_buf | 1.50 | 1.50 | 5 |
-| total | 67.38 | 53.33 | 115 |
+| delay line with code_drv | 19.38 | 19.27 | 20 |
+| tap buffers and gate_and | 23.04 | 23.02 | 35 |
+| pad driver, windows against the pull-up | 68.46 | 60.61 | 60 |
+| prf_in and ring_buf | 2.12 | 2.12 | 5 |
+| total | 113.00 | 105.03 | 120 (150 the limit) |
+
+The pad driver is over its share on channel 1, because the pull-up conducts through every window and a longer Td means a longer window. The total stays within the plan.
 
 ![Channel 2 at tt: pulse at the load and its spectrum](doc/pulse_ch2_tt.png)
 
-The plot above is channel 2 at tt with the extracted row, written by `make typ CH=2` (benches/typ.tcl, which runs the pulse bench with the kit's typical corner) on 2026-12-23 on commit 6afff3e, in 632 s while other simulations ran: 3.974 GHz (-0.64%), 16 edges, BW10 810 MHz. The first cycle at the load is the smallest of the eight.
+The plot is channel 2 at tt with the extracted row, written by `make typ CH=2` on commit 76136c5 (code 25, 3.962 GHz, 16 edges, BW10 769 MHz, smallest cycle 611 mV). The burst rides on the baseband lobe of the AC-coupled unipolar pulse train, which the spectral measurement leaves out by taking the main lobe above 2 GHz.
 
-The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch and the code bus along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire, and S18 returns the loop to S0 over 482 um of metal4. code_drv stays schematic and is not part of the drawn cell. The row (`dl_row`, 527.1 by 57.1 um, 30,096 um2) extracts to 1,148 transistors, one a finger (607 devices after LVS merges parallel fingers), against the plan's 800 for the line. Its extracted wiring is 39.6 fF on each of T1 to T16, 91.9 fF on T0 (S0's output strap, which the wider PRF bank covers) and 101.4 fF on the return, which hangs on S18 and only sets the ring's period.
+The two open rows come from one cause. A disabled leg's stack nodes float in the operating point and in standby and slowly leak back between pulses, and the first edge after a rest has to charge them (finding D2 of the design review). The first pulse after standby therefore lands 1.6 to 2.6% below a running pulse, past the 0.7% that makes it a valid pulse, and a running pulse at a low code, where the 32-unit leg is disabled, is slower against the ring than one at a high code, so k_ring from tt's code 25 predicts the pulses at ss_hot's codes 40 and 49 1.5 to 1.8% below their fc. A history-free stage is the next piece of work.
 
-The row is judged twice in CI. `signoff/delay_line.toml`, of kind analog, requires zero DRC errors, an LVS match against `spice/dl_row.spice` and its one row, tap matching on the extracted row (`benches/taps_row.cir`, with code_drv and the combiner as schematic); a leg drawn with a finger too few is planted as a fault there and LVS refuses it. `signoff/hazel_pulse.toml` gives `dl_row` its layout, so every macro bench simulates the extracted row. The plot below is written by `make layout-png` (`layout/png.py`).
+The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch and the code bus along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire, and S18 returns the loop to S0 over 482 um of metal4. The row (`dl_row`, 527.1 by 57.1 um) extracts to 1,148 transistors, one a finger (607 devices after LVS merges parallel fingers). `signoff/delay_line.toml` judges it on its own (DRC, LVS against `spice/dl_row.spice`, and tap matching on the extracted row with the tap buffers as its load), with a leg drawn a finger short planted as a layout fault. The tap buffers, gate_and and the pad driver are not drawn yet. The plot below is written by `make layout-png`.
 
 ![The drawn delay line row](doc/layout_dl_row.png)
-
-The open problem of this cut is the speed of the combiner, gate and driver. At ss_hot the burst is lost before the pad at the trimmed codes, so every trim and wake row that needs a pulse there is pending (four attempts are recorded in `doc/failures.md`). At ff_cold the nominal codes run above 5 GHz, where the burst breaks up. The runs at the crossings of the supply and temperature ranges (`doc/crossings.md`) were made on the schematic line and have not been repeated on the extracted row.
 
 ## Use
 
@@ -74,20 +79,27 @@ The tests (the measurement's own tests, the search-logic bench, the layout, and 
 
     make test
 
-CI does not pass on this landing. The last CI run (commit 6afff3e, with the KLU solver in every bench) stopped after 40 minutes with SIGNOFF still running: wake_hold at ff_cold had not finished within the wake bench's 20 minutes, and the trim bench at ff_cold was still in its pulse run. The run before it (commit 0b5a460, Sparse 1.3 throughout) reached 44 minutes in the rows of `signoff/hazel_pulse.toml` alone, with the step bench at ss_hot past its 30 minutes. On the extracted row every ngspice process spends about 30 s parsing the netlist and every code change about 20 s if it goes through alterparam and reset, so the benches now alter the code sources in place, the step bench uses KLU and may take 45 minutes, and the trim averages two ring periods. `make layout` (Magic, the whole row with its DRC) takes about 8 s.
+Other targets: `make corners` (the pulse bench at every corner), `make trim CORNER=tt|ss_hot|ff_cold`, `make netlists`, `make layout`, `make signoff`. `make model` and `make datasheet` are not built yet and say so.
 
-Other targets: `make corners` (the pulse bench at every corner), `make trim CORNER=tt|ss_hot|ff_cold`, `make netlists`, `make signoff`. `make model` and `make datasheet` are not built yet and say so.
+## CI and run times
+
+The trim rows above come from single trim runs (`signoff sim signoff/hazel_pulse.toml trim --corner CORNER`) on the design of commit 76136c5 with the trim bench of a048bb4 (ring frequency taken with PRF low, as k_ring was), at tt and ss_hot, and with the final trim bench of 0ab4bac at ff_cold. The CI run of 76136c5 in a clean clone took its ring frequencies with PRF held high, which reads about 0.9% faster at tt and moved the codes to 39/48 at ss_hot and 5/9 at ff_cold (ring error +1.20%, -0.70% and +1.81%), so 0ab4bac puts them back at PRF low. That CI run reached SIGNOFF FAIL on the own row ring_predict_met at ff_cold for this reason, with every other row met or pending; the pad-driver fault was caught (184 s). `signoff/hazel_pulse.toml` took 2420 s of wall time there, and `signoff/delay_line.toml` did not run because make stopped at the failure. The final commit has not been through a whole CI run.
+
+An earlier CI run (a2ee359) ran every bench at once and the kernel killed ngspice processes for lack of memory: each run of the macro with the extracted row holds about 1.2 GB. Command benches now run at most two ngspice processes at a time, and `make test` runs signoff with at most six benches at once.
+
+CPU seconds per bench and corner in the CI run of 76136c5 (from each command bench's own account of its ngspice runs): pulse 258, 252 and 303 (tt, ss_hot, ff_cold); trim 1504, 1397 and 1725; wake 647, 436 and 828. Single runs on this machine: taps about 110 s a run (13 runs), step 878 s at tt and 1003 s at ss_hot as one process at reltol 1e-5 (now split in two at reltol 3e-5, 1776 s at ff_cold at 1e-5 in two processes), rest 32 s, standby about 60 s. The sum is about 210 CPU-minutes, above the 200 that CI is allowed, so the run lengths are not closed yet.
+
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells; `cells.tcl` writes `xor2.sch`, `nand2.sch`, `nor2.sch` and `ring_buf.sch` |
-| `spice/` | the combiner, the drawn row's schematic `dl_row`, and the levels above the leaf cells in `hazel_pulse.spice` (delay_line, the macro's body `hazel_pulse_blocks` with one supply pin per block group, and `hazel_pulse`) |
+| `xschem/` | leaf cells; `cells.tcl` writes `tap_buf.sch`, `pad_driver.sch`, `ring_buf.sch` and `gate_and.sch` |
+| `spice/` | the combiner (17 tap buffers), the drawn row's schematic `dl_row`, and the levels above the leaf cells in `hazel_pulse.spice` (delay_line, the macro's body `hazel_pulse_blocks` with one supply pin per block group, and `hazel_pulse`) |
 | `rtl/`, `tb/` | `trim_search.sv` and its Icarus benches |
-| `benches/` | ngspice decks and their post-processing |
+| `benches/` | ngspice decks, the command benches (`pulse.tcl`, `wake.tcl`, `trim.tcl`) with their shared run and figure code, and the nominal code table |
 | `meas/` | the spectral and pulse measurement, with `tests/meas` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `layout/` | the Magic script of the delay line's row and its plot script |
 | `doc/` | design review table, design failures and the runs at the crossings of the supply and temperature ranges |
