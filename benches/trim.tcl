@@ -155,45 +155,27 @@ proc longer_period {rises period} {
     return [expr {2.0 * $period}]
 }
 
-# Start-up with PRF high, to the first RING_CLK rise that the loop causes.
-proc start_high_run {code} {
+# Start-up at a code with PRF held at level, to the first RING_CLK rise
+# that the loop causes. The run lasts span periods, and after the start the
+# ring must still run alive periods.
+proc startup_run {code level alive span} {
     global vdd ring_start ring_edge ring_attempts run_margin ring_hz
     set period [expr {1.0 / [dict get $ring_hz $code]}]
     set begin [expr {$ring_start + 0.5 * $ring_edge}]
     set ring [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]
+    set prf [expr {$level * $vdd}]
     for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
-        set name start_high_c${code}_$attempt
-        set stop [expr {$ring_start + $run_margin * $period * 2.2}]
-        lassign [ring_sim $name $code [pwl [list 0 $vdd 1e-9 $vdd]] $ring $stop] raw cpu
+        set name startup_c${code}_prf${level}_$attempt
+        set stop [expr {$ring_start + $run_margin * $period * $span}]
+        lassign [ring_sim $name $code [pwl [list 0 $prf 1e-9 $prf]] $ring $stop] raw cpu
         set rises [loop_rises $raw $begin]
-        if {[llength $rises] >= 1} {
-            return [dict create start [expr {[lindex $rises 0] - $begin}] cpu $cpu attempts $attempt]
-        }
-        set period [expr {2.0 * $period}]
-        puts "start-up at code $code with PRF high: no RING_CLK rise after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
-    }
-    fail "start-up at code $code with PRF high: no RING_CLK rise in $ring_attempts runs"
-}
-
-# Start-up with PRF low, after which the ring must still run ring_alive
-# periods.
-proc startup_run {code} {
-    global vdd ring_start ring_edge ring_attempts run_margin ring_alive ring_hz
-    set period [expr {1.0 / [dict get $ring_hz $code]}]
-    set begin [expr {$ring_start + 0.5 * $ring_edge}]
-    set ring [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]
-    for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
-        set name startup_c${code}_$attempt
-        set stop [expr {$ring_start + $run_margin * $period * ($ring_alive + 1.5)}]
-        lassign [ring_sim $name $code [pwl [list 0 0 1e-9 0]] $ring $stop] raw cpu
-        set rises [loop_rises $raw $begin]
-        if {[llength $rises] >= $ring_alive + 1} {
+        if {[llength $rises] >= $alive + 1} {
             return [dict create start [expr {[lindex $rises 0] - $begin}] cpu $cpu attempts $attempt]
         }
         set period [longer_period $rises $period]
-        puts "start-up at code $code: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
+        puts "start-up at code $code, PRF level $level: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
     }
-    fail "start-up at code $code: RING_CLK stopped within $ring_alive periods with PRF low, in $ring_attempts runs"
+    fail "start-up at code $code, PRF level $level: RING_CLK did not run $alive periods after start-up in $ring_attempts runs"
 }
 
 # SHARED RESULTS
@@ -426,8 +408,8 @@ proc trim_channel {channel} {
 
     # START-UP AND PULSE
     # One after the other, so that a channel holds one ngspice process.
-    set startup [startup_run $code]
-    set high [start_high_run $code]
+    set startup [startup_run $code 0 $ring_alive [expr {$ring_alive + 1.5}]]
+    set high [startup_run $code 1 0 2.2]
     set starts [dict create 0 [dict get $startup start] 1 [dict get $high start]]
     puts [format "ring code %d: start-up %.3f ns with PRF low and still running %d periods later, %.1f s CPU" \
         $code [expr {1e9 * [dict get $startup start]}] $ring_alive [dict get $startup cpu]]
