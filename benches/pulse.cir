@@ -39,6 +39,17 @@ Ccouple OUT LOAD 10p
 Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
+* KLU at the 5 ps step: at tt, code 19, fc reads 0.015% low, swing 0.78%
+* low and BW10 0.01% low against a 1 ps Sparse run, and the operating
+* point converges in about 70 iterations where Sparse needs about 1600
+* through gmin stepping.
+* With STBY and RING low, the line-clean and arm latches hold either state
+* in the operating point. The nodeset takes the running one, both set, with
+* EN high and the last sweep's B lines up, so the window from PRF's fall
+* holds both PRF edges of one period: EN's fall and the burst.
+.option klu
+.nodeset v(xdut.xgate.clean)={vdd} v(xdut.xgate.armed)={vdd}
+
 .control
 save v(load) v(xdut.en) v(xdut.@ENABLE_INPUT@) i(vdd) i(vline) i(vcomb) i(vdrv)
 tran @STEP@ @STOP@ 0 @STEP@

@@ -28,17 +28,24 @@ set fref 10.0e6
 set goal_hz {1 3.5e9 2 4.0e9}
 
 # RUN SETTINGS
+# Ring runs use KLU at the default tolerance and a 10 ps step, as k_ring
+# was taken. At tt, code 32, that run reads the ring period 0.075% long and
+# the start-up 0.061% long against a 1 ps Sparse run at reltol 1e-4, whose
+# first period after start-up agrees with the next three within 0.0003%,
+# so no period is left out.
 set ring_step 10p
+set alive_step 100p                     ;# only counts RING_CLK rises
 set ring_start 0.2e-9                   ;# RING leaves 0 V
 set ring_edge 100.0e-12
-set ring_settle 1                       ;# periods left out after start-up
-set ring_periods 1                      ;# periods averaged, which agree within 0.002%
+set ring_settle 0                       ;# periods left out after start-up
+set ring_periods 1                      ;# periods averaged
 set ring_alive 10                       ;# periods the ring must still run after start-up
 set ring_attempts 3
 set sar_calls 12
 set base_units 22                       ;# dl_stage base leg, for run lengths only
 set slow_td32 175.0e-12                 ;# above ss_hot, for the first run length only
-set run_margin 1.1
+set run_margin 1.1                      ;# on a period guessed from another code
+set known_margin 1.03                   ;# on the period measured at the code
 
 source [file join $root benches runs.tcl]
 lassign [signoff_environment] vdd corner
@@ -112,9 +119,8 @@ proc loop_rises {raw begin} {
     return $rises
 }
 
-proc ring_sim {name code prf ring stop} {
-    global ring_step
-    set cpu [run $name [deck_text trim_ring.cir [list CODE $code PRF $prf RING $ring STEP $ring_step \
+proc ring_sim {name code prf ring stop step} {
+    set cpu [run $name [deck_text trim_ring.cir [list CODE $code PRF $prf RING $ring STEP $step \
         STOP [nanoseconds $stop] RAW $name.raw]]]
     return [list [read_raw $name] $cpu]
 }
@@ -127,7 +133,7 @@ proc pwl {points} {
 # mean period after the settling ones. S0's idle PRF bank loads T0 a little
 # differently with P high, and the ring then runs about 0.9% faster at tt.
 proc ring_run {code periods} {
-    global vdd ring_start ring_edge ring_attempts ring_settle run_margin
+    global vdd ring_start ring_edge ring_attempts ring_settle run_margin ring_step
     set period [period_guess $code]
     set begin [expr {$ring_start + 0.5 * $ring_edge}]
     set needed [expr {$ring_settle + $periods}]
@@ -135,7 +141,7 @@ proc ring_run {code periods} {
     for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
         set name ring_c${code}_$attempt
         set stop [expr {$ring_start + $run_margin * $period * ($needed + 1.2)}]
-        lassign [ring_sim $name $code [pwl [list 0 0 1e-9 0]] $ring $stop] raw cpu
+        lassign [ring_sim $name $code [pwl [list 0 0 1e-9 0]] $ring $stop $ring_step] raw cpu
         set rises [loop_rises $raw $begin]
         if {[llength $rises] >= $needed + 1} {
             set measured [lrange $rises $ring_settle $needed]
@@ -155,22 +161,23 @@ proc longer_period {rises period} {
     return [expr {2.0 * $period}]
 }
 
-# Start-up at a code with PRF held at level, to the first RING_CLK rise
-# that the loop causes. The run lasts span periods, and after the start the
-# ring must still run alive periods.
-proc startup_run {code level alive span} {
-    global vdd ring_start ring_edge ring_attempts run_margin ring_hz
+# A run at a code with PRF held at level, from RING's rise to the first
+# RING_CLK rise that the loop causes, which must be followed by alive more.
+# The run ends span periods after lead, with the period known from the
+# ring run at the code.
+proc startup_run {code level alive lead span step} {
+    global vdd ring_start ring_edge ring_attempts known_margin ring_hz
     set period [expr {1.0 / [dict get $ring_hz $code]}]
     set begin [expr {$ring_start + 0.5 * $ring_edge}]
     set ring [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]
     set prf [expr {$level * $vdd}]
     for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
         set name startup_c${code}_prf${level}_$attempt
-        set stop [expr {$ring_start + $run_margin * $period * $span}]
-        lassign [ring_sim $name $code [pwl [list 0 $prf 1e-9 $prf]] $ring $stop] raw cpu
+        set stop [expr {$ring_start + $lead + $known_margin * $period * $span}]
+        lassign [ring_sim $name $code [pwl [list 0 $prf 1e-9 $prf]] $ring $stop $step] raw cpu
         set rises [loop_rises $raw $begin]
         if {[llength $rises] >= $alive + 1} {
-            return [dict create start [expr {[lindex $rises 0] - $begin}] cpu $cpu attempts $attempt]
+            return [dict create start [expr {[lindex $rises 0] - $begin}] rises [llength $rises] cpu $cpu attempts $attempt]
         }
         set period [longer_period $rises $period]
         puts "start-up at code $code, PRF level $level: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
@@ -350,9 +357,10 @@ proc search {channel target table} {
 # frequency through trim_search's counter for the whole window, so each
 # count is the one the counter gives over 256 reference cycles.
 proc measure_ring {code table} {
-    global ring_hz ring_periods
+    global ring_hz ring_starts ring_periods
     set ring [shared_ring $code $ring_periods]
     dict set ring_hz $code [dict get $ring hz]
+    dict set ring_starts $code [dict get $ring start]
     puts [format "ring code %d: %.4f MHz, start-up %.3f ns with PRF low, %.1f s CPU" \
         $code [expr {1e-6 * [dict get $ring hz]}] [expr {1e9 * [dict get $ring start]}] [dict get $ring cpu]]
     set handle [open $table a]
@@ -363,7 +371,7 @@ proc measure_ring {code table} {
 # CHANNEL
 
 proc trim_channel {channel} {
-    global goal_hz k_ring window fref work ring_hz runs ring_stages ring_alive
+    global goal_hz k_ring window fref work ring_hz ring_starts runs ring_stages ring_alive alive_step ring_step
     set goal [dict get $goal_hz $channel]
     set target [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
     set table [file join $work ring.tbl]
@@ -408,11 +416,16 @@ proc trim_channel {channel} {
 
     # START-UP AND PULSE
     # One after the other, so that a channel holds one ngspice process.
-    set startup [startup_run $code 0 $ring_alive [expr {$ring_alive + 1.5}]]
-    set high [startup_run $code 1 0 2.2]
-    set starts [dict create 0 [dict get $startup start] 1 [dict get $high start]]
-    puts [format "ring code %d: start-up %.3f ns with PRF low and still running %d periods later, %.1f s CPU" \
-        $code [expr {1e9 * [dict get $startup start]}] $ring_alive [dict get $startup cpu]]
+    # Start-up with PRF low is the ring run's at the code, which is the same
+    # run up to its stop. A run at a 100 ps step then shows the ring still
+    # running ten periods later: it only counts RING_CLK rises, and at tt,
+    # code 19, it read the periods 0.5% long against the 10 ps run.
+    set start_low [dict get $ring_starts $code]
+    set alive [startup_run $code 0 $ring_alive $start_low [expr {$ring_alive + 0.5}] $alive_step]
+    set high [startup_run $code 1 0 0.0 1.75 $ring_step]
+    set starts [dict create 0 $start_low 1 [dict get $high start]]
+    puts [format "ring code %d: start-up %.3f ns with PRF low (ring run), %d RING_CLK rises after it at a %s step, %.1f s CPU" \
+        $code [expr {1e9 * $start_low}] [expr {[dict get $alive rises] - 1}] $alive_step [dict get $alive cpu]]
     puts [format "ring code %d: start-up %.3f ns with PRF high, %.1f s CPU" \
         $code [expr {1e9 * [dict get $high start]}] [dict get $high cpu]]
     set pulse [finish_pulse [start_pulse $code] $goal]
@@ -450,6 +463,7 @@ proc calibrate {} {
 
 # MAIN
 set ring_hz [dict create]
+set ring_starts [dict create]
 set runs {}
 set ring_wait_s 1500
 set mode [lindex $argv 0]

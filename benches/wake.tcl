@@ -20,7 +20,11 @@ source [file join $root benches nominal_codes.tcl]
 set fc_tolerance_pct 0.7
 set edge 100e-12
 set burst_length 7.0e-9                 ;# window of one burst after its PRF rise
-set default_step 50e-12                ;# cases that are judged on OUT's deviation alone
+# OUT's deviation is a peak of a few tens of millivolts. At tt, RING rising
+# with PRF high, KLU at a 5 ps step read 21.24 mV against 21.36 mV at 1 ps
+# (-0.55%), where a 10 ps step read 20.75 and the default step of 50 ps
+# 20.60, so the deviation cases run at the pulse step too.
+set hold_step $pulse_step
 set work [file join $env(SIGNOFF_DIR) wake]
 file delete -force $work
 file mkdir $work
@@ -82,14 +86,14 @@ foreach {label code} $labels {
 # STBY falls with PRF high: nothing may leave before the rising edge that
 # follows a full low phase (16 ns).
 set code [dict get $entry ch1]
-lappend decks [wake_deck stby_prf_high $code $default_step 16e-9 \
+lappend decks [wake_deck stby_prf_high $code $hold_step 16e-9 \
     [levels 1 {6e-9}] [levels 1 {1e-9}] [levels 0 {}]]
 # RING rises with PRF high, 7 ns after a pulse, and a PRF edge arrives in ring mode.
-lappend decks [wake_deck ring_prf_high $code $default_step 25e-9 \
+lappend decks [wake_deck ring_prf_high $code $hold_step 25e-9 \
     [levels 0 {1e-9 10e-9 21e-9}] [levels 0 {}] [levels 0 {8e-9}]]
 # RING falls 1 ns before PRF rises, with ring edges still in the line. That
 # edge must emit nothing, and the next one after a full low phase a pulse.
-lappend decks [wake_deck ring_falls_late $code $default_step 35e-9 \
+lappend decks [wake_deck ring_falls_late $code $hold_step 35e-9 \
     [levels 0 {10e-9 19e-9 28e-9}] [levels 0 {}] [levels 0 {0.5e-9 9e-9}]]
 
 set cpu 0.0
@@ -177,7 +181,7 @@ if {[dict exists $burst_end ch1]} {
         set name burst_end_[expr {round($gap * 1e9)}]ns
         set wake [expr {$end + $gap}]
         dict set late_cases $name [list $gap $wake]
-        lappend late_decks [wake_deck $name $code $default_step [expr {$wake + 6e-9}] \
+        lappend late_decks [wake_deck $name $code $hold_step [expr {$wake + 6e-9}] \
             [levels 1 {0.2e-9 9.3e-9}] [levels 0 [list $end $wake]] [levels 0 {}]]
     }
     dict for {name seconds} [run_batch $late_decks] {

@@ -270,9 +270,13 @@ in ``signoff/pending``.
      - CI took 96 minutes and 432 CPU-minutes and ended SIGNOFF FAIL, with three benches past
        their time limits.
      - high
-     - Fixed-step windows of one burst at a 5 ps step, other runs at the default step with a
-       tight tolerance, channels and cases run side by side, the pad-driver fault aimed at a
-       short bench. ``.ci/run`` prints wall and CPU time.
+     - Fixed-step windows of one burst at a 5 ps step, also for the wake bench's deviation
+       peaks; ring runs at a 10 ps step, the step and taps sweeps at 20 and 10 ps with a tight
+       tolerance; KLU in every deck of the macro, whose operating point converges in about 50
+       iterations where Sparse took about 1500; the trim bench's ring runs end one period after
+       start-up, and the ten periods of the start-up check run at a 100 ps step; channels and
+       cases run side by side, at most two ngspice processes a bench; the pad-driver fault aimed
+       at main_typ. ``.ci/run`` prints wall and CPU time.
      - ``.ci/run``'s printed times
    * - P1
      - With windows on (T(2k), T(2k+1)) no window ever has both gates high, because S0
@@ -302,8 +306,12 @@ in ``signoff/pending``.
      - A fault reruns its row at every corner, and the taps runs alone came to about 195
        CPU-minutes.
      - medium
-     - Faults aim at short benches, the taps runs use the default step, and every bench uses
-       the step that agrees with a 1 ps Sparse run.
+     - Faults aim at short benches. Each bench's solver and step were checked against a 1 ps
+       run at tt: the pulse at KLU and 5 ps (fc -0.015%, swing -0.78%, against Sparse), the
+       ring period at KLU and 10 ps (+0.075%, against Sparse at reltol 1e-4), the wake
+       deviation at KLU and 5 ps (-0.55%, against KLU, because Sparse lands on another latch
+       state there), Td at KLU, reltol 3e-5 and 20 ps (within 0.05%), the taps at KLU,
+       reltol 1e-5 and 10 ps. The taps runs are 13.5 ns long.
      - ``.ci/run``'s printed times
    * - P6
      - RING falls late in a PRF low phase, and the arm latch sets while ring edges are still

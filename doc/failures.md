@@ -111,3 +111,13 @@ The first gate_and took PU from the old prf_in, where it hung off the receiver's
 ## Ring prediction at ss_hot
 
 With the pulse formed on the pad, the trim bench on running edges gives a ring prediction error of +0.26% at tt (codes 19 and 25), +0.94% at ff_cold (codes 6 and 10) and -1.84% at ss_hot (codes 40 and 49), against 1.5%. k_ring is 0.940, taken at tt at channel 2's code 25 on a running edge. The same calibration at tt at code 40 gives 0.929, so about 1.2 points of the ss_hot figure come from the code alone: at codes 19 and 25 the 32-unit leg is disabled and its stack nodes slow a pulse that follows a 9 ns rest, while the ring, which never rests, does not see them (finding D2). At ss_hot's codes that leg is on, and the pulse is faster against the ring. Attempt 1 is this landing. The history-free stage, in which no disabled leg's stack node floats onto a tap, is the fix that we expect to bring the spread within the 0.7% design target, and it is the next piece of work. The row stays pending at ss_hot, and an own row holds tt and ff_cold.
+
+Attempt 2 was the CI run of 76136c5, which took the ring frequencies with PRF held high: the ring then runs about 0.9% faster at tt, ss_hot came to -0.70%, within the row, but ff_cold went to +1.81% and tt to +1.20%, because k_ring had been taken with PRF low. The ring runs went back to PRF low, as k_ring was taken, and the best figure at ss_hot on that footing stays -1.84%.
+
+## Energy window missed EN's fall
+
+The pulse bench takes the energy of one PRF period from PRF's fall at 0.2 ns to the end of the burst after the rise at 9.3 ns, with PRF high in the operating point. With PRF high the arm latch holds either state there, and Sparse's gmin stepping landed on "not armed", with EN already low, so the window held the falling sweep and the burst but not EN's fall and the return of the odd B lines, which every real period has. It also drew 53 uA of static current in the combiner at the start. KLU's operating point landed on the running state (armed, EN high, the odd B lines high), and the combiner's share rose from 23.0 to 26.9 pJ at tt, code 19. The decks now use KLU and carry a nodeset on the arm latch for the running state (Sparse's gmin stepping passed over the nodeset and still landed on "not armed"; KLU lands on the running state with or without it), and the energy is 117.6 and 109.6 pJ at tt (pulse bench, single run), against 150.
+
+## Mode-change case without its pulse
+
+The wake bench's case "RING rises with PRF high, 7 ns after a pulse" starts with PRF, RING and STBY low, where the line-clean and arm latches hold either state. Sparse's operating point landed on "not armed", so the PRF edge at 1 ns made no pulse and the case measured 0.04 mV of deviation on a macro that had done nothing (tt, code 19). With KLU and the nodeset on both latches, the pulse comes at 1 ns with 16 edges at the load, and RING rising 7 ns later gives 21.2 mV at OUT, against 100. The deviation cases also moved from the default 50 ps step, which read that peak 3.6% low against a 1 ps run, to the 5 ps pulse step (0.55% low).
