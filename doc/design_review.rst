@@ -310,8 +310,9 @@ in ``signoff/pending``.
        run at tt: the pulse at KLU and 5 ps (fc -0.015%, swing -0.78%, against Sparse), the
        ring period at KLU and 10 ps (+0.075%, against Sparse at reltol 1e-4), the wake
        deviation at KLU and 5 ps (-0.55%, against KLU, because Sparse lands on another latch
-       state there), Td at KLU, reltol 3e-5 and 20 ps (within 0.05%), the taps at KLU,
-       reltol 1e-5 and 10 ps. The taps runs are 13.5 ns long.
+       state there), Td at KLU, reltol 3e-5 and 20 ps (within 0.05%, against Sparse). The
+       taps sweep runs at KLU, reltol 1e-5 and 10 ps, tightened from 1e-4, which read the rising
+       Td up to 0.17% long against a 1 ps Sparse run; its runs are 13.5 ns long.
      - ``.ci/run``'s printed times
    * - P6
      - RING falls late in a PRF low phase, and the arm latch sets while ring edges are still
