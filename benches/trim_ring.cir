@@ -33,9 +33,13 @@ Ccouple OUT LOAD 10p
 Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
-* KLU: the operating point converges in about 50 iterations, where Sparse
-* needs about 1500 through gmin stepping to the same state (within 0.3 mV).
-.option klu
+* KLU: the operating point converges in about 50 iterations at tt, where
+* Sparse needs about 1500 through gmin stepping to the same state (within
+* 0.3 mV). At ff_cold the first Newton run fails, and gminsteps=0 goes to
+* source stepping, 860 iterations against 3130 for gmin stepping. The two
+* leave the arm latch in opposite states with PRF and RING low, which RING
+* clears at 0.2 ns, before the ring starts.
+.option klu gminsteps=0
 
 .control
 save v(ring_clk) v(xdut.xcore.ret)
