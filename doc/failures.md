@@ -121,3 +121,7 @@ The pulse bench takes the energy of one PRF period from PRF's fall at 0.2 ns to 
 ## Mode-change case without its pulse
 
 The wake bench's case "RING rises with PRF high, 7 ns after a pulse" starts with PRF, RING and STBY low, where the line-clean and arm latches hold either state. Sparse's operating point landed on "not armed", so the PRF edge at 1 ns made no pulse and the case measured 0.04 mV of deviation on a macro that had done nothing (tt, code 19). With KLU and the nodeset on both latches, the pulse comes at 1 ns with 16 edges at the load, and RING rising 7 ns later gives 21.2 mV at OUT, against 100. The deviation cases also moved from the default 50 ps step, which read that peak 3.6% low against a 1 ps run, to the 5 ps pulse step (0.55% low).
+
+## Enables next to OUT slowed the line
+
+A first trial of the history-free stage, on the schematic row at tt with the combiner as load (not extracted, not drawn), moved every leg's enable devices next to OUT and its input devices to the rails. Td of the first PRF edge after the operating point then read 0.45% (code 0), 0.90% (19), 1.06% (32) and 1.32% (63) above an edge after a full 9 ns PRF cycle, against 4.47%, 3.51% and 2.55% at codes 0, 19 and 32 with the landed stage, but Td(63) rose from 64 to 117 ps: each enabled leg's stack node now swings with OUT and loads it, and ss_hot could no longer reach 4 GHz. A second trial keeps the landed order and adds to legs 0 to 5 of dl_stage an always-on NMOS (0.42/1.0, gate at VDD) from each NMOS stack node to VSS and a PMOS pair (1.0/1.0, gates EN1 and ENB1, as the base leg's enables, so off in standby) from each PMOS stack node to VDD, with S0's banks in the first form. A disabled leg's stack node then rests at its rail between edges whatever the rest before, and the first edge read within 0.014% of a running edge at codes 0, 19, 32 and 63, with Td(0) 209 ps and Td(63) 62 ps (landed stage, same bench: 246 and 64 ps running). This is the form for the history-free stage; it is not drawn or extracted yet.
