@@ -34,10 +34,7 @@ Cclk RING_CLK 0 20f
 * KLU with reltol 3e-5 at a 20 ps step gave Td within 0.05% of a 1 ps
 * Sparse run at codes 0, 1, 15, 16, 31 and 32 at ss_hot and ff_cold, and
 * up to code 63 at tt. The default reltol read Td(63) 0.13% long at tt.
-* gminsteps=0: where the first Newton run fails, as it does for every code
-* at ff_cold, source stepping reaches the same operating point (within
-* 16 uV) in about 600 iterations, where gmin stepping took about 4400.
-.option klu reltol=3e-5 gminsteps=0
+.option klu reltol=3e-5
 
 .control
 save v(vdd) v(t1) v(t15)

@@ -1,8 +1,6 @@
 * Tighten reltol to 1e-5 at the 10 ps step, because at 1e-4 the rising Td
 * reads up to 0.17% long against a 1 ps Sparse run.
-* gminsteps=0: source stepping where the first Newton run fails, as the
-* step bench does.
-.option klu reltol=1e-5 gminsteps=0
+.option klu reltol=1e-5
 
 .control
 set code_ch1 = 20

@@ -43,7 +43,10 @@ set ring_alive 10                       ;# periods the ring must still run after
 set ring_attempts 3
 set sar_calls 12
 set base_units 22                       ;# dl_stage base leg, for run lengths only
-set slow_td32 175.0e-12                 ;# above ss_hot, for the first run length only
+# Td(32) a little above the step bench's at each corner, for the first run
+# length only. A corner not listed takes one above ss_hot.
+set first_td32 {tt 120.0e-12 ss_hot 175.0e-12 ff_cold 82.0e-12}
+set slow_td32 175.0e-12
 set run_margin 1.1                      ;# on a period guessed from another code
 set known_margin 1.03                   ;# on the period measured at the code
 
@@ -85,7 +88,7 @@ proc clock_edges {raw node} {
 }
 
 proc period_guess {code} {
-    global ring_hz base_units slow_td32 ring_stages
+    global ring_hz base_units slow_td32 first_td32 ring_stages corner
     set nearest -1
     foreach known [dict keys $ring_hz] {
         if {$nearest < 0 || abs($known - $code) < abs($nearest - $code)} {
@@ -93,7 +96,8 @@ proc period_guess {code} {
         }
     }
     if {$nearest < 0} {
-        return [expr {2.0 * $ring_stages * $slow_td32 * ($base_units + 32.0) / ($base_units + $code)}]
+        set td32 [expr {[dict exists $first_td32 $corner] ? [dict get $first_td32 $corner] : $slow_td32}]
+        return [expr {2.0 * $ring_stages * $td32 * ($base_units + 32.0) / ($base_units + $code)}]
     }
     return [expr {($base_units + $nearest) / (($base_units + $code) * [dict get $ring_hz $nearest])}]
 }

@@ -125,3 +125,7 @@ The wake bench's case "RING rises with PRF high, 7 ns after a pulse" starts with
 ## Enables next to OUT slowed the line
 
 A first trial of the history-free stage, on the schematic row at tt with the combiner as load (not extracted, not drawn), moved every leg's enable devices next to OUT and its input devices to the rails. Td of the first PRF edge after the operating point then read 0.45% (code 0), 0.90% (19), 1.06% (32) and 1.32% (63) above an edge after a full 9 ns PRF cycle, against 4.47%, 3.51% and 2.55% at codes 0, 19 and 32 with the landed stage, but Td(63) rose from 64 to 117 ps: each enabled leg's stack node now swings with OUT and loads it, and ss_hot could no longer reach 4 GHz. A second trial keeps the landed order and adds to legs 0 to 5 of dl_stage an always-on NMOS (0.42/1.0, gate at VDD) from each NMOS stack node to VSS and a PMOS pair (1.0/1.0, gates EN1 and ENB1, as the base leg's enables, so off in standby) from each PMOS stack node to VDD, with S0's banks in the first form. A disabled leg's stack node then rests at its rail between edges whatever the rest before, and the first edge read within 0.014% of a running edge at codes 0, 19, 32 and 63, with Td(0) 209 ps and Td(63) 62 ps (landed stage, same bench: 246 and 64 ps running). This is the form for the history-free stage; it is not drawn or extracted yet.
+
+## Source stepping moved the code step
+
+To save CPU, the step, taps and ring decks once went straight to source stepping where the first Newton run failed (gminsteps=0), which reached the same operating point within 16 uV on the nodes that were compared at ff_cold. In CI the step bench then read 5.89% at ss_hot (codes 21 to 22, limit 5%) against 4.93% before: every first-edge Td from code 1 up was 0.2 to 5.9% longer, because the disabled legs' floating stack nodes, which the step bench's first edges depend on (finding D2), settle where the solver's path leaves them. The tap intervals at ss_hot, code 26, moved from 1.31% to 1.37%. The step and taps decks are back on gmin stepping. The ring decks keep source stepping, since ring frequency and start-up read the same at ff_cold (single trim run) and the ring never rests. The history-free stage removes the dependence.
