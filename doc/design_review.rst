@@ -276,7 +276,8 @@ in ``signoff/pending``.
        iterations where Sparse took about 1500; the trim bench's ring runs end one period after
        start-up, and the ten periods of the start-up check run at a 100 ps step; channels and
        cases run side by side, at most two ngspice processes a bench; the pad-driver fault aimed
-       at main_typ. ``.ci/run`` prints wall and CPU time.
+       at main_typ. ``.ci/run`` prints wall and CPU time: 2021 s and 196.9 CPU-minutes on
+       8 cores for commit a0bf6b4, SIGNOFF OPEN and PASS. A 2-core machine has not been tried.
      - ``.ci/run``'s printed times
    * - P1
      - With windows on (T(2k), T(2k+1)) no window ever has both gates high, because S0

@@ -18,50 +18,50 @@ PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--> S17 -->
 
 ## Results
 
-Every figure comes from the transistors, with the delay line as the drawn row `dl_row` extracted by signoff from the GDS of `make layout` (capacitance only, "extracted row"), and code_drv, prf_in, gate_and, the tap buffers, the pad driver and ring_buf as schematics with junction areas and estimated wires. The Run column names `bash .ci/run` in a clean clone of commit 76136c5 on 2026-12-23 (CI), or a single-bench run (`signoff sim signoff/hazel_pulse.toml BENCH --corner CORNER`) on the same design. Every pulse is measured on a running edge, after a 9 ns PRF low phase, and its edges are counted at the load. The nominal codes are the ones that the trim search lands on at each corner (`benches/nominal_codes.tcl`): 19 and 25 at tt, 40 and 49 at ss_hot, 6 and 10 at ff_cold. Rows not met yet are in `signoff/pending`, which CI prints.
+Every figure comes from the transistors, with the delay line as the drawn row `dl_row` extracted by signoff from the GDS of `make layout` (capacitance only, "extracted row"), and code_drv, prf_in, gate_and, the tap buffers, the pad driver and ring_buf as schematics with junction areas and estimated wires. The Run column names `bash .ci/run` in a clean clone of commit a0bf6b4 on 2026-12-23 (CI). Every pulse is measured on a running edge, after a 9 ns PRF low phase, and its edges are counted at the load. The nominal codes are the ones that the trim search lands on at each corner (`benches/nominal_codes.tcl`): 19 and 25 at tt, 40 and 49 at ss_hot, 6 and 10 at ff_cold. Rows not met yet are in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Met | Run |
 |---|---|---|---|---|---|---|
 | Edges at the load per rising PRF edge, channel 1 and 2 | 16, 16 | 16, 16 | 16, 16 | 16, none from the falling edge | yes | CI, pulse |
 | Centre frequency at the nominal codes, channel 1 and 2 | -1.08%, -0.94% | +2.23%, +2.13% | +0.59%, +0.05% | within 4% (tt) | yes | CI, pulse |
-| Centre frequency after trim, channel 1 and 2 (trim rows: single trim runs, see below) | -1.08%, -0.94% (codes 19, 25) | +2.23%, +2.13% (40, 49) | +0.59%, +0.05% (6, 10) | within 4% | yes | CI, trim |
+| Centre frequency after trim, channel 1 and 2 | -1.08%, -0.94% (codes 19, 25) | +2.23%, +2.13% (40, 49) | +0.59%, +0.05% (6, 10) | within 4% | yes | CI, trim |
 | 10 dB bandwidth after trim | 669 MHz | 679 MHz | 694 MHz | at least 500 MHz | yes | CI, trim |
 | Smallest RF cycle at the load after trim | 611 mV | 485 mV | 747 mV | at least 400 mV at ss_hot | yes | CI, trim |
 | Ring prediction error (k_ring 0.940) | +0.26% | -1.84% | +0.94% | within 1.5% | tt and ff_cold; pending at ss_hot | CI, trim |
 | Search beyond the nearest code's count | 0 | 0 | 0 | 0 counts | yes | CI, trim |
-| Ring start-up, worst of PRF low and high | 6.62 ns | 7.18 ns | 6.37 ns | at most 10 ns | yes | CI, trim |
+| Ring start-up, worst of PRF low and high | 6.69 ns | 7.25 ns | 6.37 ns | at most 10 ns | yes | CI, trim |
 | Centre frequency at code 63 (stretch) | 7.09 GHz | 4.79 GHz | no main lobe above 2 GHz | at least 4.5 GHz | printed only | CI, trim |
-| Supply energy per PRF period, channel 1 and 2 | 113.0, 105.0 pJ | 74.1, 69.2 pJ | 169.8, 159.2 pJ | at most 150 pJ at tt | yes | CI, pulse |
-| EN ahead of T1's edge at its tap buffer's NAND, worst of the nominal codes and code 63 | 340 ps | 486 ps | 274 ps | at least 50 ps (own row) | yes | CI, pulse |
-| First pulse 10 ns after standby, swing against a running pulse | 1.030 | 1.013 | 1.043 | at least 0.9 | yes | CI, wake |
-| First pulse 10 ns after standby, fc against a running pulse | -2.59% (code 19), -1.84% (code 32) | -1.58% (code 40) | -2.06% (code 6) | within 0.7% for its 16 edges to count | no, pending | CI, wake |
-| OUT away from VDD while waking and in mode changes | 17.2 mV | 17.4 mV | 24.4 mV | at most 100 mV | yes | CI, wake |
+| Supply energy per PRF period, channel 1 and 2 | 117.6, 109.6 pJ | 77.8, 72.9 pJ | 169.8, 159.2 pJ | at most 150 pJ at tt | yes | CI, pulse |
+| EN ahead of T1's edge at its tap buffer's NAND, worst of the nominal codes and code 63 | 340 ps | 487 ps | 274 ps | at least 50 ps (own row) | yes | CI, pulse |
+| First pulse 10 ns after standby, swing against a running pulse | 1.033 (code 19), 1.034 (code 32) | 1.012 | 1.043 | at least 0.9 | yes | CI, wake |
+| First pulse 10 ns after standby, fc against a running pulse | -2.59% (code 19), -1.84% (code 32) | -1.58% (code 40) | -2.06% (code 6); the code-32 case has no main lobe above 2 GHz at ff_cold (about 6.7 GHz on the baseband lobe), so it gives no figure | within 0.7% for its 16 edges to count | no, pending | CI, wake |
+| OUT away from VDD while waking and in mode changes | 21.2 mV | 18.0 mV | 25.0 mV | at most 100 mV | yes | CI, wake |
 | Standby current at ff, 1.98 V, 80 C | | | 0.535 uA (line 0.400, prf_in and ring_buf 0.121, tap buffers and gate_and 0.010, driver 0.003) | at most 5 uA | yes | CI, standby |
-| Largest code step (code 15 to 16) | 4.57% | 4.92% | 4.13% | at most 5% | yes | CI, step |
-| Td(0), Td(32), Td(63) | 273.1, 109.9, 70.0 ps | 403.5, 162.2, 103.5 ps | 179.2, 74.4, 47.8 ps | | | CI, step |
+| Largest code step (code 15 to 16) | 4.57% | 4.93% | 4.12% | at most 5% | yes | CI, step |
+| Td(0), Td(32), Td(63), first edge after the operating point | 273.1, 109.9, 70.1 ps | 403.5, 162.3, 103.6 ps | 179.2, 74.4, 47.8 ps | | | CI, step |
 | Tap interval mismatch, codes 20 and 26 | 1.40%, 1.53% | 1.05%, 1.31% | 1.71%, 1.38% | at most 5% | yes | CI, taps |
 | Tap interval mismatch, 10 fixed-seed mismatch samples | 2.12% worst | | | at most 5% | yes | CI, taps |
 | Taps at rest with PRF held | 0.00004% from a rail | | | at most 5% (own row) | yes | CI, rest |
 | Search logic bench and reset test | 0 failures, 0 unknown outputs (RTL) | | | 0 | yes | CI, logic |
-| DRC and LVS of the drawn row | 0 errors, LVS match (607 devices) in the last CI run that reached `signoff/delay_line.toml` (commit 1f4c2da); the row is unchanged since | | | 0, match | yes | CI |
+| DRC and LVS of the drawn row, tap matching on it | 0 errors, LVS match (607 devices), 1.71% worst | | | 0, match, at most 5% | yes | CI, `signoff/delay_line.toml` |
 
 The pulse bench splits the supply energy by block group (`hazel_pulse_blocks` has one supply pin per group). At tt, in pJ per PRF period, against the budgets of the plan:
 
 | Block | Channel 1 (code 19) | Channel 2 (code 25) | Budget |
 |---|---|---|---|
 | delay line with code_drv | 19.38 | 19.27 | 20 |
-| tap buffers and gate_and | 23.04 | 23.02 | 35 |
-| pad driver, windows against the pull-up | 68.46 | 60.61 | 60 |
-| prf_in and ring_buf | 2.12 | 2.12 | 5 |
-| total | 113.00 | 105.03 | 120 (150 the limit) |
+| tap buffers and gate_and | 26.93 | 26.93 | 35 |
+| pad driver, windows against the pull-up | 69.16 | 61.32 | 60 |
+| prf_in and ring_buf | 2.13 | 2.13 | 5 |
+| total | 117.59 | 109.64 | 120 (150 the limit) |
 
-The pad driver is over its share on channel 1, because the pull-up conducts through every window and a longer Td means a longer window. The total stays within the plan.
+The window runs from PRF's fall to the end of the burst after the next rise, so it holds both PRF edges of one period, EN's fall with the return of the odd B lines included. The pad driver is over its share on both channels, because the pull-up conducts through every window and a longer Td means a longer window. The total stays within the plan.
 
 ![Channel 2 at tt: pulse at the load and its spectrum](doc/pulse_ch2_tt.png)
 
 The plot is channel 2 at tt with the extracted row, written by `make typ CH=2` on commit 76136c5 (code 25, 3.962 GHz, 16 edges, BW10 769 MHz, smallest cycle 611 mV). The burst rides on the baseband lobe of the AC-coupled unipolar pulse train, which the spectral measurement leaves out by taking the main lobe above 2 GHz.
 
-The two open rows come from one cause. A disabled leg's stack nodes float in the operating point and in standby and slowly leak back between pulses, and the first edge after a rest has to charge them (finding D2 of the design review). The first pulse after standby therefore lands 1.6 to 2.6% below a running pulse, past the 0.7% that makes it a valid pulse, and a running pulse at a low code, where the 32-unit leg is disabled, is slower against the ring than one at a high code, so k_ring from tt's code 25 predicts the pulses at ss_hot's codes 40 and 49 1.5 to 1.8% below their fc. A history-free stage is the next piece of work.
+The two open rows come from one cause. A disabled leg's stack nodes float in the operating point and in standby and slowly leak back between pulses, and the first edge after a rest has to charge them (finding D2 of the design review). The first pulse after standby therefore lands 1.6 to 2.6% below a running pulse, past the 0.7% that makes it a valid pulse, and a running pulse at a low code, where the 32-unit leg is disabled, is slower against the ring than one at a high code, so k_ring from tt's code 25 predicts the pulses at ss_hot's codes 40 and 49 1.5 to 1.8% below their fc. A history-free stage is the next piece of work. On the schematic row at tt, holders that keep each code leg's stack nodes at their rails brought the first edge within 0.014% of a running one at codes 0, 19, 32 and 63 (design failures notes, "Enables next to OUT slowed the line"); it is not drawn into the row of record yet.
 
 The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch and the code bus along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire, and S18 returns the loop to S0 over 482 um of metal4. The row (`dl_row`, 527.1 by 57.1 um) extracts to 1,148 transistors, one a finger (607 devices after LVS merges parallel fingers). `signoff/delay_line.toml` judges it on its own (DRC, LVS against `spice/dl_row.spice`, and tap matching on the extracted row with the tap buffers as its load), with a leg drawn a finger short planted as a layout fault. The tap buffers, gate_and and the pad driver are not drawn yet. The plot below is written by `make layout-png`.
 
@@ -83,12 +83,20 @@ Other targets: `make corners` (the pulse bench at every corner), `make trim CORN
 
 ## CI and run times
 
-The trim rows above come from single trim runs (`signoff sim signoff/hazel_pulse.toml trim --corner CORNER`) on the design of commit 76136c5 with the trim bench of a048bb4 (ring frequency taken with PRF low, as k_ring was), at tt and ss_hot, and with the final trim bench of 0ab4bac at ff_cold. The CI run of 76136c5 in a clean clone took its ring frequencies with PRF held high, which reads about 0.9% faster at tt and moved the codes to 39/48 at ss_hot and 5/9 at ff_cold (ring error +1.20%, -0.70% and +1.81%), so 0ab4bac puts them back at PRF low. That CI run reached SIGNOFF FAIL on the own row ring_predict_met at ff_cold for this reason, with every other row met or pending; the pad-driver fault was caught (184 s). `signoff/hazel_pulse.toml` took 2420 s of wall time there, and `signoff/delay_line.toml` did not run because make stopped at the failure. The final commit has not been through a whole CI run.
+`bash .ci/run` in a clean clone of commit a0bf6b4 with an empty HOME, on 8 cores, ended SIGNOFF OPEN for `signoff/hazel_pulse.toml` and SIGNOFF PASS for `signoff/delay_line.toml` in 2021 s of wall time (33.7 min) and 11814 s of CPU time (196.9 CPU-minutes), both printed by `.ci/run`. `signoff/hazel_pulse.toml` took 1742 s for its rows and 103 s for the pad-driver fault, which main_typ caught. The CPU figure leaves little margin under the 200 CPU-minutes allowed, and a 2-core machine has not been tried.
 
-An earlier CI run (a2ee359) ran every bench at once and the kernel killed ngspice processes for lack of memory: each run of the macro with the extracted row holds about 1.2 GB. Command benches now run at most two ngspice processes at a time, and `make test` runs signoff with at most six benches at once.
+CPU seconds of each command bench's ngspice runs in that CI run, from the bench's own account:
 
-CPU seconds per bench and corner in the CI run of 76136c5 (from each command bench's own account of its ngspice runs): pulse 258, 252 and 303 (tt, ss_hot, ff_cold); trim 1504, 1397 and 1725; wake 647, 436 and 828. Single runs on this machine: taps about 110 s a run (13 runs), step 878 s at tt and 1003 s at ss_hot as one process at reltol 1e-5 (now split in two at reltol 3e-5, 1776 s at ff_cold at 1e-5 in two processes), rest 32 s, standby about 60 s. The sum is about 210 CPU-minutes, above the 200 that CI is allowed, so the run lengths are not closed yet.
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| trim | 787 | 794 | 1001 |
+| wake | 848 | 727 | 1024 |
+| step | 869 | 837 | 1710 |
+| pulse | 172 | 168 | 232 |
 
+The deck benches do not report their CPU time. Their runs took 131 to 201 s of wall time each for the 13 taps runs, 94 s for standby and 49 s for rest, and the 2645 CPU-seconds left after the command benches cover them with the tests, the layout, `signoff/delay_line.toml` and the fault. The step sweep at ff_cold is the longest item: every code's operating point there goes through gmin stepping (about 4400 iterations), because the disabled legs' stack nodes float. Source stepping was faster but left those nodes elsewhere and moved the code step at ss_hot to 5.9% (design failures notes, "Source stepping moved the code step"), so only the ring decks use it.
+
+Every deck of the macro runs KLU, whose operating point converges in about 50 iterations at tt where Sparse took about 1500, with a nodeset on the line-clean and arm latches for the running state where they can hold either. Each bench's solver and step were checked against a 1 ps run at tt (design review, P5). Each ngspice run of the macro with the extracted row holds about 1.2 GB, so a command bench runs at most two at a time and `make test` runs signoff with at most six benches at once.
 
 ## Layout of the repository
 
