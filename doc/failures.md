@@ -129,3 +129,7 @@ A first trial of the history-free stage, on the schematic row at tt with the com
 ## Source stepping moved the code step
 
 To save CPU, the step, taps and ring decks once went straight to source stepping where the first Newton run failed (gminsteps=0), which reached the same operating point within 16 uV on the nodes that were compared at ff_cold. In CI the step bench then read 5.89% at ss_hot (codes 21 to 22, limit 5%) against 4.93% before: every first-edge Td from code 1 up was 0.2 to 5.9% longer, because the disabled legs' floating stack nodes, which the step bench's first edges depend on (finding D2), settle where the solver's path leaves them. The tap intervals at ss_hot, code 26, moved from 1.31% to 1.37%. The step and taps decks are back on gmin stepping. The ring decks keep source stepping, since ring frequency and start-up read the same at ff_cold (single trim run) and the ring never rests. The history-free stage removes the dependence.
+
+## Ring prediction spread with the drawn holder stage
+
+The holder stage and S0 with its enables next to T0 were drawn (DRC 0, LVS match) and tried on the extracted row in single runs. First edge against running edge came within 0.010% at codes 0, 32 and 63 at every corner (history deck). With k_ring at 0.940, trim at tt landed on codes 16 and 23 (fc +2.10% and +0.55%, ring error -1.76%), and at ss_hot on codes 39 and 49 (fc +4.27% and +6.73%, ring error -6.45%). 19 f_ring / fc reads 0.923 at tt, code 23, and 0.893 at ss_hot, code 39, a spread of 3.4% against 1.8% with the landed line. The pulse got faster with the holders and the ring less so. A likely cause, not yet separated by a run, is S0, which with S17 and S18 is in the ring but outside the pulse's taps, and the only one drawn in the other form: with its enables next to T0, its enabled legs' stack nodes now swing with T0, which slows S0 by an amount that varies with the corner. The trial is not landed. The next one keeps S0's landed order, or holds S0's idle legs another way, before k_ring is taken again.
