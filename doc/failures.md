@@ -133,3 +133,13 @@ To save CPU, the step, taps and ring decks once went straight to source stepping
 ## Ring prediction spread with the drawn holder stage
 
 The holder stage and S0 with its enables next to T0 were drawn (DRC 0, LVS match) and tried on the extracted row in single runs. First edge against running edge came within 0.010% at codes 0, 32 and 63 at every corner (history deck). With k_ring at 0.940, trim at tt landed on codes 16 and 23 (fc +2.10% and +0.55%, ring error -1.76%), and at ss_hot on codes 39 and 49 (fc +4.27% and +6.73%, ring error -6.45%). 19 f_ring / fc reads 0.923 at tt, code 23, and 0.893 at ss_hot, code 39, a spread of 3.4% against 1.8% with the landed line. The pulse got faster with the holders and the ring less so. A likely cause, not yet separated by a run, is S0, which with S17 and S18 is in the ring but outside the pulse's taps, and the only one drawn in the other form: with its enables next to T0, its enabled legs' stack nodes now swing with T0, which slows S0 by an amount that varies with the corner. The trial is not landed. The next one keeps S0's landed order, or holds S0's idle legs another way, before k_ring is taken again.
+
+A check on the schematic row (not extracted) separates the two parts. k = 19 f_ring / fc was taken as 38 Td / T_ring, with Td the running-edge mean of T1 to T15 and T_ring the period of the line in ring mode without the pad:
+
+| Line | tt, code 19 | tt, code 40 | ss_hot, code 19 | ss_hot, code 40 |
+|---|---|---|---|---|
+| landed | 0.952 | 0.939 | 0.950 | 0.937 |
+| holders, S0 with its enables next to T0 | 0.932 | 0.893 | 0.934 | 0.895 |
+| holders, S0 as landed | 0.943 | 0.929 | 0.942 | 0.929 |
+
+S0 in the other form is what widened the spread. With S0 as landed, the holders remove the history but leave k falling by about 1.4% from code 19 to code 40 at both corners, as much as the landed line does. So that part of the ring prediction error is not history (finding D2) but a delay in the loop that does not scale with the code. The schematic row has no return wire, so the candidates there are S0's banks and S18, which carries the return and ring_buf's input; none has been separated by a run yet. A history-free stage alone will not bring ring_predict at ss_hot within the row.
