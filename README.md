@@ -61,7 +61,7 @@ The window runs from PRF's fall to the end of the burst after the next rise, so 
 
 The plot is channel 2 at tt with the extracted row, written by `make typ CH=2` on commit 76136c5 (code 25, 3.962 GHz, 16 edges, BW10 769 MHz, smallest cycle 611 mV). The burst rides on the baseband lobe of the AC-coupled unipolar pulse train, which the spectral measurement leaves out by taking the main lobe above 2 GHz.
 
-The two open rows come from one cause. A disabled leg's stack nodes float in the operating point and in standby and slowly leak back between pulses, and the first edge after a rest has to charge them (finding D2 of the design review). The first pulse after standby therefore lands 1.6 to 2.6% below a running pulse, past the 0.7% that makes it a valid pulse, and a running pulse at a low code, where the 32-unit leg is disabled, is slower against the ring than one at a high code, so k_ring from tt's code 25 predicts the pulses at ss_hot's codes 40 and 49 1.5 to 1.8% below their fc. A history-free stage is the next piece of work. On the schematic row at tt, holders that keep each code leg's stack nodes at their rails brought the first edge within 0.014% of a running one at codes 0, 19, 32 and 63 (design failures notes, "Enables next to OUT slowed the line"); it is not drawn into the row of record yet.
+The two open rows have different causes. A disabled leg's stack nodes float in the operating point and in standby, and the first edge after a rest has to charge them (finding D2 of the design review), so the first pulse after standby lands 1.6 to 2.6% below a running pulse, past the 0.7% that makes it a valid pulse. On the schematic row at tt, holders that keep each code leg's stack nodes at their rails brought the first edge within 0.014% of a running one at codes 0, 19, 32 and 63. Drawn and extracted, they gave 0.010% at every corner, but they are not in the landed row (design failures notes, "Ring prediction spread with the drawn holder stage"). The ring prediction misses at ss_hot because k_ring falls with the code. It is taken at tt's code 25, and ss_hot trims to codes 40 and 49. On the schematic row, 19 f_ring / fc falls about 1.4% from code 19 to code 40 at both tt and ss_hot, with or without the holders, so the cause is a delay in the ring's loop that does not scale with the code, not the line's history.
 
 The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch and the code bus along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire, and S18 returns the loop to S0 over 482 um of metal4. The row (`dl_row`, 527.1 by 57.1 um) extracts to 1,148 transistors, one a finger (607 devices after LVS merges parallel fingers). `signoff/delay_line.toml` judges it on its own (DRC, LVS against `spice/dl_row.spice`, and tap matching on the extracted row with the tap buffers as its load), with a leg drawn a finger short planted as a layout fault. The tap buffers, gate_and and the pad driver are not drawn yet. The plot below is written by `make layout-png`.
 
