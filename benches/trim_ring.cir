@@ -38,7 +38,8 @@ Cclk RING_CLK 0 20f
 * 0.3 mV). At ff_cold the first Newton run fails, and gminsteps=0 goes to
 * source stepping, 860 iterations against 3130 for gmin stepping. The two
 * leave the arm latch in opposite states with PRF and RING low, which RING
-* clears at 0.2 ns, before the ring starts.
+* clears at 0.2 ns as the ring starts. Ring frequencies and both start-up
+* figures read the same at ff_cold either way (single trim runs).
 .option klu gminsteps=0
 
 .control

@@ -96,7 +96,7 @@ CPU seconds of each command bench's ngspice runs in that CI run, from the bench'
 
 The deck benches do not report their CPU time. Their runs took 131 to 201 s of wall time each for the 13 taps runs, 94 s for standby and 49 s for rest, and the 2645 CPU-seconds left after the command benches cover them with the tests, the layout, `signoff/delay_line.toml` and the fault. The step sweep at ff_cold is the longest item: every code's operating point there goes through gmin stepping (about 4400 iterations), because the disabled legs' stack nodes float. Source stepping was faster but left those nodes elsewhere and moved the code step at ss_hot to 5.9% (design failures notes, "Source stepping moved the code step"), so only the ring decks use it.
 
-Every deck of the macro runs KLU, whose operating point converges in about 50 iterations at tt where Sparse took about 1500, with a nodeset on the line-clean and arm latches for the running state where they can hold either. Each bench's solver and step were checked against a 1 ps run at tt (design review, P5). Each ngspice run of the macro with the extracted row holds about 1.2 GB, so a command bench runs at most two at a time and `make test` runs signoff with at most six benches at once.
+Every deck of the macro runs KLU, whose operating point converges in about 50 iterations at tt where Sparse took about 1500. The pulse and wake decks set the line-clean and arm latches to the running state with a nodeset where they can hold either. The ring decks leave them as the operating point finds them, because RING clears them as the ring starts. Each bench's solver and step were checked against a 1 ps run at tt (design review, P5). Each ngspice run of the macro with the extracted row holds about 1.2 GB, so a command bench runs at most two at a time and `make test` runs signoff with at most six benches at once.
 
 ## Layout of the repository
 
