@@ -32,9 +32,11 @@ in ``signoff/pending``.
      - high
      - fc is predicted as 19 f_ring / k_ring with one constant k_ring, taken at tt (the ring
        has 19 stages since L11). The idle drains are kept small. k_ring is taken at channel
-       2's nominal code at tt on a running edge, since D7: 0.940 at code 25 on the extracted
-       row with the pulse formed on the pad (``tclsh benches/trim.tcl --calibrate`` through
-       the trim bench at tt).
+       2's nominal code at tt on a running edge, since D7: 0.960 at code 25 on the extracted
+       row with the pulse formed on the pad and the loop bank's NMOS enables at L = 0.15
+       (``tclsh benches/trim.tcl --calibrate`` through the trim bench at tt). The loop
+       bank's enabled stack nodes had cost S0 a fixed time in ring mode, so that k_ring fell
+       with the code (design failures notes, "Loop bank's stack nodes in the ring").
      - trim bench (ring_predict)
    * - R4
      - Burst shape and combiner skew were missing from the ring budget, which then summed to
@@ -245,8 +247,9 @@ in ``signoff/pending``.
      - Pending keys cover a row at every corner, so a regression at a met corner could pass.
      - medium
      - While a locked row is pending at one corner, an own row on the same figure holds the
-       corners where it is met.
-     - own rows in ``signoff/hazel_pulse.toml``
+       corners where it is met. ring_predict_met held tt and ff_cold until the loop bank's
+       fix met ring_predict at ss_hot too; no locked row is now pending at some corners only.
+     - own rows in ``signoff/hazel_pulse.toml`` (none needed at present)
    * - D6
      - The trim bench stopped at a lost pulse before printing search and ring_start.
      - medium

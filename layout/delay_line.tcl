@@ -405,7 +405,7 @@ proc draw_mux_bank {legs x rows order input} {
     if {$order eq "input"} {
         lassign {ni 0.15 ne 0.4} upper upper_l lower lower_l
     } else {
-        lassign {ne 0.4 ni 0.15} upper upper_l lower lower_l
+        lassign {ne 0.15 ni 0.15} upper upper_l lower lower_l
     }
     set gate_stubs {}
     set in_stubs {}

@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l154 lab=nlb}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l156 lab=T16}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l157 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MNE_lb L=0.4 W=9.24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MNE_lb L=0.15 W=9.24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l158 lab=OUT}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l159 lab=nlb}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l160 lab=BL}
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 1220 970 0 0 {name=l170 lab=nl0}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l172 lab=T16}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l173 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MNE_l0 L=0.4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MNE_l0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l174 lab=OUT}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l175 lab=nl0}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l176 lab=ENL0}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 620 1170 0 0 {name=l186 lab=nl1}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l187 lab=VSS}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l188 lab=T16}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l189 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MNE_l1 L=0.4 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MNE_l1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l190 lab=OUT}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l191 lab=nl1}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l192 lab=ENL1}
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 20 1370 0 0 {name=l202 lab=nl2}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l204 lab=T16}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l205 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MNE_l2 L=0.4 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MNE_l2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1370 0 0 {name=l206 lab=OUT}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=l207 lab=nl2}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l208 lab=ENL2}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 1220 1370 0 0 {name=l218 lab=nl3}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l220 lab=T16}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l221 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=MNE_l3 L=0.4 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=MNE_l3 L=0.15 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1370 0 0 {name=l222 lab=OUT}
 C {devices/lab_pin.sym} 1520 1430 0 0 {name=l223 lab=nl3}
 C {devices/lab_pin.sym} 1480 1400 0 0 {name=l224 lab=ENL3}
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 620 1570 0 0 {name=l234 lab=nl4}
 C {devices/lab_pin.sym} 620 1630 0 0 {name=l235 lab=VSS}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l236 lab=T16}
 C {devices/lab_pin.sym} 620 1600 0 0 {name=l237 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MNE_l4 L=0.4 W=6.72 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MNE_l4 L=0.15 W=6.72 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1570 0 0 {name=l238 lab=OUT}
 C {devices/lab_pin.sym} 920 1630 0 0 {name=l239 lab=nl4}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l240 lab=ENL4}
@@ -316,9 +316,11 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l250 lab=nl5}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l251 lab=VSS}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l252 lab=T16}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l253 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=MNE_l5 L=0.4 W=13.44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=MNE_l5 L=0.15 W=13.44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 0 {name=l254 lab=OUT}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l255 lab=nl5}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l256 lab=ENL5}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l257 lab=VSS}
-T {loop NMOS enables sit next to T0, so the idle bank hides its NMOS stack nodes from the falling T0} 340 1740 0 0 0.2 0.2 {}
+T {loop NMOS enables sit next to T0, so the idle bank hides its NMOS stack nodes from the falling T0.
+They are L = 0.15, not 0.4 as in dl_stage: in ring mode an enabled leg's stack node rises with T0, and that charge grows
+with the code as the drive does, a delay that does not scale with the code. The short gate cuts it to a quarter.} 340 1880 0 0 0.2 0.2 {}

@@ -27,7 +27,7 @@ Every figure comes from the transistors, with the delay line as the drawn row `d
 | Centre frequency after trim, channel 1 and 2 | -1.08%, -0.94% (codes 19, 25) | +2.23%, +2.13% (40, 49) | +0.59%, +0.05% (6, 10) | within 4% | yes | CI, trim |
 | 10 dB bandwidth after trim | 669 MHz | 679 MHz | 694 MHz | at least 500 MHz | yes | CI, trim |
 | Smallest RF cycle at the load after trim | 611 mV | 485 mV | 747 mV | at least 400 mV at ss_hot | yes | CI, trim |
-| Ring prediction error (k_ring 0.940) | +0.26% | -1.84% | +0.94% | within 1.5% | tt and ff_cold; pending at ss_hot | CI, trim |
+| Ring prediction error (k_ring 0.960) | +0.08% (codes 19, 25) | -0.93% (39, 48) | +0.57% (6, 10) | within 1.5% | yes | trim bench, single runs with `signoff sim` on the working tree of 2026-12-23 before the commit that brought it |
 | Search beyond the nearest code's count | 0 | 0 | 0 | 0 counts | yes | CI, trim |
 | Ring start-up, worst of PRF low and high | 6.69 ns | 7.25 ns | 6.37 ns | at most 10 ns | yes | CI, trim |
 | Centre frequency at code 63 (stretch) | 7.09 GHz | 4.79 GHz | no main lobe above 2 GHz | at least 4.5 GHz | printed only | CI, trim |
@@ -61,7 +61,7 @@ The window runs from PRF's fall to the end of the burst after the next rise, so 
 
 The plot is channel 2 at tt with the extracted row, written by `make typ CH=2` on commit 76136c5 (code 25, 3.962 GHz, 16 edges, BW10 769 MHz, smallest cycle 611 mV). The burst rides on the baseband lobe of the AC-coupled unipolar pulse train, which the spectral measurement leaves out by taking the main lobe above 2 GHz.
 
-The two open rows have different causes. A disabled leg's stack nodes float in the operating point and in standby, and the first edge after a rest has to charge them (finding D2 of the design review), so the first pulse after standby lands 1.6 to 2.6% below a running pulse, past the 0.7% that makes it a valid pulse. On the schematic row at tt, holders that keep each code leg's stack nodes at their rails brought the first edge within 0.014% of a running one at codes 0, 19, 32 and 63. Drawn and extracted, they gave 0.010% at every corner, but they are not in the landed row (design failures notes, "Ring prediction spread with the drawn holder stage"). The ring prediction misses at ss_hot because k_ring falls with the code. It is taken at tt's code 25, and ss_hot trims to codes 40 and 49. On the schematic row, 19 f_ring / fc falls about 1.4% from code 19 to code 40 at both tt and ss_hot, with or without the holders, so the cause is a delay in the ring's loop that does not scale with the code, not the line's history.
+The ring prediction once missed at ss_hot because k_ring fell with the code. A per-stage run found the cause in S0: in ring mode each enabled leg of its loop bank has a stack node that rises with T0, which cost S0 a fixed 64 ps that does not scale with the code. The loop bank's NMOS enables are now L = 0.15 rather than 0.4, and k_ring (now 0.960) falls 0.3% rather than 1.3% from code 19 to code 40 (design failures notes, "Loop bank's stack nodes in the ring"). The open wake row has another cause. A disabled leg's stack nodes float in the operating point and in standby, and the first edge after a rest has to charge them (finding D2 of the design review), so the first pulse after standby lands 1.6 to 2.6% below a running pulse, past the 0.7% that makes it a valid pulse. On the schematic row at tt, holders that keep each code leg's stack nodes at their rails brought the first edge within 0.014% of a running one at codes 0, 19, 32 and 63. Drawn and extracted, they gave 0.010% at every corner, but they are not in the landed row (design failures notes, "Ring prediction spread with the drawn holder stage").
 
 The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch and the code bus along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire, and S18 returns the loop to S0 over 482 um of metal4. The row (`dl_row`, 527.1 by 57.1 um) extracts to 1,148 transistors, one a finger (607 devices after LVS merges parallel fingers). `signoff/delay_line.toml` judges it on its own (DRC, LVS against `spice/dl_row.spice`, and tap matching on the extracted row with the tap buffers as its load), with a leg drawn a finger short planted as a layout fault. The tap buffers, gate_and and the pad driver are not drawn yet. The plot below is written by `make layout-png`.
 

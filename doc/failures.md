@@ -114,6 +114,8 @@ With the pulse formed on the pad, the trim bench on running edges gives a ring p
 
 Attempt 2 was the CI run of 76136c5, which took the ring frequencies with PRF held high: the ring then runs about 0.9% faster at tt, ss_hot came to -0.70%, within the row, but ff_cold went to +1.81% and tt to +1.20%, because k_ring had been taken with PRF low. The ring runs went back to PRF low, as k_ring was taken, and the best figure at ss_hot on that footing stays -1.84%.
 
+Attempt 3 found the loop delay that does not scale with the code (see "Loop bank's stack nodes in the ring") and met the row at every corner.
+
 ## Energy window missed EN's fall
 
 The pulse bench takes the energy of one PRF period from PRF's fall at 0.2 ns to the end of the burst after the rise at 9.3 ns, with PRF high in the operating point. With PRF high the arm latch holds either state there, and Sparse's gmin stepping landed on "not armed", with EN already low, so the window held the falling sweep and the burst but not EN's fall and the return of the odd B lines, which every real period has. It also drew 53 uA of static current in the combiner at the start. KLU's operating point landed on the running state (armed, EN high, the odd B lines high), and the combiner's share rose from 23.0 to 26.9 pJ at tt, code 19. The decks now use KLU and carry a nodeset on the arm latch for the running state (Sparse's gmin stepping passed over the nodeset and still landed on "not armed"; KLU lands on the running state with or without it), and the energy is 117.6 and 109.6 pJ at tt (pulse bench, single run), against 150.
@@ -143,3 +145,12 @@ A check on the schematic row (not extracted) separates the two parts. k = 19 f_r
 | holders, S0 as landed | 0.943 | 0.929 | 0.942 | 0.929 |
 
 S0 in the other form is what widened the spread. With S0 as landed, the holders remove the history but leave k falling by about 1.4% from code 19 to code 40 at both corners, as much as the landed line does. So that part of the ring prediction error is not history (finding D2) but a delay in the loop that does not scale with the code. The schematic row has no return wire, so the candidates there are S0's banks and S18, which carries the return and ring_buf's input; none has been separated by a run yet. A history-free stage alone will not bring ring_predict at ss_hot within the row.
+
+## Loop bank's stack nodes in the ring
+
+A per-stage run on the schematic row at tt (ring mode against a running pulse, each stage's delay taken from its input's crossing to its output's, both edge directions averaged) put the whole loop excess in S0. S2 to S16 ran within 0.2% of their pulse-mode delays, S17 3.5 ps fast (no tap buffer on T17) and S18 3 ps slow (the loop's return), but S0 took 235.2 ps at code 19 against 132.0 ps for a tap stage, and 177.2 ps against 87.1 ps at code 40. Fitted as a + b / (22 + code), S0 carried a = 64 ps that does not scale with the code. Its loop bank has its NMOS enables next to T0, which keeps the idle bank's NMOS stack nodes off T0 in pulse mode ("T0 interval long because of S0's idle bank"). In ring mode, though, each enabled leg's stack node rises with T0 to about VDD - Vt, and the enable's gate and junction charge there grows with the code as the drive does, so it costs a fixed time on every rise of T0. The enables were L = 0.4, as in dl_stage.
+
+Putting the loop bank's NMOS inputs next to T0 instead took k = 38 Td / T_ring from 0.9494 and 0.9376 (codes 19 and 40) to 0.9549 and 0.9574, but T0's interval in pulse mode went from 1.3% short to 4.6% long at code 19. Keeping the order and drawing those seven enables at L = 0.15 gave 0.9690 and 0.9661, a fall of 0.3% from code 19 to code 40 against 1.3%, with every pulse-mode stage delay unchanged to 0.1 ps, since the idle loop bank's enables are off in pulse mode. That is the fix. The drawn row is DRC clean and matches LVS, and tap_match_row reads 1.75% (signoff run on `signoff/delay_line.toml`).
+
+On the extracted row the calibration at tt, code 25, gave k_ring 0.95981 (f_ring 200.17 MHz, fc 3.9625 GHz), so k_ring is now 0.960. Trim benches at each corner (single runs with `signoff sim ... trim`): ring prediction error +0.08% at tt (codes 19 and 25), -0.93% at ss_hot (codes 39 and 48) and +0.57% at ff_cold (codes 6 and 10), all within 1.5%. ss_hot now trims one code lower on both channels, with fc errors -0.08% and +1.09%. Standby current at ff, 80 C, is unchanged at 0.537 uA (line 0.402 uA), although the seven enables are shorter.
+
