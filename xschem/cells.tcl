@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes tap_buf.sch, pad_driver.sch, ring_buf.sch and gate_and.sch beside this script: tclsh xschem/cells.tcl
+# Writes tap_buf.sch, pad_driver.sch, ring_buf.sch, gate_and.sch and dl_stage.sch beside this script: tclsh xschem/cells.tcl
 
 set here [file dirname [file normalize [info script]]]
 
@@ -257,3 +257,79 @@ series n 2600 240 enb VSS enable_n {{MN_np PU 64.0 8} {MN_na armed 64.0 8}}
 wire 2620 30 2620 210 enb
 inverter drive 3100 0 {320.0 32} {80.0 8} enb EN hvt
 finish gate_and
+
+# DL_STAGE
+# One leg: a PMOS stack from VDD to OUT and an NMOS stack from OUT to VSS,
+# drawn in a column with the wires between the stacked devices.
+proc stage_leg {x name pw pnf nw nnf pgates ngate} {
+    set p p$name
+    set n n$name
+    set first [expr {[llength $pgates] > 1 ? "MPE_${name}0" : "MPE_$name"}]
+    device p $first $x 0 $pw VDD [lindex $pgates 0] $p "" $pnf "" 0.4
+    device p MPI_$name $x 120 $pw $p IN OUT "" $pnf top
+    device n MNI_$name $x 240 $nw OUT IN $n "" $nnf bottom
+    device n MNE_$name $x 360 $nw $n $ngate VSS "" $nnf "" 0.4
+    wire [expr {$x + 20}] 30 [expr {$x + 20}] 90 $p
+    wire [expr {$x + 20}] 150 [expr {$x + 20}] 210 OUT
+    wire [expr {$x + 20}] 270 [expr {$x + 20}] 330 $n
+    if {[llength $pgates] > 1} {
+        device p MPE_${name}1 [expr {$x + 200}] 0 $pw VDD [lindex $pgates 1] $p "" $pnf "" 0.4
+        wire [expr {$x + 20}] 30 [expr {$x + 220}] 30 $p
+    }
+}
+
+# Holders of one code leg, right of its column
+proc stage_holders {x name hold_p hold_n} {
+    set xh [expr {$x + 200}]
+    device p MPH_$name $xh 0 0.42 $hold_p HP p$name
+    device n MNH_$name $xh 360 0.42 n$name HN $hold_n
+    wire [expr {$x + 20}] 30 [expr {$xh + 20}] 30 p$name
+    wire [expr {$x + 20}] 330 [expr {$xh + 20}] 330 n$name
+}
+
+begin
+pins {IN HN HP ACT ACTB EN0 EN1 EN2 EN3 EN4 EN5 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5} {OUT}
+
+note -300 -230 {LEGS} 0.3
+note -300 -200 {Enables at L = 0.4 set the unit drive without loading the taps, and the input devices
+sit next to OUT, so an enabled leg keeps its stack nodes at the rails. PMOS are 2.4 times the
+NMOS for equal edges. The base leg has 22 units, so Td(0)/Td(63) is near 85/22. Its PMOS
+enables are a pair on EN1 and ENB1, one of which is low at every code, and code_drv drives
+both high in standby}
+note -300 560 {HOLDERS} 0.3
+note -300 590 {A disabled leg's stack nodes would float, and the first edge after a rest charged them
+through the input devices from OUT, 2.5 to 4.5% slower than a running edge at tt. Each code
+leg has a minimum NMOS from its NMOS stack node and a minimum PMOS from its PMOS stack node,
+gated by the tap two stages back (HN and HP). That tap changes one stage delay before IN, so a
+holder is on only while its leg's input device is off and never joins a rail to OUT, which
+an always-on holder would, making each disabled leg a weak leg and the code step 4.7%.
+ACT and ACTB cut the holders off in standby, where a node held at its rail would leak through
+the off input device. Leg 0's PMOS and leg 1's NMOS, which code_drv keeps on in standby,
+have their own cut-off device, so they cannot pull the other legs' nodes to the rails}
+
+set x 0
+foreach {leg pw pnf nw nnf pgates ngate} {
+    b 22.0 2 9.24 2 {EN1 ENB1} VDD
+    0 1.0 1 0.42 1 ENB0 EN0
+    1 2.0 1 0.84 1 ENB1 EN1
+    2 4.0 1 1.68 1 ENB2 EN2
+    3 8.0 2 3.36 2 ENB3 EN3
+    4 16.0 2 6.72 2 ENB4 EN4
+    5 32.0 4 13.44 4 ENB5 EN5
+} {
+    stage_leg $x $leg $pw $pnf $nw $nnf $pgates $ngate
+    note $x -60 [expr {$leg eq "b" ? "base, 22 units" : "[expr {1 << $leg}] units"}]
+    if {$leg ne "b"} {
+        stage_holders $x $leg [expr {$leg eq "0" ? "hold_p0" : "hold_p"}] [expr {$leg eq "1" ? "hold_n1" : "hold_n"}]
+    }
+    set x [expr {$x + 600}]
+}
+
+# standby cut-off
+device p MPA_0 $x 0 0.42 VDD ACTB hold_p0
+device p MPA $x 120 0.84 VDD ACTB hold_p
+device n MNA_1 $x 240 0.42 hold_n1 ACT VSS
+device n MNA $x 360 0.84 hold_n ACT VSS
+note $x -60 {standby cut-off}
+finish dl_stage
+
