@@ -154,3 +154,11 @@ Putting the loop bank's NMOS inputs next to T0 instead took k = 38 Td / T_ring f
 
 On the extracted row the calibration at tt, code 25, gave k_ring 0.95981 (f_ring 200.17 MHz, fc 3.9625 GHz), so k_ring is now 0.960. Trim benches at each corner (single runs with `signoff sim ... trim`): ring prediction error +0.08% at tt (codes 19 and 25), -0.93% at ss_hot (codes 39 and 48) and +0.57% at ff_cold (codes 6 and 10), all within 1.5%. ss_hot now trims one code lower on both channels, with fc errors -0.08% and +1.09%. Standby current at ff, 80 C, is unchanged at 0.537 uA (line 0.402 uA), although the seven enables are shorter.
 
+## Always-on holders broke the code step
+
+The holder stage of "Ring prediction spread with the drawn holder stage" had an always-on NMOS (0.42/1.0, gate at VDD) and a PMOS pair on EN1 and ENB1 from each code leg's stack nodes to the rails. When a disabled leg's input device conducts, its holder joins OUT to the rail, so every disabled leg became a weak leg of about half a unit whatever its weight, and the binary weighting broke. On the extracted row at ss_hot the step bench read 7.42% from code 15 to 16 and 6.70% from 31 to 32 (limit 5%, single run), and on the schematic row at tt (running edges) 4.68% from 15 to 16 against 1.33% without holders. It was not landed.
+
+## Holders held in standby leaked
+
+Minimum holders gated by the tap two stages back (T(k-2) for stage k) are on only while their leg's input device is off, so they never join a rail to OUT. On the schematic row at tt the first edge then came within 0.012% of a running one at every code, and the largest step from 15 to 16 read 2.0% against 1.56% for the landed stage's first edges. In standby, though, the taps hold still, so half the holders kept their stack nodes at the rails, and each disabled input device leaked with the full supply across it: the line drew 1.25 uA at tt and 80 C against 0.048 uA. A cut-off device on ACT (NMOS) and ACTB (PMOS), which code_drv drives low and high in standby, did not help at first (1.19 uA), because the holders of one stage share a source, and leg 0's PMOS and leg 1's NMOS, which code_drv keeps on in standby to hold the taps, pulled the other legs' nodes to the rails through it. Those two legs now have their own cut-off device, and the line draws 0.050 uA at tt and 80 C (schematic, operating point at codes 0, 32 and 63).
+
