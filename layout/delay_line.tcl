@@ -84,6 +84,27 @@ proc device_cell {name type w l nf side} {
     return [list $pitch $gate $shift]
 }
 
+# Device with no gate contact, its diffusion centred on the origin. The gate
+# is tied through a poly bus or a poly contact beside the device.
+proc holder_cell {name type w} {
+    set params [dict merge [sky130::${type}_defaults] [dict create \
+        w $w l 0.15 nf 1 guard 0 min_allc 0 min_effl 0.19 topc 0 botc 0]]
+    load $name -quiet
+    box values 0 0 0 0
+    sky130::${type}_draw $params
+}
+
+# Poly contact with an mcon, for a via1 on top
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    box values [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
+    paint pc
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    box values [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
+    sky130::mcon_draw
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
 # Contact column k of a device centred at xc
 proc contact_x {xc pitch nf k} {
     return [expr {$xc + ($k - $nf / 2.0) * $pitch}]
@@ -150,6 +171,7 @@ proc draw_dl_stage {} {
     set x $start
     set gate_stubs {}
     set in_stubs {}
+    set hold_drains {}
     foreach {leg pw nw nf pgate ngate} $legs {
         set pe_pitch [finger_pitch 0.4 $nf]
         set pi_pitch [finger_pitch 0.15 $nf]
@@ -233,10 +255,74 @@ proc draw_dl_stage {} {
         } else {
             lappend gate_stubs $xc $ne_gate $ngate bottom
         }
+        if {$leg ne "b"} {
+            lappend hold_drains $leg [contact_x $xc $pe_pitch $nf 1]
+        }
 
         set x [expr {$x + $column + 1.0}]
     }
     set right [expr {$x - 1.0}]
+    set tap_x [expr {$right + 1.8}]
+
+    # HOLDERS
+    # Each holder sits on its leg's first enable node strap, and the PMOS side
+    # mirrors the NMOS side about its node bar. The cut-off devices stand
+    # right of leg 5 and take their rail from the tap column.
+    holder_cell dl_hold_p sky130_fd_pr__pfet_01v8 0.42
+    holder_cell dl_hold_n sky130_fd_pr__nfet_01v8 0.42
+    holder_cell dl_cut_p sky130_fd_pr__pfet_01v8 0.84
+    holder_cell dl_cut_n sky130_fd_pr__nfet_01v8 0.84
+    load dl_stage -quiet
+    set hold_pitch [finger_pitch 0.15 1]
+    set cut_gate [expr {$tap_x - 0.67 - $hold_pitch / 2.0}]
+    set cut_drain [expr {$cut_gate - $hold_pitch / 2.0}]
+    set cut_source [expr {$cut_gate + $hold_pitch / 2.0}]
+    set pick_x [expr {([dict get $hold_drains 1] + [dict get $hold_drains 2]) / 2.0}]
+    foreach {side node dir split} [list p $pmos_node 1 0 n $nmos_node -1 1] {
+        set row [expr {$node + $dir * 0.63}]         ;# holders and their shared source
+        set bus [expr {$node + $dir * 1.18}]         ;# holder gates, poly
+        set split_y [expr {$node + $dir * 2.28}]     ;# the one holder with its own cut-off
+        set cut_y [expr {$node - $dir * 0.32}]       ;# ACTB or ACT
+
+        # holders
+        set first {}
+        foreach {leg drain} $hold_drains {
+            set gate [expr {$drain - $hold_pitch / 2.0}]
+            set source [expr {$drain - $hold_pitch}]
+            place dl_hold_$side $gate $row 0
+            rect poly [expr {$gate - 0.075}] [expr {min($row, $bus)}] [expr {$gate + 0.075}] [expr {max($row, $bus)}]
+            if {$leg == $split} {
+                rect m1 [expr {$source - 0.115}] [expr {min($row, $split_y)}] [expr {$source + 0.115}] [expr {max($row, $split_y)}]
+                via1 $source $split_y
+                set split_source $source
+            } else {
+                via1 $source $row
+                if {$first eq ""} {set first $source}
+            }
+        }
+        set gates [lmap {leg drain} $hold_drains {expr {$drain - $hold_pitch / 2.0}}]
+        rect poly [expr {[lindex $gates 0] - 0.075}] [expr {$bus - 0.165}] [expr {[lindex $gates end] + 0.075}] [expr {$bus + 0.165}]
+        poly_contact $pick_x $bus
+        via1 $pick_x $bus
+        rect m2 [expr {$pick_x - 0.2}] [expr {$bus - 0.2}] [expr {$pick_x + 0.2}] [expr {$bus + 0.2}]
+
+        # cut-off devices
+        place dl_cut_$side $cut_gate $row 0
+        place dl_hold_$side $cut_gate $split_y 0
+        rect poly [expr {$cut_gate - 0.075}] [expr {min($cut_y, $split_y)}] [expr {$cut_gate + 0.075}] [expr {max($cut_y, $split_y)}]
+        poly_contact $cut_gate $cut_y
+        via1 $cut_gate $cut_y
+        foreach {y half} [list $row 0.42 $split_y 0.21] {
+            via1 $cut_drain $y
+            rect m1 [expr {$cut_source - 0.115}] [expr {$y - $half}] [expr {$tap_x + 0.18}] [expr {$y + $half}]
+        }
+
+        # rails
+        rect m2 [expr {$first - 0.13}] [expr {$row - 0.15}] [expr {$cut_drain + 0.13}] [expr {$row + 0.15}]
+        rect m2 [expr {$split_source - 0.13}] [expr {$split_y - 0.15}] [expr {$cut_drain + 0.13}] [expr {$split_y + 0.15}]
+        dict set holder_y $side $bus
+        dict set holder_y $side-cut $cut_y
+    }
 
     # CODE BUS
     set width [expr {$right + 2.6}]
@@ -255,6 +341,12 @@ proc draw_dl_stage {} {
         set ty [dict get $track_y $name $side]
         rect m1 [expr {$sx - 0.18}] [expr {min($sy, $ty)}] [expr {$sx + 0.18}] [expr {max($sy, $ty)}]
         via1 $sx $ty
+    }
+
+    # ACT AND ACTB
+    foreach {name side} {ACTB p-cut ACT n-cut} {
+        set y [dict get $holder_y $side]
+        rect m2 0 [expr {$y - 0.18}] $width [expr {$y + 0.18}]
     }
 
     # EN1 appears in both bands and is joined at the left edge
@@ -284,7 +376,6 @@ proc draw_dl_stage {} {
     # Both rows are tapped at both ends to keep every diffusion within the
     # 15 um latch-up distance of a tap. The well runs edge to edge so that
     # abutted stages share one well.
-    set tap_x [expr {$right + 1.8}]
     rect nwell 0 [expr {$pin_bottom - 0.6}] $width [expr {$pmos_top + 0.6}]
     foreach x [list 1.5 $tap_x] {
         tap nsd nsc $x [expr {$pin_bottom + 0.1}] [expr {$pmos_top - 0.1}] $vdd_y
@@ -300,6 +391,14 @@ proc draw_dl_stage {} {
         set y [dict get $sides $side]
         port_label $name m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
     }
+    foreach {name side} {ACTB p-cut ACT n-cut} {
+        set y [dict get $holder_y $side]
+        port_label $name m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
+    }
+    foreach {name side} {HP p HN n} {
+        set y [dict get $holder_y $side]
+        port_label $name m2 [expr {$pick_x - 0.2}] [expr {$y - 0.2}] [expr {$pick_x + 0.2}] [expr {$y + 0.2}]
+    }
     port_label IN m1 $start [expr {$in_bar - 0.2}] [expr {$start + 0.4}] [expr {$in_bar + 0.2}]
     port_label OUT m2 [expr {$out_x - 0.2}] [expr {$nout_y + 1.0}] [expr {$out_x + 0.2}] [expr {$nout_y + 1.4}]
     port_label VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
@@ -307,7 +406,9 @@ proc draw_dl_stage {} {
 
     return [dict create width $width start $start in_y $in_bar out_x $out_x \
         out_y $nout_y pout_y $pout_y nin_top $nin_top tracks $track_y vdd_y $vdd_y vss_y $vss_y \
-        bottom [expr {[dict get $track_y EN5 bottom] - 0.18}]]
+        bottom [expr {[dict get $track_y EN5 bottom] - 0.18}] \
+        hold_x $pick_x hp_y [dict get $holder_y p] hn_y [dict get $holder_y n] \
+        act_y [dict get $holder_y n-cut] actb_y [dict get $holder_y p-cut]]
 }
 
 # CHAIN
@@ -319,7 +420,8 @@ proc draw_dl_stage {} {
 # level up. The stage's tracks, straps and well run edge to edge, so abutted
 # copies share them and no bus is drawn here.
 proc draw_dl_chain {stage} {
-    foreach key {width start in_y out_x out_y nin_top tracks vdd_y vss_y bottom} {
+    foreach key {width start in_y out_x out_y pout_y nin_top tracks vdd_y vss_y bottom
+            hold_x hp_y hn_y act_y actb_y} {
         set $key [dict get $stage $key]
     }
     set names [list D0]
@@ -374,6 +476,36 @@ proc draw_dl_chain {stage} {
         rect m3 [expr {$tx - 0.2}] $bottom [expr {$tx + 0.2}] [expr {$out_y + 0.2}]
     }
 
+    # HOLDER GATES
+    # Tap k feeds the holders two stages on, on metal4 that changes track
+    # halfway, so every tap from T0 over the dummy to T16 has the same wire.
+    # S1 and the dummy tie HP to VDD and HN to VSS.
+    set track_a [expr {$pout_y + 1.5}]
+    set track_b [expr {$pout_y + 2.5}]
+    set jog [expr {($hold_x + $out_x) / 2.0}]
+    for {set k 0} {$k <= 16} {incr k} {
+        set rise [expr {$k * $width + $out_x}]
+        set cross [expr {($k + 1) * $width + $jog}]
+        set drop [expr {($k + 2) * $width + $hold_x}]
+        rect m3 [expr {$rise - 0.2}] [expr {$out_y - 0.2}] [expr {$rise + 0.2}] [expr {$track_a + 0.2}]
+        via3 $rise $track_a
+        rect m4 [expr {$rise - 0.2}] [expr {$track_a - 0.2}] [expr {$cross + 0.2}] [expr {$track_a + 0.2}]
+        rect m4 [expr {$cross - 0.2}] [expr {$track_a - 0.2}] [expr {$cross + 0.2}] [expr {$track_b + 0.2}]
+        rect m4 [expr {$cross - 0.2}] [expr {$track_b - 0.2}] [expr {$drop + 0.2}] [expr {$track_b + 0.2}]
+        via3 $drop $track_b
+        rect m3 [expr {$drop - 0.2}] [expr {$hn_y - 0.2}] [expr {$drop + 0.2}] [expr {$hp_y + 0.2}]
+        via2 $drop $hp_y
+        via2 $drop $hn_y
+    }
+    foreach k {0 1} {
+        set x [expr {$k * $width + $hold_x}]
+        foreach {from to} [list $hp_y $vdd_y $hn_y $vss_y] {
+            via2 $x $from
+            via2 $x $to
+            rect m3 [expr {$x - 0.2}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.2}] [expr {max($from, $to) + 0.2}]
+        }
+    }
+
     # PORTS
     port_label T0 m3 0 [expr {$in_y - 0.2}] 0.4 [expr {$in_y + 0.2}]
     for {set k 1} {$k <= 16} {incr k} {
@@ -387,6 +519,8 @@ proc draw_dl_chain {stage} {
         set y [dict get $sides [lindex [dict keys $sides] 0]]
         port_label $name m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
     }
+    port_label ACT m2 0.9 [expr {$act_y - 0.18}] 1.2 [expr {$act_y + 0.18}]
+    port_label ACTB m2 0.9 [expr {$actb_y - 0.18}] 1.2 [expr {$actb_y + 0.18}]
     port_label VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
     port_label VSS m2 0.9 [expr {$vss_y - 0.3}] 1.2 [expr {$vss_y + 0.18}]
 
@@ -687,6 +821,10 @@ proc draw_dl_row {stage mux chain} {
             ENL0 ENL1 ENL2 ENL3 ENL4 ENL5 ENLB0 ENLB1 ENLB2 ENLB3 ENLB4 ENLB5 BP BPB BL BLB} {
         set y [dict get $mux_tracks $name]
         pin $name m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
+    }
+    foreach {name key} {ACT act_y ACTB actb_y} {
+        set y [dict get $stage $key]
+        pin $name m2 [expr {$x0 + 0.9}] [expr {$y - 0.18}] [expr {$x0 + 1.2}] [expr {$y + 0.18}]
     }
     set y [dict get $mux_tracks T16]
     pin RET m2 0.9 [expr {$y - 0.18}] 1.2 [expr {$y + 0.18}]
