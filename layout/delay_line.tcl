@@ -138,14 +138,15 @@ proc draw_dl_stage {} {
     # Legs 3 and 5 keep 4.0 and 8.0 um fingers although the rows would take
     # 8.0 and 10.67 um. With the wider fingers the model's width bins made
     # leg 5 stronger than legs 0 to 4 plus one unit, and the step from code
-    # 31 to 32 reached 6.1% at ff_cold.
+    # 31 to 32 reached 6.1% at ff_cold. Legs 0 to 3 are wider than binary,
+    # as the schematic gives them.
     # leg  pmos_w  nmos_w  nf  pmos_gate  nmos_gate
     set legs {
         b  11.0   4.62  2  {EN1 ENB1}  VDD
-        0   1.0   0.42  1  ENB0  EN0
-        1   2.0   0.84  1  ENB1  EN1
-        2   4.0   1.68  1  ENB2  EN2
-        3   4.0   1.68  2  ENB3  EN3
+        0   1.26  0.53  1  ENB0  EN0
+        1   2.38  1.0   1  ENB1  EN1
+        2   4.4   1.85  1  ENB2  EN2
+        3   4.24  1.78  2  ENB3  EN3
         4   8.0   3.36  2  ENB4  EN4
         5   8.0   3.36  4  ENB5  EN5
     }

@@ -295,7 +295,9 @@ note -300 -200 {Enables at L = 0.4 set the unit drive without loading the taps, 
 sit next to OUT, so an enabled leg keeps its stack nodes at the rails. PMOS are 2.4 times the
 NMOS for equal edges. The base leg has 22 units, so Td(0)/Td(63) is near 85/22. Its PMOS
 enables are a pair on EN1 and ENB1, one of which is low at every code, and code_drv drives
-both high in standby}
+both high in standby. Legs 0 to 3 are drawn 26, 19, 10 and 6% wider than binary, because a
+narrow leg drives less per micron and gives up its held stack nodes' charge when enabled.
+At binary widths the extracted row stepped 5.6% from code 15 to 16 at ss_hot}
 note -300 560 {HOLDERS} 0.3
 note -300 590 {A disabled leg's stack nodes would float, and the first edge after a rest charged them
 through the input devices from OUT, 2.5 to 4.5% slower than a running edge at tt. Each code
@@ -310,10 +312,10 @@ have their own cut-off device, so they cannot pull the other legs' nodes to the 
 set x 0
 foreach {leg pw pnf nw nnf pgates ngate} {
     b 22.0 2 9.24 2 {EN1 ENB1} VDD
-    0 1.0 1 0.42 1 ENB0 EN0
-    1 2.0 1 0.84 1 ENB1 EN1
-    2 4.0 1 1.68 1 ENB2 EN2
-    3 8.0 2 3.36 2 ENB3 EN3
+    0 1.26 1 0.53 1 ENB0 EN0
+    1 2.38 1 1.0 1 ENB1 EN1
+    2 4.4 1 1.85 1 ENB2 EN2
+    3 8.48 2 3.56 2 ENB3 EN3
     4 16.0 2 6.72 2 ENB4 EN4
     5 32.0 4 13.44 4 ENB5 EN5
 } {

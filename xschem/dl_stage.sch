@@ -29,7 +29,9 @@ T {Enables at L = 0.4 set the unit drive without loading the taps, and the input
 sit next to OUT, so an enabled leg keeps its stack nodes at the rails. PMOS are 2.4 times the
 NMOS for equal edges. The base leg has 22 units, so Td(0)/Td(63) is near 85/22. Its PMOS
 enables are a pair on EN1 and ENB1, one of which is low at every code, and code_drv drives
-both high in standby} -300 -200 0 0 0.2 0.2 {}
+both high in standby. Legs 0 to 3 are drawn 26, 19, 10 and 6% wider than binary, because a
+narrow leg drives less per micron and gives up its held stack nodes' charge when enabled.
+At binary widths the extracted row stepped 5.6% from code 15 to 16 at ss_hot} -300 -200 0 0 0.2 0.2 {}
 T {HOLDERS} -300 560 0 0 0.3 0.3 {}
 T {A disabled leg's stack nodes would float, and the first edge after a rest charged them
 through the input devices from OUT, 2.5 to 4.5% slower than a running edge at tt. Each code
@@ -70,22 +72,22 @@ C {devices/lab_pin.sym} 220 30 0 0 {name=l19 lab=pb}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l20 lab=VDD}
 N 20 30 220 30 {lab=pb}
 T {base, 22 units} 0 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPE_0 L=0.4 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPE_0 L=0.4 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l22 lab=ENB0}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l23 lab=p0}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 120 0 0 {name=MPI_0 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 120 0 0 {name=MPI_0 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l25 lab=p0}
 C {devices/lab_pin.sym} 580 120 0 0 {name=l26 lab=IN}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l27 lab=OUT}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=MNI_0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=MNI_0 L=0.15 W=0.53 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 210 0 0 {name=l29 lab=OUT}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l30 lab=IN}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l31 lab=n0}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 360 0 0 {name=MNE_0 L=0.4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 360 0 0 {name=MNE_0 L=0.4 W=0.53 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l33 lab=n0}
 C {devices/lab_pin.sym} 580 360 0 0 {name=l34 lab=EN0}
 C {devices/lab_pin.sym} 620 390 0 0 {name=l35 lab=VSS}
@@ -106,22 +108,22 @@ C {devices/lab_pin.sym} 820 390 0 0 {name=l43 lab=hold_n}
 C {devices/lab_pin.sym} 820 360 0 0 {name=l44 lab=VSS}
 N 620 30 820 30 {lab=p0}
 N 620 330 820 330 {lab=n0}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPE_1 L=0.4 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPE_1 L=0.4 W=2.38 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l46 lab=ENB1}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l47 lab=p1}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MPI_1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MPI_1 L=0.15 W=2.38 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l49 lab=p1}
 C {devices/lab_pin.sym} 1180 120 0 0 {name=l50 lab=IN}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l51 lab=OUT}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MNI_1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MNI_1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 210 0 0 {name=l53 lab=OUT}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l54 lab=IN}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l55 lab=n1}
 C {devices/lab_pin.sym} 1220 240 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MNE_1 L=0.4 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MNE_1 L=0.4 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l57 lab=n1}
 C {devices/lab_pin.sym} 1180 360 0 0 {name=l58 lab=EN1}
 C {devices/lab_pin.sym} 1220 390 0 0 {name=l59 lab=VSS}
@@ -142,22 +144,22 @@ C {devices/lab_pin.sym} 1420 390 0 0 {name=l67 lab=hold_n1}
 C {devices/lab_pin.sym} 1420 360 0 0 {name=l68 lab=VSS}
 N 1220 30 1420 30 {lab=p1}
 N 1220 330 1420 330 {lab=n1}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPE_2 L=0.4 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPE_2 L=0.4 W=4.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l70 lab=ENB2}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l71 lab=p2}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 120 0 0 {name=MPI_2 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 120 0 0 {name=MPI_2 L=0.15 W=4.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 90 0 0 {name=l73 lab=p2}
 C {devices/lab_pin.sym} 1780 120 0 0 {name=l74 lab=IN}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l75 lab=OUT}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=MNI_2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=MNI_2 L=0.15 W=1.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 210 0 0 {name=l77 lab=OUT}
 C {devices/lab_pin.sym} 1780 240 0 0 {name=l78 lab=IN}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l79 lab=n2}
 C {devices/lab_pin.sym} 1820 240 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 360 0 0 {name=MNE_2 L=0.4 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 360 0 0 {name=MNE_2 L=0.4 W=1.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l81 lab=n2}
 C {devices/lab_pin.sym} 1780 360 0 0 {name=l82 lab=EN2}
 C {devices/lab_pin.sym} 1820 390 0 0 {name=l83 lab=VSS}
@@ -178,22 +180,22 @@ C {devices/lab_pin.sym} 2020 390 0 0 {name=l91 lab=hold_n}
 C {devices/lab_pin.sym} 2020 360 0 0 {name=l92 lab=VSS}
 N 1820 30 2020 30 {lab=p2}
 N 1820 330 2020 330 {lab=n2}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPE_3 L=0.4 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPE_3 L=0.4 W=8.48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l94 lab=ENB3}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l95 lab=p3}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 120 0 0 {name=MPI_3 L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 120 0 0 {name=MPI_3 L=0.15 W=8.48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 90 0 0 {name=l97 lab=p3}
 C {devices/lab_pin.sym} 2380 120 0 0 {name=l98 lab=IN}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l99 lab=OUT}
 C {devices/lab_pin.sym} 2420 120 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 240 0 0 {name=MNI_3 L=0.15 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 240 0 0 {name=MNI_3 L=0.15 W=3.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 210 0 0 {name=l101 lab=OUT}
 C {devices/lab_pin.sym} 2380 240 0 0 {name=l102 lab=IN}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l103 lab=n3}
 C {devices/lab_pin.sym} 2420 240 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 360 0 0 {name=MNE_3 L=0.4 W=3.36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 360 0 0 {name=MNE_3 L=0.4 W=3.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l105 lab=n3}
 C {devices/lab_pin.sym} 2380 360 0 0 {name=l106 lab=EN3}
 C {devices/lab_pin.sym} 2420 390 0 0 {name=l107 lab=VSS}

@@ -162,3 +162,7 @@ The holder stage of "Ring prediction spread with the drawn holder stage" had an 
 
 Minimum holders gated by the tap two stages back (T(k-2) for stage k) are on only while their leg's input device is off, so they never join a rail to OUT. On the schematic row at tt the first edge then came within 0.012% of a running one at every code, and the largest step from 15 to 16 read 2.0% against 1.56% for the landed stage's first edges. In standby, though, the taps hold still, so half the holders kept their stack nodes at the rails, and each disabled input device leaked with the full supply across it: the line drew 1.25 uA at tt and 80 C against 0.048 uA. A cut-off device on ACT (NMOS) and ACTB (PMOS), which code_drv drives low and high in standby, did not help at first (1.19 uA), because the holders of one stage share a source, and leg 0's PMOS and leg 1's NMOS, which code_drv keeps on in standby to hold the taps, pulled the other legs' nodes to the rails through it. Those two legs now have their own cut-off device, and the line draws 0.050 uA at tt and 80 C (schematic, operating point at codes 0, 32 and 63).
 
+## Code step with the holders
+
+Drawn with binary leg widths, the history-free stage read a code step of 5.22% at tt and 5.63% at ss_hot from code 15 to 16 (step bench, extracted row, limit 5%), against 4.57% and 4.93% for the landed stage. A fit of 1/Td to the six code bits gave each leg's drive per nominal unit, relative to leg 0, as 1.17, 1.29, 1.33, 1.40 and 1.41 for legs 1 to 5 at ss_hot, so legs 0 to 3 together fell 2.3 units short of leg 4. A narrow leg drives less per micron, and when it is enabled it also gives up the charge of its held stack nodes, which does not scale with its width. Widening legs 0 to 3 by 36, 19, 10 and 6% overshot at leg 0 (5.06% from code 0 to 1 at tt), and leg 0 then went back to 26% wider. The step is now 4.69% at tt and 4.53% at ss_hot (single step runs), with the worst step from code 0 to 1, which the 22-unit base leg sets near 1/22.
+
