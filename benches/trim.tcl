@@ -19,10 +19,10 @@ proc fail {message} {
 # k_ring = ring_stages f_ring / fc at channel 2's nominal code at tt, on a
 # running edge, printed by `tclsh benches/trim.tcl --calibrate` in the
 # bench's signoff environment at tt, and held for every corner and code.
-# 0.973 is that run's 0.97263 at code 25 (f_ring 187.44 MHz, fc 3.6615 GHz),
+# 0.972 is that run's 0.97156 at code 29 (f_ring 203.20 MHz, fc 3.9739 GHz),
 # on the extracted row of the history-free stage with the tap buffers and
 # windows (2026-12-24).
-set k_ring 0.973
+set k_ring 0.972
 set ring_stages 19                      ;# S0 to S18 in ring mode
 set window 256                          ;# reference cycles
 set fref 10.0e6
