@@ -33,14 +33,11 @@ Ccouple OUT LOAD 10p
 Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
-* KLU: the operating point converges in about 50 iterations at tt, where
-* Sparse needs about 1500 through gmin stepping to the same state (within
-* 0.3 mV). At ff_cold the first Newton run fails, and gminsteps=0 goes to
-* source stepping, 860 iterations against 3130 for gmin stepping. The two
-* leave the arm latch in opposite states with PRF and RING low, which RING
-* clears at 0.2 ns as the ring starts. Ring frequencies and both start-up
-* figures read the same at ff_cold either way (single trim runs).
-.option klu gminsteps=0
+* KLU with gmin stepping. With PRF high at tt on the history-free row,
+* source stepping (gminsteps=0) failed and the transient operating point took
+* about 600 s a run; gmin stepping took 63 s and put RING_CLK's first rise
+* within 0.4 ps of it.
+.option klu
 
 .control
 save v(ring_clk) v(xdut.xcore.ret)

@@ -32,9 +32,9 @@ in ``signoff/pending``.
      - high
      - fc is predicted as 19 f_ring / k_ring with one constant k_ring, taken at tt (the ring
        has 19 stages since L11). The idle drains are kept small. k_ring is taken at channel
-       2's nominal code at tt on a running edge, since D7: 0.960 at code 25 on the extracted
-       row with the pulse formed on the pad and the loop bank's NMOS enables at L = 0.15
-       (``tclsh benches/trim.tcl --calibrate`` through the trim bench at tt). The loop
+       2's nominal code at tt on a running edge, since D7: 0.972 at code 29 on the extracted
+       history-free row with the pulse formed on the pad and the loop bank's NMOS enables at
+       L = 0.15 (``tclsh benches/trim.tcl --calibrate`` through the trim bench at tt). The loop
        bank's enabled stack nodes had cost S0 a fixed time in ring mode, so that k_ring fell
        with the code (design failures notes, "Loop bank's stack nodes in the ring").
      - trim bench (ring_predict)
@@ -76,8 +76,9 @@ in ``signoff/pending``.
        except the 8-unit and 32-unit legs, which keep 4.0 and 8.0 um fingers: in one and
        three wider fingers the kit's width bins made the 32-unit leg too strong and the code
        step from 31 to 32 reached 6.1% at ff_cold (4.1% worst with the narrower fingers).
-       The row with S17 and S18 extracts to 1,148 transistors, one a finger (607 after LVS
-       merges parallel fingers), against the plan's 800 for the line. The benches' code changes alter the
+       The row with S17 and S18 and the history-free stage's holders extracts to 1,452
+       transistors, one a finger (911 after LVS merges parallel fingers), against the plan's
+       800 for the line. The benches' code changes alter the
        code sources in place, because alterparam and reset parse the extracted row again
        (about 20 s a code at tt).
      - ``signoff/delay_line.toml`` (DRC, LVS, extraction and the extracted row's taps bench);
@@ -228,8 +229,12 @@ in ``signoff/pending``.
      - high
      - Every pulse is measured on a running edge: PRF starts high, falls, and the measured
        rising edge follows a 9 ns low phase. The wake bench compares the first pulse after
-       standby with a running pulse. The history-free stage is later work and stays listed.
-     - pulse, trim and wake benches (``benches/pulse.cir``, ``benches/wake.cir``)
+       standby with a running pulse. Since then the stage is history-free: minimum holders,
+       gated by the tap two stages back and cut off in standby, keep each disabled leg's
+       stack nodes at their rails, and legs 0 to 3 are drawn wider than binary to keep the
+       code step within 5%.
+     - pulse, trim and wake benches (``benches/pulse.cir``, ``benches/wake.cir``); own row
+       line_history (``benches/history.cir``)
    * - D3
      - Edges were counted at gate_and's output, so a driver that merged two pulses passed.
      - high
@@ -280,7 +285,9 @@ in ``signoff/pending``.
        start-up, and the ten periods of the start-up check run at a 100 ps step; channels and
        cases run side by side, at most two ngspice processes a bench; the pad-driver fault aimed
        at main_typ. ``.ci/run`` prints wall and CPU time: 2021 s and 196.9 CPU-minutes on
-       8 cores for commit a0bf6b4, SIGNOFF OPEN and PASS. A 2-core machine has not been tried.
+       8 cores for commit a0bf6b4, SIGNOFF OPEN and PASS. With the history-free row, commit
+       2c2b84a took 2785 s and 298 CPU-minutes, over the budget, and ``ci_budget`` stays in
+       ``signoff/pending``. A 2-core machine has not been tried.
      - ``.ci/run``'s printed times
    * - P1
      - With windows on (T(2k), T(2k+1)) no window ever has both gates high, because S0

@@ -166,3 +166,7 @@ Minimum holders gated by the tap two stages back (T(k-2) for stage k) are on onl
 
 Drawn with binary leg widths, the history-free stage read a code step of 5.22% at tt and 5.63% at ss_hot from code 15 to 16 (step bench, extracted row, limit 5%), against 4.57% and 4.93% for the landed stage. A fit of 1/Td to the six code bits gave each leg's drive per nominal unit, relative to leg 0, as 1.17, 1.29, 1.33, 1.40 and 1.41 for legs 1 to 5 at ss_hot, so legs 0 to 3 together fell 2.3 units short of leg 4. A narrow leg drives less per micron, and when it is enabled it also gives up the charge of its held stack nodes, which does not scale with its width. Widening legs 0 to 3 by 36, 19, 10 and 6% overshot at leg 0 (5.06% from code 0 to 1 at tt), and leg 0 then went back to 26% wider. The step is now 4.69% at tt and 4.53% at ss_hot (single step runs), with the worst step from code 0 to 1, which the 22-unit base leg sets near 1/22.
 
+## CI over its budget with the history-free row
+
+The CI run of 2c2b84a, the first with the history-free row, was green (SIGNOFF OPEN and SIGNOFF PASS) but took 2785 s of wall time and 17909 s of CPU, against 45 minutes and 200 CPU-minutes; the run of a0bf6b4 before it took 2021 s and 11814 s. The row holds 1,452 transistors against 1,148, and every bench slowed with it. The trim bench at tt took 2314 CPU-seconds and 1596 s of wall time against its 35 minutes: with PRF held high, source stepping (gminsteps=0 in the ring deck) failed at tt and ngspice fell back to a transient operating point, 655 s on each channel against 38 to 66 s at the other corners. The same deck with gmin stepping took 63 s, and RING_CLK's first rise and the return's first crossing moved by 0.4 ps. The ring deck now uses gmin stepping. Single trim runs with it read every figure as CI did, within 0.003 ns of start-up and 0.001% of ring error, and took 1020, 1008 and 1518 CPU-seconds at tt, ss_hot and ff_cold against 2314, 1593 and 1306, which still leaves CI near 270 CPU-minutes. The step sweep at ff_cold took 2208 CPU-seconds and is the next item to cut.
+
