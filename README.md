@@ -96,7 +96,7 @@ CPU seconds of each command bench's ngspice runs in that CI run, from the bench'
 | step | 1145 | 1098 | 2208 |
 | pulse | 222 | 209 | 315 |
 
-The row holds 26% more transistors with the holders, which slows every run. The trim bench at tt took 1596 s of wall time against its 35 minutes, because with PRF held high the ring deck's operating point at tt went to source stepping, which failed, and a transient operating point then took about 655 s on each channel. `benches/trim_ring.cir` now uses gmin stepping, which took 63 s for the same run with the same waveform. That change came after the CI run and is checked only by single trim runs on the working tree before its commit: every trim figure at every corner read as in CI to within 0.003 ns and 0.001%, and the trim bench's CPU went to 1020, 1008 and 1518 s (tt, ss_hot, ff_cold), 1667 s less in all, which still leaves CI near 270 CPU-minutes (design failures notes, "CI over its budget with the history-free row"). The step sweep at ff_cold is the other long item: every code's operating point there goes through gmin stepping. Source stepping once moved the code step at ss_hot to 5.9% while the stack nodes floated (design failures notes, "Source stepping moved the code step"), and it has not been tried on the history-free row.
+The row holds 26% more transistors with the holders, which slows every run. The trim bench at tt took 1596 s of wall time against its 35 minutes, because with PRF held high the ring deck's operating point at tt went to source stepping, which failed, and a transient operating point then took about 655 s on each channel. `benches/trim_ring.cir` now uses gmin stepping, which took 63 s for the same run with the same waveform. That change came after the CI run and is checked only by single trim runs on the working tree before its commit: every trim figure at every corner read as in CI to within 0.003 ns and 0.001%, and the trim bench's CPU went to 1020, 1008 and 1518 s (tt, ss_hot, ff_cold), 1667 s less in all, which still leaves CI near 270 CPU-minutes (design failures notes, "CI over its budget with the history-free row"). The step sweep at ff_cold is the other long item: every code's operating point there goes through gmin stepping. Source stepping once moved the code step at ss_hot to 5.9% while the stack nodes floated (design failures notes, "Source stepping moved the code step"), and on the history-free row it was slower than gmin stepping in single step runs, so the step deck keeps gmin stepping.
 
 Every deck of the macro runs KLU, whose operating point converges in about 50 iterations at tt where Sparse took about 1500. The pulse and wake decks set the line-clean and arm latches to the running state with a nodeset where they can hold either. The ring decks leave them as the operating point finds them, because RING clears them as the ring starts. Each bench's solver and step were checked against a 1 ps run at tt (design review, P5). Each ngspice run of the macro with the extracted row holds about 1.2 GB, so a command bench runs at most two at a time and `make test` runs signoff with at most six benches at once.
 

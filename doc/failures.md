@@ -168,5 +168,5 @@ Drawn with binary leg widths, the history-free stage read a code step of 5.22% a
 
 ## CI over its budget with the history-free row
 
-The CI run of 2c2b84a, the first with the history-free row, was green (SIGNOFF OPEN and SIGNOFF PASS) but took 2785 s of wall time and 17909 s of CPU, against 45 minutes and 200 CPU-minutes; the run of a0bf6b4 before it took 2021 s and 11814 s. The row holds 1,452 transistors against 1,148, and every bench slowed with it. The trim bench at tt took 2314 CPU-seconds and 1596 s of wall time against its 35 minutes: with PRF held high, source stepping (gminsteps=0 in the ring deck) failed at tt and ngspice fell back to a transient operating point, 655 s on each channel against 38 to 66 s at the other corners. The same deck with gmin stepping took 63 s, and RING_CLK's first rise and the return's first crossing moved by 0.4 ps. The ring deck now uses gmin stepping. Single trim runs with it read every figure as CI did, within 0.003 ns of start-up and 0.001% of ring error, and took 1020, 1008 and 1518 CPU-seconds at tt, ss_hot and ff_cold against 2314, 1593 and 1306, which still leaves CI near 270 CPU-minutes. The step sweep at ff_cold took 2208 CPU-seconds and is the next item to cut.
+The CI run of 2c2b84a, the first with the history-free row, was green (SIGNOFF OPEN and SIGNOFF PASS) but took 2785 s of wall time and 17909 s of CPU, against 45 minutes and 200 CPU-minutes; the run of a0bf6b4 before it took 2021 s and 11814 s. The row holds 1,452 transistors against 1,148, and every bench slowed with it. The trim bench at tt took 2314 CPU-seconds and 1596 s of wall time against its 35 minutes: with PRF held high, source stepping (gminsteps=0 in the ring deck) failed at tt and ngspice fell back to a transient operating point, 655 s on each channel against 38 to 66 s at the other corners. The same deck with gmin stepping took 63 s, and RING_CLK's first rise and the return's first crossing moved by 0.4 ps. The ring deck now uses gmin stepping. Single trim runs with it read every figure as CI did, within 0.003 ns of start-up and 0.001% of ring error, and took 1020, 1008 and 1518 CPU-seconds at tt, ss_hot and ff_cold against 2314, 1593 and 1306, which still leaves CI near 270 CPU-minutes. The step sweep at ff_cold took 2208 CPU-seconds and is the next item to cut. Source stepping (gminsteps=0) in the step deck is not the way: in single step runs on the history-free row it had done 50 of 64 codes at ss_hot and 26 at ff_cold after 14 minutes of wall time, where CI's gmin stepping finished all 64 in about 9 and 17 minutes, so those runs were stopped.
 
