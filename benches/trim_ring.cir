@@ -35,7 +35,7 @@ Cclk RING_CLK 0 20f
 
 * KLU with gmin stepping. With PRF high at tt on the history-free row,
 * source stepping (gminsteps=0) failed and the transient operating point took
-* about 600 s a run; gmin stepping took 63 s and put RING_CLK's first rise
+* about 650 s a run; gmin stepping took 63 s and put RING_CLK's first rise
 * within 0.4 ps of it.
 .option klu
 
