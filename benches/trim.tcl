@@ -4,13 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root meas]
 package require pulse_meas
 
-set held_locks {}
-
 proc fail {message} {
-    global held_locks
-    foreach lock $held_locks {
-        catch {close [open [file rootname $lock].failed w]}
-    }
     puts stderr "trim: $message"
     exit 1
 }
@@ -35,11 +29,16 @@ set goal_hz {1 3.5e9 2 4.0e9}
 # first period after start-up agrees with the next three within 0.0003%,
 # so no period is left out.
 set ring_step 10p
-set alive_step 100p                     ;# only counts RING_CLK rises
+# The run that shows the ring still alive only counts RING_CLK rises. At
+# reltol 1e-2 and a 100 ps step it took 61 s at tt, code 23, where the
+# default 1e-3 took 161 s, and read the period 2.7% long, so its run is
+# 8% longer than the measured periods need.
+set alive_step 100p
+set alive_reltol 1e-2
+set alive_margin 1.08
 set ring_start 0.2e-9                   ;# RING leaves 0 V
 set ring_edge 100.0e-12
-set ring_settle 0                       ;# periods left out after start-up
-set ring_periods 1                      ;# periods averaged
+set ring_periods 1                      ;# periods averaged after start-up
 set ring_alive 10                       ;# periods the ring must still run after start-up
 set ring_attempts 3
 set sar_calls 12
@@ -50,8 +49,10 @@ set first_td32 {tt 120.0e-12 ss_hot 175.0e-12 ff_cold 82.0e-12}
 set slow_td32 175.0e-12
 set run_margin 1.1                      ;# on a period guessed from another code
 set known_margin 1.03                   ;# on the period measured at the code
+set slots 2                             ;# ngspice runs at once
 
 source [file join $root benches runs.tcl]
+source [file join $root benches server.tcl]
 lassign [signoff_environment] vdd corner
 source [file join $root benches pulse_figures.tcl]
 source [file join $root benches nominal_codes.tcl]
@@ -124,41 +125,6 @@ proc loop_rises {raw begin} {
     return $rises
 }
 
-proc ring_sim {name code prf ring stop step} {
-    set cpu [run $name [deck_text trim_ring.cir [list CODE $code PRF $prf RING $ring STEP $step \
-        STOP [nanoseconds $stop] RAW $name.raw]]]
-    return [list [read_raw $name] $cpu]
-}
-
-proc pwl {points} {
-    return [join [lmap value $points {format %.5g $value}] " "]
-}
-
-# The ring frequency at a code, with PRF held low as k_ring was taken: the
-# mean period after the settling ones. S0's idle PRF bank loads T0 a little
-# differently with P high, and the ring then runs about 0.9% faster at tt.
-proc ring_run {code periods} {
-    global vdd ring_start ring_edge ring_attempts ring_settle run_margin ring_step
-    set period [period_guess $code]
-    set begin [expr {$ring_start + 0.5 * $ring_edge}]
-    set needed [expr {$ring_settle + $periods}]
-    set ring [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]
-    for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
-        set name ring_c${code}_$attempt
-        set stop [expr {$ring_start + $run_margin * $period * ($needed + 1.2)}]
-        lassign [ring_sim $name $code [pwl [list 0 0 1e-9 0]] $ring $stop $ring_step] raw cpu
-        set rises [loop_rises $raw $begin]
-        if {[llength $rises] >= $needed + 1} {
-            set measured [lrange $rises $ring_settle $needed]
-            set mean [expr {([lindex $measured end] - [lindex $measured 0]) / $periods}]
-            return [dict create start [expr {[lindex $rises 0] - $begin}] hz [expr {1.0 / $mean}] cpu $cpu attempts $attempt]
-        }
-        set period [longer_period $rises $period]
-        puts "ring code $code: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
-    }
-    fail "ring code $code: RING_CLK did not run $needed periods after start-up in $ring_attempts runs"
-}
-
 proc longer_period {rises period} {
     if {[llength $rises] >= 2} {
         return [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
@@ -166,115 +132,141 @@ proc longer_period {rises period} {
     return [expr {2.0 * $period}]
 }
 
-# A run at a code with PRF held at level, from RING's rise to the first
-# RING_CLK rise that the loop causes, which must be followed by alive more.
-# The run ends span periods after lead, with the period known from the
-# ring run at the code.
-proc startup_run {code level alive lead span step} {
-    global vdd ring_start ring_edge ring_attempts known_margin ring_hz
-    set period [expr {1.0 / [dict get $ring_hz $code]}]
+proc pwl {points} {
+    return [join [lmap value $points {format %.5g $value}] " "]
+}
+
+proc code_commands {code} {
+    global vdd
+    set commands {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend commands [format "alter vc%d dc = %g" $bit [expr {$vdd * (($code >> $bit) & 1)}]]
+    }
+    return $commands
+}
+
+# RING JOBS
+# Three kinds, each on one of the ring servers, which hold the macro in
+# ring mode with RING rising at ring_start and PRF held at a DC level:
+#   ring     the frequency with PRF low, as k_ring was taken: the first
+#            periods after start-up, and the start-up itself
+#   alive    the ring still running ring_alive periods after start-up, at
+#            a coarse step that only counts RING_CLK rises
+#   high     start-up with PRF high
+# A run too short for what it needs runs again, longer.
+
+proc ring_job {kind code} {
+    global ring_periods ring_alive ring_hz ring_starts ring_start run_margin known_margin ring_step alive_step alive_margin
+    switch -- $kind {
+        ring {
+            set period [period_guess $code]
+            set needed $ring_periods
+            set stop [expr {$ring_start + $run_margin * $period * ($needed + 1.2)}]
+            set step $ring_step
+            set level 0
+        }
+        alive {
+            set period [expr {1.0 / [dict get $ring_hz $code]}]
+            set needed $ring_alive
+            set stop [expr {$ring_start + [dict get $ring_starts $code] + $alive_margin * $period * ($ring_alive + 0.5)}]
+            set step $alive_step
+            set level 0
+        }
+        high {
+            set period [expr {1.0 / [dict get $ring_hz $code]}]
+            set needed 0
+            set stop [expr {$ring_start + $known_margin * $period * 1.75}]
+            set step $ring_step
+            set level 1
+        }
+    }
+    return [dict create kind $kind code $code level $level stop $stop step $step needed $needed \
+        period $period attempt 1 name ${kind}_c$code]
+}
+
+proc ring_commands {job raw} {
+    global vdd alive_reltol
+    set commands [code_commands [dict get $job code]]
+    lappend commands [format "alter vprf dc = %g" [expr {[dict get $job level] * $vdd}]]
+    if {[dict get $job kind] eq "alive"} {
+        lappend commands "option reltol=$alive_reltol"
+    }
+    lappend commands "tran [dict get $job step] [nanoseconds [dict get $job stop]]"
+    if {[dict get $job kind] eq "alive"} {
+        lappend commands "option reltol=1e-3"
+    }
+    lappend commands "write $raw v(ring_clk) v(xdut.xcore.ret)" "destroy all"
+    return $commands
+}
+
+# Returns the job's result, or the job again with a longer run.
+proc ring_result {job path} {
+    global ring_start ring_edge ring_attempts run_margin
+    if {[catch {pulse_meas::read_raw $path} raw]} {
+        fail "[dict get $job kind] code [dict get $job code]: $raw"
+    }
     set begin [expr {$ring_start + 0.5 * $ring_edge}]
-    set ring [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]
-    set prf [expr {$level * $vdd}]
-    for {set attempt 1} {$attempt <= $ring_attempts} {incr attempt} {
-        set name startup_c${code}_prf${level}_$attempt
-        set stop [expr {$ring_start + $lead + $known_margin * $period * $span}]
-        lassign [ring_sim $name $code [pwl [list 0 $prf 1e-9 $prf]] $ring $stop $step] raw cpu
-        set rises [loop_rises $raw $begin]
-        if {[llength $rises] >= $alive + 1} {
-            return [dict create start [expr {[lindex $rises 0] - $begin}] rises [llength $rises] cpu $cpu attempts $attempt]
+    set rises [loop_rises $raw $begin]
+    set needed [dict get $job needed]
+    set kind [dict get $job kind]
+    set code [dict get $job code]
+    if {[llength $rises] >= $needed + 1} {
+        set result [dict create start [expr {[lindex $rises 0] - $begin}] rises [llength $rises]]
+        if {$kind eq "ring"} {
+            set mean [expr {([lindex $rises $needed] - [lindex $rises 0]) / $needed}]
+            dict set result hz [expr {1.0 / $mean}]
         }
-        set period [longer_period $rises $period]
-        puts "start-up at code $code, PRF level $level: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
+        return [list done $result]
     }
-    fail "start-up at code $code, PRF level $level: RING_CLK did not run $alive periods after start-up in $ring_attempts runs"
-}
-
-# SHARED RESULTS
-# Both channels visit the same first codes, so a ring run is made once for
-# the corner. The first channel to ask takes a lock and runs it. The other
-# runs the code-63 pulse meanwhile if nobody has taken it, then waits for
-# the ring result without starting an ngspice run of its own.
-
-proc shared_key {name} {
-    global env
-    set folder [file join $env(SIGNOFF_DIR) shared]
-    file mkdir $folder
-    return [file join $folder $name]
-}
-
-proc claim {key} {
-    global held_locks
-    if {[file exists $key.dict] || [catch {open $key.lock {WRONLY CREAT EXCL}} handle]} {
-        return 0
+    set stop [dict get $job stop]
+    puts "$kind code $code: [llength $rises] RING_CLK rises after RET moved in [format %.2f [expr {$stop * 1e9}]] ns, run again"
+    if {[dict get $job attempt] >= $ring_attempts} {
+        fail "$kind code $code: RING_CLK did not run $needed periods after start-up in $ring_attempts runs"
     }
-    close $handle
-    lappend held_locks $key.lock
-    return 1
+    set period [longer_period $rises [dict get $job period]]
+    dict set job period $period
+    dict set job stop [expr {$ring_start + $run_margin * $period * ($needed + 1.2)}]
+    dict incr job attempt
+    return [list again $job]
 }
 
-proc publish {key result} {
-    global held_locks
-    write_file $key.part $result
-    file rename -force $key.part $key.dict
-    set held_locks [lsearch -all -inline -not -exact $held_locks $key.lock]
-}
+# PULSE JOBS
+# The pulse bench's deck on a server: its circuit stays loaded, and its
+# control lines run again for each code after the code sources are
+# altered.
 
-proc fastest_pulse {} {
-    set key [shared_key pulse_c63]
-    if {[claim $key]} {
-        set fastest [finish_pulse [start_pulse 63] 4.5e9]
-        puts [pulse_summary 63 $fastest]
-        publish $key $fastest
-    }
-}
-
-proc shared_ring {code periods} {
-    global ring_wait_s
-    set key [shared_key c$code]
-    if {![file exists $key.dict]} {
-        if {[claim $key]} {
-            set result [ring_run $code $periods]
-            publish $key $result
-            return $result
-        }
-        fastest_pulse
-        set waited 0
-        while {![file exists $key.dict]} {
-            if {[file exists $key.failed]} {
-                fail "ring code $code failed in the other channel"
-            }
-            if {$waited > $ring_wait_s} {
-                fail "ring code $code: no result from the other channel in $ring_wait_s s"
-            }
-            after 1000
-            incr waited
-        }
-    }
-    set result [read_file $key.dict]
-    dict set result cpu 0.0
-    return $result
-}
-
-# PULSE MODE
-# The pulse bench's deck and figures, on a running rising edge.
-
-proc start_pulse {code} {
+proc pulse_server_deck {} {
     global pulse_step pulse_timing pulse_enable_input
-    set name pulse_c$code
-    return [list $name [start_run $name [deck_text pulse.cir [list CODE $code \
-        STEP [format %gp [expr {$pulse_step * 1e12}]] STOP [nanoseconds [dict get $pulse_timing stop]] \
-        ENABLE_INPUT $pulse_enable_input RAW $name.raw]]]]
+    set text [deck_text pulse.cir [list CODE 32 STEP [format %gp [expr {$pulse_step * 1e12}]] \
+        STOP [nanoseconds [dict get $pulse_timing stop]] ENABLE_INPUT $pulse_enable_input RAW %RAWFILE%]]
+    if {![regexp -lineanchor {^\.control\n(.*?)^\.endc\n} $text whole control]} {
+        fail "benches/pulse.cir has no .control block"
+    }
+    set circuit [string map [list $whole ""] $text]
+    return [list $circuit [split [string trimright $control "\n"] "\n"]]
 }
 
-proc finish_pulse {started goal} {
+proc pulse_commands {code raw} {
+    global pulse_control
+    set commands [code_commands $code]
+    foreach line $pulse_control {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "\\**" $line]} {
+            lappend commands [string map [list %RAWFILE% $raw] $line]
+        }
+    }
+    lappend commands "destroy all"
+    return $commands
+}
+
+proc pulse_result {code raw goal} {
     global pulse_step pulse_enable_input vdd
-    lassign $started name pipe
-    set cpu [finish_run $name $pipe]
-    set figures [pulse_figures [read_raw $name] $vdd $goal $pulse_step $pulse_enable_input]
-    dict set figures cpu $cpu
-    # A trimmed pulse counts only with 16 edges at the load and none from
-    # the falling PRF edge.
+    if {[catch {pulse_meas::read_raw $raw} data]} {
+        fail "pulse code $code: $data"
+    }
+    set figures [pulse_figures $data $vdd $goal $pulse_step $pulse_enable_input]
+    # A pulse counts only with 16 edges at the load and none from the
+    # falling PRF edge.
     if {![dict exists $figures edges_rise]} {
         dict set figures valid 0
     } else {
@@ -298,236 +290,345 @@ proc pulse_summary {code pulse} {
             append text ", $part: $message"
         }
     }
-    return [append text [format ", %.1f s CPU" [dict get $pulse cpu]]]
+    return $text
+}
+
+# SCHEDULER
+# Jobs wait in two queues, ring jobs first, and run on idle servers with at
+# most slots runs at once. Each finished job is handed to its caller's
+# handler, which may queue more.
+
+proc queue_ring {job} {
+    global ring_queue
+    lappend ring_queue $job
+}
+
+proc queue_pulse {code goal handler} {
+    global pulse_queue
+    lappend pulse_queue [dict create code $code goal $goal handler $handler]
+}
+
+proc schedule {} {
+    global ring_queue pulse_queue running slots ring_servers pulse_server work job_count
+    while {[llength $ring_queue] || [llength $pulse_queue] || [dict size $running]} {
+        while {[dict size $running] < $slots} {
+            set idle {}
+            foreach server $ring_servers {
+                if {![dict exists $running $server]} {
+                    lappend idle $server
+                }
+            }
+            if {[llength $ring_queue] && [llength $idle]} {
+                set job [lindex $ring_queue 0]
+                set ring_queue [lrange $ring_queue 1 end]
+                set server [lindex $idle 0]
+                set raw [file join [server_folder $server] [dict get $job name]_[incr job_count].raw]
+                server_send $server [ring_commands $job $raw]
+                dict set running $server [list ring $job $raw]
+            } elseif {[llength $pulse_queue] && ![dict exists $running $pulse_server]} {
+                set job [lindex $pulse_queue 0]
+                set pulse_queue [lrange $pulse_queue 1 end]
+                set raw [file join [server_folder $pulse_server] pulse_c[dict get $job code]_[incr job_count].raw]
+                server_send $pulse_server [pulse_commands [dict get $job code] $raw]
+                dict set running $pulse_server [list pulse $job $raw]
+            } else {
+                break
+            }
+        }
+        if {[dict size $running] == 0} {
+            break
+        }
+        set server [server_any [dict keys $running]]
+        server_wait $server
+        lassign [dict get $running $server] kind job raw
+        dict unset running $server
+        if {$kind eq "ring"} {
+            lassign [ring_result $job $raw] status value
+            if {$status eq "again"} {
+                queue_ring $value
+            } else {
+                ring_done $job $value
+            }
+        } else {
+            set code [dict get $job code]
+            set pulse [pulse_result $code $raw [dict get $job goal]]
+            puts [pulse_summary $code $pulse]
+            {*}[dict get $job handler] $code $pulse
+        }
+    }
+}
+
+# RING RESULTS
+
+proc ring_done {job result} {
+    global ring_hz ring_starts alive_runs high_starts waiting
+    set code [dict get $job code]
+    switch -- [dict get $job kind] {
+        ring {
+            dict set ring_hz $code [dict get $result hz]
+            dict set ring_starts $code [dict get $result start]
+            puts [format "ring code %d: %.4f MHz, start-up %.3f ns with PRF low" \
+                $code [expr {1e-6 * [dict get $result hz]}] [expr {1e9 * [dict get $result start]}]]
+            foreach channel [dict keys $waiting] {
+                if {[dict get $waiting $channel] == $code} {
+                    dict unset waiting $channel
+                    table_add $channel $code
+                    advance $channel
+                }
+            }
+        }
+        alive {
+            dict set alive_runs $code [expr {[dict get $result rises] - 1}]
+            puts "alive code $code: [expr {[dict get $result rises] - 1}] RING_CLK rises after start-up at a [dict get $job step] step"
+        }
+        high {
+            dict set high_starts $code [dict get $result start]
+            puts [format "high code %d: start-up %.3f ns with PRF high" $code [expr {1e9 * [dict get $result start]}]]
+        }
+    }
+}
+
+proc request_ring {code} {
+    global ring_hz requested
+    if {![dict exists $ring_hz $code] && ![dict exists $requested $code]} {
+        dict set requested $code 1
+        queue_ring [ring_job ring $code]
+    }
 }
 
 # SEARCH
 # trim_sar.tcl runs trim_search in Icarus. It answers with the result, or
-# asks for one more code's ring frequency (exit 3).
+# asks for one more code's ring frequency (exit 3). Each channel keeps its
+# own table of the codes that its search asked for.
 
-proc search {channel target table} {
-    global root window fref sar_calls work ring_hz
-    for {set call 1} {$call <= $sar_calls} {incr call} {
-        set status [catch {exec [info nameofexecutable] [file join $root benches trim_sar.tcl] \
-            --table $table --target-count $target --window $window --fref $fref \
-            --workdir [file join $work sar] 2>@1} output options]
-        set exit 0
-        if {$status} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                fail "trim_sar.tcl did not run: $output"
-            }
-            set exit [lindex $code 2]
-            regsub {\n?child process exited abnormally$} $output {} output
+proc sar_call {channel} {
+    global root window fref work targets
+    set table [file join $work ch$channel ring.tbl]
+    set status [catch {exec [info nameofexecutable] [file join $root benches trim_sar.tcl] \
+        --table $table --target-count [dict get $targets $channel] --window $window --fref $fref \
+        --workdir [file join $work ch$channel sar] 2>@1} output options]
+    set exit 0
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            fail "trim_sar.tcl did not run: $output"
         }
-        if {$exit ni {0 3}} {
-            fail "trim_sar.tcl exit $exit: [string trim $output]"
-        }
-
-        set answer [dict create]
-        foreach line [split [string trim $output] "\n"] {
-            if {![regexp {^(need|code|count|visited|counts) = ([0-9 ]+)$} $line -> key value]} {
-                fail "trim_sar.tcl printed an unexpected line: \"$line\""
-            }
-            dict set answer $key $value
-        }
-
-        if {$exit == 3} {
-            if {![dict exists $answer need]} {
-                fail "trim_sar.tcl asked for a code without naming it"
-            }
-            set need [dict get $answer need]
-            if {$need > 63 || [dict exists $ring_hz $need]} {
-                fail "trim_sar.tcl asked again for code $need"
-            }
-            measure_ring $need $table
-            continue
-        }
-
-        foreach key {code count visited counts} {
-            if {![dict exists $answer $key]} {
-                fail "trim_sar.tcl gave no $key"
-            }
-        }
-        if {[llength [dict get $answer visited]] != [llength [dict get $answer counts]]} {
-            fail "trim_sar.tcl gave [llength [dict get $answer visited]] visits and [llength [dict get $answer counts]] counts"
-        }
-        return $answer
+        set exit [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
     }
-    fail "channel $channel: the search did not end in $sar_calls calls"
+    if {$exit ni {0 3}} {
+        fail "trim_sar.tcl exit $exit: [string trim $output]"
+    }
+    set answer [dict create]
+    foreach line [split [string trim $output] "\n"] {
+        if {![regexp {^(need|code|count|visited|counts) = ([0-9 ]+)$} $line -> key value]} {
+            fail "trim_sar.tcl printed an unexpected line: \"$line\""
+        }
+        dict set answer $key $value
+    }
+    return [list $exit $answer]
 }
 
-# The ring is simulated over a few periods only. The table gets the
-# frequency from the measured period, and the harness runs RING_CLK at that
-# frequency through trim_search's counter for the whole window, so each
-# count is the one the counter gives over 256 reference cycles.
-proc measure_ring {code table} {
-    global ring_hz ring_starts ring_periods
-    set ring [shared_ring $code $ring_periods]
-    dict set ring_hz $code [dict get $ring hz]
-    dict set ring_starts $code [dict get $ring start]
-    puts [format "ring code %d: %.4f MHz, start-up %.3f ns with PRF low, %.1f s CPU" \
-        $code [expr {1e-6 * [dict get $ring hz]}] [expr {1e9 * [dict get $ring start]}] [dict get $ring cpu]]
-    set handle [open $table a]
-    puts $handle [format "%d %.9e" $code [dict get $ring hz]]
+# One more step of a channel's search: its next code is queued, or its
+# result taken. The ring is simulated over a few periods only; the table
+# gets the frequency from the measured period, and the harness runs
+# RING_CLK at that frequency through trim_search's counter for the whole
+# window, so each count is the one the counter gives over 256 reference
+# cycles.
+proc advance {channel} {
+    global ring_hz waiting sar_calls calls answers work goal_hz
+    while 1 {
+        if {[dict incr calls $channel] > $sar_calls} {
+            fail "channel $channel: the search did not end in $sar_calls calls"
+        }
+        lassign [sar_call $channel] exit answer
+        if {$exit == 0} {
+            break
+        }
+        if {![dict exists $answer need]} {
+            fail "trim_sar.tcl asked for a code without naming it"
+        }
+        set need [dict get $answer need]
+        set table [file join $work ch$channel ring.tbl]
+        if {$need > 63 || [string first "\n$need " "\n[read_file $table]"] >= 0} {
+            fail "trim_sar.tcl asked again for code $need"
+        }
+        if {![dict exists $ring_hz $need]} {
+            dict set waiting $channel $need
+            request_ring $need
+            return
+        }
+        set handle [open $table a]
+        puts $handle [format "%d %.9e" $need [dict get $ring_hz $need]]
+        close $handle
+    }
+    foreach key {code count visited counts} {
+        if {![dict exists $answer $key]} {
+            fail "trim_sar.tcl gave no $key"
+        }
+    }
+    if {[llength [dict get $answer visited]] != [llength [dict get $answer counts]]} {
+        fail "trim_sar.tcl gave [llength [dict get $answer visited]] visits and [llength [dict get $answer counts]] counts"
+    }
+    dict set answers $channel $answer
+    set code [dict get $answer code]
+    puts "channel $channel: code $code, visited [dict get $answer visited], counts [dict get $answer counts]"
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 63} {
+            request_ring $neighbour
+        }
+    }
+
+    # Start-up with PRF low is the ring run's at the code, which is the
+    # same run up to its stop. A run at a 100 ps step then shows the ring
+    # still running ten periods later: it only counts RING_CLK rises, and at
+    # tt, code 19, it read the periods 0.5% long against the 10 ps run.
+    queue_ring [ring_job alive $code]
+    queue_ring [ring_job high $code]
+    queue_pulse $code [dict get $goal_hz $channel] channel_pulse
+}
+
+# Appends the frequency of a code that a channel waited for to its table.
+proc table_add {channel code} {
+    global ring_hz work
+    set handle [open [file join $work ch$channel ring.tbl] a]
+    puts $handle [format "%d %.9e" $code [dict get $ring_hz $code]]
     close $handle
 }
 
-# CHANNEL
+# STRETCH
+# The highest code that still gives a valid 16-edge pulse, from code 63
+# down. Where code 63 gives none, the search halves the range between the
+# highest code known to fail and the lowest code tried that passes, so the
+# figure's code passes and the code above it fails, both simulated.
 
-proc trim_channel {channel} {
-    global goal_hz k_ring window fref work ring_hz ring_starts runs ring_stages ring_alive alive_step ring_step
-    set goal [dict get $goal_hz $channel]
-    set target [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
-    set table [file join $work ring.tbl]
-    close [open $table w]
-    puts "channel $channel: target $target counts for [expr {$goal / 1e9}] GHz"
-
-    set answer [search $channel $target $table]
-    set code [dict get $answer code]
-    puts "channel $channel: code $code, visited [dict get $answer visited], counts [dict get $answer counts]"
-
-    # NEIGHBOURS
-    set around {}
-    foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
-        if {$neighbour >= 0 && $neighbour <= 63} {
-            lappend around $neighbour
-            if {![dict exists $ring_hz $neighbour]} {
-                measure_ring $neighbour $table
-            }
-        }
+proc stretch_probe {code pulse} {
+    global stretch
+    dict set stretch tried $code [dict get $pulse valid]
+    if {[dict get $pulse valid] && [dict exists $pulse fc]} {
+        dict set stretch pulses $code $pulse
+        dict set stretch low $code
+    } else {
+        dict set stretch high $code
     }
-
-    # COUNT AGAINST THE NEAREST
-    # Visited codes keep the counter's counts. A neighbour that the search
-    # did not visit takes the count its measured frequency gives, rounded.
-    set count [dict create]
-    foreach visit [dict get $answer visited] measured [dict get $answer counts] {
-        dict set count $visit $measured
+    set low [dict get $stretch low]
+    set high [dict get $stretch high]
+    if {$high - $low <= 1} {
+        return
     }
-    foreach neighbour $around {
-        if {![dict exists $count $neighbour]} {
-            dict set count $neighbour [expr {int(round([dict get $ring_hz $neighbour] * $window / (4 * $fref)))}]
-        }
-    }
-    set best ""
-    foreach neighbour $around {
-        set distance [expr {abs([dict get $count $neighbour] - $target)}]
-        if {$best eq "" || $distance < $best} {
-            set best $distance
-        }
-    }
-    set extra [expr {abs([dict get $count $code] - $target) - $best}]
+    set next [expr {$low < 0 ? ($high - 1) / 2 : ($low + $high) / 2}]
+    queue_pulse $next 4.5e9 stretch_probe
+}
 
-    # START-UP AND PULSE
-    # One after the other, so that a channel holds one ngspice process.
-    # Start-up with PRF low is the ring run's at the code, which is the same
-    # run up to its stop. A run at a 100 ps step then shows the ring still
-    # running ten periods later: it only counts RING_CLK rises, and at tt,
-    # code 19, it read the periods 0.5% long against the 10 ps run.
-    set start_low [dict get $ring_starts $code]
-    set alive [startup_run $code 0 $ring_alive $start_low [expr {$ring_alive + 0.5}] $alive_step]
-    set high [startup_run $code 1 0 0.0 1.75 $ring_step]
-    set starts [dict create 0 $start_low 1 [dict get $high start]]
-    puts [format "ring code %d: start-up %.3f ns with PRF low (ring run), %d RING_CLK rises after it at a %s step, %.1f s CPU" \
-        $code [expr {1e9 * $start_low}] [expr {[dict get $alive rises] - 1}] $alive_step [dict get $alive cpu]]
-    puts [format "ring code %d: start-up %.3f ns with PRF high, %.1f s CPU" \
-        $code [expr {1e9 * [dict get $high start]}] [dict get $high cpu]]
-    set pulse [finish_pulse [start_pulse $code] $goal]
-    puts [pulse_summary $code $pulse]
-    set result [dict create channel $channel goal $goal target $target code $code \
-        visited [dict get $answer visited] counts [dict get $answer counts] around $around count $count \
-        extra $extra ring_hz $ring_hz start_low [dict get $starts 0] start_high [dict get $starts 1] \
-        pulse $pulse]
-
-    fastest_pulse
-    dict set result runs $runs
-    return $result
+proc channel_pulse {code pulse} {
+    global channel_pulses
+    dict set channel_pulses $code $pulse
 }
 
 # CALIBRATION
 # The ring and the pulse at channel 2's nominal code at tt, side by side.
 
+proc calibrate_pulse {code pulse} {
+    global calibration
+    set calibration $pulse
+}
+
 proc calibrate {} {
-    global ring_periods ring_settle runs ring_stages nominal_codes
+    global ring_periods ring_stages nominal_codes ring_hz calibration
     set code [dict get $nominal_codes tt ch2]
-    set started [start_pulse $code]
-    set ring [ring_run $code $ring_periods]
-    set pulse [finish_pulse $started 4.0e9]
-    if {![dict exists $pulse fc]} {
-        fail "[pulse_summary $code $pulse]"
+    request_ring $code
+    queue_pulse $code 4.0e9 calibrate_pulse
+    schedule
+    if {![dict exists $calibration fc]} {
+        fail [pulse_summary $code $calibration]
     }
-    set ratio [expr {$ring_stages * [dict get $ring hz] / [dict get $pulse fc]}]
-    puts "# ring code $code: $ring_periods periods after $ring_settle settling"
-    puts "# [pulse_summary $code $pulse]"
-    puts [format "f_ring_mhz = %.4f" [expr {1e-6 * [dict get $ring hz]}]]
-    puts [format "fc_ghz = %.5f" [expr {1e-9 * [dict get $pulse fc]}]]
+    set ratio [expr {$ring_stages * [dict get $ring_hz $code] / [dict get $calibration fc]}]
+    puts "# ring code $code: $ring_periods period after start-up"
+    puts "# [pulse_summary $code $calibration]"
+    puts [format "f_ring_mhz = %.4f" [expr {1e-6 * [dict get $ring_hz $code]}]]
+    puts [format "fc_ghz = %.5f" [expr {1e-9 * [dict get $calibration fc]}]]
     puts [format "k_ring_fit = %.5f" $ratio]
-    puts [format "# CPU: ring %.1f s, pulse %.1f s" [dict get $ring cpu] [dict get $pulse cpu]]
 }
 
 # MAIN
 set ring_hz [dict create]
 set ring_starts [dict create]
-set runs {}
-set ring_wait_s 1500
+set alive_runs [dict create]
+set high_starts [dict create]
+set requested [dict create]
+set waiting [dict create]
+set calls [dict create]
+set answers [dict create]
+set channel_pulses [dict create]
+set running [dict create]
+set ring_queue {}
+set pulse_queue {}
+set job_count 0
+set started [clock milliseconds]
+
 set mode [lindex $argv 0]
-
-if {$mode eq "--calibrate"} {
-    set work [file join $env(SIGNOFF_DIR) calibrate]
-    file delete -force $work
-    file mkdir $work
-    calibrate
-    exit 0
-}
-
-if {$mode eq "--channel"} {
-    lassign $argv -> channel
-    if {![dict exists $goal_hz $channel]} {
-        fail "usage: trim.tcl --channel 1|2"
-    }
-    set work [file join $env(SIGNOFF_DIR) ch$channel]
-    set result [trim_channel $channel]
-    write_file [file join $work result.dict] $result
-    exit 0
-}
-
-if {$argv ne ""} {
+if {$mode ni {"" --calibrate}} {
     fail "usage: trim.tcl ?--calibrate?"
 }
+set work [file join $env(SIGNOFF_DIR) [expr {$mode eq "" ? "trim" : "calibrate"}]]
+file delete -force $work
+file mkdir $work
 
-# CHANNELS SIDE BY SIDE
-# Each channel runs one ngspice at a time, so a corner has at most two.
-set started [clock milliseconds]
-file delete -force [file join $env(SIGNOFF_DIR) shared]
-set pipes {}
+# SERVERS
+# Two ring servers and one pulse server; the scheduler runs at most two
+# of them at once.
+set ring_text [deck_text trim_ring.cir [list CODE 32 \
+    RING [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]]]
+set ring_servers {ring_a ring_b}
+foreach server $ring_servers {
+    server_open $server $ring_text
+}
+lassign [pulse_server_deck] pulse_text pulse_control
+set pulse_server pulse
+server_open $pulse_server $pulse_text
+
+proc close_servers {} {
+    global ring_servers pulse_server
+    set cpu 0.0
+    foreach server [concat $ring_servers $pulse_server] {
+        set seconds [server_close $server]
+        puts [format "# %s: %.1f s CPU" $server $seconds]
+        set cpu [expr {$cpu + $seconds}]
+    }
+    return $cpu
+}
+
+if {$mode eq "--calibrate"} {
+    calibrate
+    puts [format "# CPU of all ngspice runs %.1f s" [close_servers]]
+    exit 0
+}
+
+# SEARCHES, NEIGHBOURS AND THE STRETCH
+# Both channels search side by side and share every ring run. The stretch
+# search starts at code 63 and fills the slots the searches leave idle.
+set targets [dict create]
 foreach channel {1 2} {
-    set folder [file join $env(SIGNOFF_DIR) ch$channel]
-    file delete -force $folder
-    file mkdir $folder
-    dict set pipes $channel [open |[list [info nameofexecutable] [file normalize [info script]] \
-        --channel $channel 2>@1] r]
+    set goal [dict get $goal_hz $channel]
+    dict set targets $channel [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
+    file mkdir [file join $work ch$channel]
+    close [open [file join $work ch$channel ring.tbl] w]
+    puts "channel $channel: target [dict get $targets $channel] counts for [expr {$goal / 1e9}] GHz"
+}
+set stretch [dict create low -1 high 64 tried {} pulses {}]
+queue_pulse 63 4.5e9 stretch_probe
+
+foreach channel {1 2} {
+    advance $channel
+}
+schedule
+foreach channel {1 2} {
+    if {![dict exists $answers $channel]} {
+        fail "channel $channel: the search stopped without a result"
+    }
 }
 
-# Both channels are waited for, so that a failing one leaves no run behind.
-set results [dict create]
-set failed {}
-dict for {channel pipe} $pipes {
-    set output [read $pipe]
-    write_file [file join $env(SIGNOFF_DIR) ch$channel trim.log] $output
-    if {[catch {close $pipe}]} {
-        puts stderr $output
-        lappend failed $channel
-        continue
-    }
-    foreach line [split [string trim $output] "\n"] {
-        puts "# ch$channel: $line"
-    }
-    dict set results $channel [read_file [file join $env(SIGNOFF_DIR) ch$channel result.dict]]
-}
-if {$failed ne {}} {
-    fail "channel [join $failed { and }] failed, see trim.log in [join [lmap channel $failed {file join $env(SIGNOFF_DIR) ch$channel}] { and }]"
-}
+set cpu [close_servers]
 
 # FIGURES
 # Every figure that a channel has is printed. A row whose figure is missing
@@ -539,20 +640,50 @@ set swing {}
 set ring_error ""
 set predicted_channels 0
 set extra 0
-set cpu 0.0
-dict for {channel result} $results {
-    set code [dict get $result code]
-    set goal [dict get $result goal]
-    set pulse [dict get $result pulse]
-    lappend starts [dict get $result start_low] [dict get $result start_high]
-    set extra [expr {max($extra, [dict get $result extra])}]
+foreach channel {1 2} {
+    set answer [dict get $answers $channel]
+    set code [dict get $answer code]
+    set goal [dict get $goal_hz $channel]
+    set target [dict get $targets $channel]
+    set pulse [dict get $channel_pulses $code]
 
-    puts "# channel $channel: code $code, target [dict get $result target] counts, visited [dict get $result visited], counts [dict get $result counts]"
-    dict for {neighbour value} [dict get $result count] {
-        puts [format "#   code %d: %.4f MHz, count %d" $neighbour [expr {1e-6 * [dict get $result ring_hz $neighbour]}] $value]
+    # COUNT AGAINST THE NEAREST
+    # Visited codes keep the counter's counts. A neighbour that the search
+    # did not visit takes the count its measured frequency gives, rounded.
+    set count [dict create]
+    foreach visit [dict get $answer visited] measured [dict get $answer counts] {
+        dict set count $visit $measured
     }
-    puts [format "#   start-up %.3f ns with PRF low, %.3f ns with PRF high" \
-        [expr {1e9 * [dict get $result start_low]}] [expr {1e9 * [dict get $result start_high]}]]
+    set around {}
+    foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 63} {
+            lappend around $neighbour
+            if {![dict exists $count $neighbour]} {
+                dict set count $neighbour [expr {int(round([dict get $ring_hz $neighbour] * $window / (4 * $fref)))}]
+            }
+        }
+    }
+    set best ""
+    foreach neighbour $around {
+        set distance [expr {abs([dict get $count $neighbour] - $target)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+        }
+    }
+    set extra [expr {max($extra, abs([dict get $count $code] - $target) - $best)}]
+
+    set start_low [dict get $ring_starts $code]
+    set start_high [dict get $high_starts $code]
+    lappend starts $start_low $start_high
+    if {[dict get $alive_runs $code] < $ring_alive} {
+        fail "alive code $code: the ring stopped after [dict get $alive_runs $code] periods"
+    }
+    puts "# channel $channel: code $code, target $target counts, visited [dict get $answer visited], counts [dict get $answer counts]"
+    foreach neighbour $around {
+        puts [format "#   code %d: %.4f MHz, count %d" $neighbour [expr {1e-6 * [dict get $ring_hz $neighbour]}] [dict get $count $neighbour]]
+    }
+    puts [format "#   start-up %.3f ns with PRF low, %.3f ns with PRF high, %d periods after it" \
+        [expr {1e9 * $start_low}] [expr {1e9 * $start_high}] [dict get $alive_runs $code]]
     puts "#   [pulse_summary $code $pulse]"
     puts "code_ch$channel = $code"
     if {[dict exists $pulse edges_rise]} {
@@ -560,7 +691,7 @@ dict for {channel result} $results {
     }
     if {[dict get $pulse valid] && [dict exists $pulse fc]} {
         set fc [dict get $pulse fc]
-        set predicted [expr {$ring_stages * [dict get $result ring_hz $code] / $k_ring}]
+        set predicted [expr {$ring_stages * [dict get $ring_hz $code] / $k_ring}]
         set error [expr {100.0 * ($predicted - $fc) / $fc}]
         if {$ring_error eq "" || abs($error) > abs($ring_error)} {
             set ring_error $error
@@ -576,9 +707,6 @@ dict for {channel result} $results {
     } else {
         puts "#   channel $channel: no valid pulse at code $code, so fc, BW10, swing and the ring prediction are not printed"
     }
-    foreach {name seconds} [dict get $result runs] {
-        set cpu [expr {$cpu + $seconds}]
-    }
 }
 
 # Figures over both channels only where both have them.
@@ -592,12 +720,16 @@ if {[llength $swing] == 2} {
 puts "search_extra_counts = $extra"
 puts [format "ring_start_ns = %.3f" [expr {1e9 * [tcl::mathfunc::max {*}$starts]}]]
 
-# A code-63 band that leaves the measurement grid is reported, not
-# widened, and leaves fmax unprinted.
-set fastest [read_file [shared_key pulse_c63].dict]
-puts "# [pulse_summary 63 $fastest]"
-if {[dict get $fastest valid] && [dict exists $fastest fc]} {
-    puts [format "fmax_ghz = %.4f" [expr {[dict get $fastest fc] / 1e9}]]
+# A code whose band leaves the measurement grid gives no valid pulse.
+dict for {code valid} [dict get $stretch tried] {
+    puts "# stretch: code $code [expr {$valid ? "gives" : "gives no"}] valid pulse"
+}
+set fastest [dict get $stretch low]
+if {$fastest >= 0} {
+    puts "fmax_code = $fastest"
+    puts [format "fmax_ghz = %.4f" [expr {[dict get $stretch pulses $fastest fc] / 1e9}]]
+} else {
+    puts "# stretch: no code gives a valid pulse"
 }
 puts [format "# CPU of all ngspice runs %.1f s, wall %.1f s" $cpu [expr {([clock milliseconds] - $started) / 1000.0}]]
 exit 0

@@ -1,4 +1,4 @@
-* trim ring: whole macro in ring mode, PRF and RING as given
+* trim ring: whole macro in ring mode from 0.2 ns, PRF held at a level, kept loaded for a series of runs
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@MACRO@"
@@ -6,7 +6,7 @@
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
-Vprf prf_s 0 PWL(@PRF@)
+Vprf prf_s 0 0
 Rprf prf_s PRF 50
 Vring ring_s 0 PWL(@RING@)
 Rring ring_s RING 50
@@ -39,9 +39,5 @@ Cclk RING_CLK 0 20f
 * within 0.4 ps of it.
 .option klu
 
-.control
-save v(ring_clk) v(xdut.xcore.ret)
-tran @STEP@ @STOP@
-write @RAW@ v(ring_clk) v(xdut.xcore.ret)
-.endc
+.save v(ring_clk) v(xdut.xcore.ret)
 .end
