@@ -4,81 +4,96 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=T}
-C {devices/ipin.sym} -400 60 0 0 {name=p2 lab=EN}
-C {devices/opin.sym} -400 120 0 0 {name=p3 lab=B}
-C {devices/iopin.sym} -400 180 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -400 240 0 0 {name=p5 lab=VSS}
-T {INPUT} -300 -160 0 0 0.3 0.3 {}
-T {the tap's only load. 4.0/2.2 is the load the taps carried before, so the
-line's Td is unchanged. Both first stages have an off PMOS in standby
-in half the copies, so they are hvt} -300 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 0 0 0 {name=MP_s L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} -180 -30 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -220 0 0 0 {name=l2 lab=T}
-C {devices/lab_pin.sym} -180 30 0 0 {name=l3 lab=sq}
-C {devices/lab_pin.sym} -180 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -200 120 0 0 {name=MN_s L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 90 0 0 {name=l5 lab=sq}
-C {devices/lab_pin.sym} -220 120 0 0 {name=l6 lab=T}
-C {devices/lab_pin.sym} -180 150 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} -180 120 0 0 {name=l8 lab=VSS}
-N -220 0 -220 120 {lab=T}
-N -180 30 -180 90 {lab=sq}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 0 0 0 {name=MP_i L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 -30 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l10 lab=sq}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l11 lab=tn}
-C {devices/lab_pin.sym} 120 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 120 0 0 {name=MN_i L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 90 0 0 {name=l13 lab=tn}
-C {devices/lab_pin.sym} 80 120 0 0 {name=l14 lab=sq}
-C {devices/lab_pin.sym} 120 150 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 120 120 0 0 {name=l16 lab=VSS}
-N 80 0 80 120 {lab=sq}
-N 120 30 120 90 {lab=tn}
-T {GATE BY EN} 400 -160 0 0 0.3 0.3 {}
-T {EN is static through a burst and sits next to ground. In standby the
-output is high, so these PMOS see no drain voltage and stay standard} 400 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP_ga L=0.15 W=12.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=tn}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=gb}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 650 0 0 0 {name=MP_gb L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 670 -30 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 630 0 0 0 {name=l22 lab=EN}
-C {devices/lab_pin.sym} 670 30 0 0 {name=l23 lab=gb}
-C {devices/lab_pin.sym} 670 0 0 0 {name=l24 lab=VDD}
-T {MP_gb is weak on purpose. When EN falls with PRF, every odd B is high,
-and a fast EN would drop all eight OUT-side window gates at once and kick the
-load by about 110 mV at tt. A weak MP_gb leaves them to fall with their own taps} 650 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=MN_gt L=0.15 W=14.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 210 0 0 {name=l25 lab=gb}
-C {devices/lab_pin.sym} 380 240 0 0 {name=l26 lab=tn}
-C {devices/lab_pin.sym} 420 270 0 0 {name=l27 lab=gm}
-C {devices/lab_pin.sym} 420 240 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=MN_gb L=0.15 W=14.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 330 0 0 {name=l29 lab=gm}
-C {devices/lab_pin.sym} 380 360 0 0 {name=l30 lab=EN}
-C {devices/lab_pin.sym} 420 390 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 420 360 0 0 {name=l32 lab=VSS}
-N 420 270 420 330 {lab=gm}
-N 420 30 420 210 {lab=gb}
-T {WINDOW GATE} 900 -160 0 0 0.3 0.3 {}
-T {drives one 110 um window gate and about 45 fF of wire, near 0.3 pF.
-64/32 gives B edges near 100 ps at ss_hot, and a slower B costs the
-window most of its Td. B is low in standby, so the PMOS is hvt} 900 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MP_o L=0.15 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l34 lab=gb}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l35 lab=B}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 120 0 0 {name=MN_o L=0.15 W=32 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 90 0 0 {name=l37 lab=B}
-C {devices/lab_pin.sym} 980 120 0 0 {name=l38 lab=gb}
-C {devices/lab_pin.sym} 1020 150 0 0 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 1020 120 0 0 {name=l40 lab=VSS}
-N 980 0 980 120 {lab=gb}
-N 1020 30 1020 90 {lab=B}
-T {Written by xschem/cells.tcl. Change the script and run it again, not this file.} -400 -300 0 0 0.3 0.3 {}
+T {The tap's only load. 4.0/2.2 is the load the taps carried before, so the line's Td is unchanged. Both first stages have
+an off PMOS in standby in half the copies, so they are hvt.} -100 -137.0 0 0 0.2 0.2 {}
+T {INPUT} -100 -165.0 0 0 0.3 0.3 {}
+T {EN is static through a burst and sits next to ground. In standby the output is high, so these PMOS see no drain voltage
+and stay standard.
+
+MP_gb is weak on purpose (L = 1.0). When EN falls with PRF, every odd B is high, and a fast EN would drop all eight OUT-
+side window gates at once and kick the load by about 110 mV at tt. A weak MP_gb leaves them to fall with their own taps.} 620 -177.5 0 0 0.2 0.2 {}
+T {GATE BY EN} 620 -205.5 0 0 0.3 0.3 {}
+T {Drives one 110 um window gate and about 45 fF of wire, near 0.3 pF. 64/32 gives B edges near 100 ps at ss_hot,
+and a slower B costs the window most of its Td. B is low in standby, so the PMOS is hvt.} 1340 -137.0 0 0 0.2 0.2 {}
+T {WINDOW GATE} 1340 -165.0 0 0 0.3 0.3 {}
+T {Where two stacked devices share a diffusion, its area is counted once, on one of the two, and the other carries zero on that side.} 620 470 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -500 0 0 0 {name=p1 lab=T}
+C {devices/ipin.sym} -500 40 0 0 {name=p2 lab=EN}
+C {devices/opin.sym} -500 80 0 0 {name=p3 lab=B}
+C {devices/iopin.sym} -500 120 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -500 160 0 0 {name=p5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP_s L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+N 20 0 130 0 {lab=VDD}
+C {devices/lab_pin.sym} 130 0 0 1 {name=l1 lab=VDD}
+N 20 -30 20 -60 {lab=VDD}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l2 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MN_s L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 120 130 120 {lab=VSS}
+C {devices/lab_pin.sym} 130 120 0 1 {name=l3 lab=VSS}
+N 20 150 20 180 {lab=VSS}
+C {devices/lab_pin.sym} 20 180 0 0 {name=l4 lab=VSS}
+N 20 30 20 90 {lab=}
+N -20 0 -20 120 {lab=}
+N -20 60 -60 60 {lab=T}
+C {devices/lab_pin.sym} -60 60 0 0 {name=l5 lab=T}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 0 0 0 {name=MP_i L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+N 380 0 490 0 {lab=VDD}
+C {devices/lab_pin.sym} 490 0 0 1 {name=l6 lab=VDD}
+N 380 -30 380 -60 {lab=VDD}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l7 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 360 120 0 0 {name=MN_i L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 120 490 120 {lab=VSS}
+C {devices/lab_pin.sym} 490 120 0 1 {name=l8 lab=VSS}
+N 380 150 380 180 {lab=VSS}
+C {devices/lab_pin.sym} 380 180 0 0 {name=l9 lab=VSS}
+N 380 30 380 90 {lab=}
+N 340 0 340 120 {lab=}
+N 20 60 340 60 {lab=sq}
+C {devices/lab_wire.sym} 120 60 0 0 {name=l10 sig_type=std_logic lab=sq}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP_ga L=0.15 W=12.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 740 0 850 0 {lab=VDD}
+C {devices/lab_pin.sym} 850 0 0 1 {name=l11 lab=VDD}
+N 740 -30 740 -60 {lab=VDD}
+C {devices/lab_pin.sym} 740 -60 0 0 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MP_gb L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1100 0 1210 0 {lab=VDD}
+C {devices/lab_pin.sym} 1210 0 0 1 {name=l13 lab=VDD}
+N 1100 -30 1100 -60 {lab=VDD}
+C {devices/lab_pin.sym} 1100 -60 0 0 {name=l14 lab=VDD}
+N 740 30 740 60 {lab=}
+N 1100 30 1100 60 {lab=}
+N 740 60 1100 60 {lab=}
+C {sky130_fd_pr/nfet_01v8.sym} 720 120 0 0 {name=MN_gt L=0.15 W=14.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as=0 ps=0 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 740 120 850 120 {lab=VSS}
+C {devices/lab_pin.sym} 850 120 0 1 {name=l15 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=MN_gb L=0.15 W=14.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 740 240 850 240 {lab=VSS}
+C {devices/lab_pin.sym} 850 240 0 1 {name=l16 lab=VSS}
+N 740 270 740 300 {lab=VSS}
+C {devices/lab_pin.sym} 740 300 0 0 {name=l17 lab=VSS}
+N 740 150 740 210 {lab=}
+N 740 60 740 90 {lab=}
+N 700 0 700 120 {lab=}
+N 1060 0 1020 0 {lab=EN}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=EN}
+N 700 240 660 240 {lab=EN}
+C {devices/lab_pin.sym} 660 240 0 0 {name=l19 lab=EN}
+N 380 60 700 60 {lab=tn}
+C {devices/lab_wire.sym} 480 60 0 0 {name=l20 sig_type=std_logic lab=tn}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 0 0 0 {name=MP_o L=0.15 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+N 1460 0 1570 0 {lab=VDD}
+C {devices/lab_pin.sym} 1570 0 0 1 {name=l21 lab=VDD}
+N 1460 -30 1460 -60 {lab=VDD}
+C {devices/lab_pin.sym} 1460 -60 0 0 {name=l22 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 120 0 0 {name=MN_o L=0.15 W=32 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1460 120 1570 120 {lab=VSS}
+C {devices/lab_pin.sym} 1570 120 0 1 {name=l23 lab=VSS}
+N 1460 150 1460 180 {lab=VSS}
+C {devices/lab_pin.sym} 1460 180 0 0 {name=l24 lab=VSS}
+N 1460 30 1460 90 {lab=}
+N 1420 0 1420 120 {lab=}
+N 1100 60 1420 60 {lab=gb}
+C {devices/lab_wire.sym} 1200 60 0 0 {name=l25 sig_type=std_logic lab=gb}
+N 1460 60 1520 60 {lab=B}
+C {devices/lab_pin.sym} 1520 60 0 1 {name=l26 lab=B}
+C {devices/lab_pin.sym} 740 180 0 1 {name=l27 lab=gm}
