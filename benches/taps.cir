@@ -1,9 +1,9 @@
-* taps: tap intervals at the nominal codes, delay line loaded by the combiner
-.param code=20
+* taps: tap intervals at codes 7 and 55, delay line loaded by the combiner
+.param code=7
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
-Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 4.4n 9n)
+Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 9n 18.2n)
 Rp p_s P 50
 Vring ring_s 0 0
 Rring ring_s RING 50
@@ -29,6 +29,6 @@ Xcomb 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 B1 B2 B3 B4 B5
 Xring RET RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
-* Tap intervals at codes 20 and 26, shared with the other taps bench.
+* Tap intervals, shared with the other taps bench
 .include $ROOT/benches/taps_intervals.inc
 .end

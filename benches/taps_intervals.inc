@@ -1,14 +1,17 @@
-* Tighten reltol to 1e-5 at the 10 ps step, because at 1e-4 the rising Td
-* reads up to 0.17% long against a 1 ps Sparse run.
-.option klu reltol=1e-5
+* KLU with reltol 3e-5 at a 10 ps step read S1's interval deviation 0.04
+* points low against a 1 ps Sparse run at code 7 at tt (3.97 against 4.01%),
+* and costs about what a 20 ps step does there; 20 ps read 0.10 points low.
+.option klu reltol=3e-5
 
 .control
-set code_ch1 = 20
-set code_ch2 = 26
 let supply = @vdd[dc]
 set supply = $&supply
-save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
-foreach code $code_ch1 $code_ch2
+let half = $supply / 2
+let low = 0.1 * $supply
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
+
+* Codes 7 and 55 bound the nominal codes of every corner.
+foreach code 7 55
   let bit = 0
   foreach source vc0 vc1 vc2 vc3 vc4 vc5
     let level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
@@ -16,26 +19,44 @@ foreach code $code_ch1 $code_ch2
     let bit = bit + 1
   end
 
-* The run ends 0.5 ns after T16's third crossing at ss_hot, the slowest
-* case.
-  tran 10p 13.5n
-  let half = v(vdd)[0] / 2
+* PRF rises at 0.5 ns, falls after 9 ns high and rises again after 9 ns
+* low. The run stops once T16 has fallen after that second rise, so it ends
+* soon after the last crossing at any code and corner. The 40 ns bound is
+* reached only by a dead line.
+  delete all
+  stop when time gt 18.7n
+  tran 10p 40n
+  delete all
+  stop when v(t16) lt $&low
+  resume
+  delete all
 
-* The second and third PRF edges, so every stage is timed in both
-* directions. The first edge is skipped because it finds the idle legs'
-* stack nodes at their leakage level, which only the first pulse after a
-* long rest sees. An interval takes the direction of the edge at its later
-* tap, and odd taps rise after a rising PRF edge because every stage
-* inverts.
-  let rise = vector(32)
-  let fall = vector(32)
+* The falling PRF edge and the rising one after it, so every stage is timed
+* in both directions. The first rising edge is left out, because S1's
+* interval reads 10 ps long on the edge after the operating point at code 7
+* against a rising edge after a full PRF cycle. An interval takes the
+* direction of the edge at its later tap, and odd taps rise after a rising
+* PRF edge because every stage inverts. Each time is cleared before its
+* meas, because a failed meas keeps the previous value.
+  let rise = vector(16)
+  let fall = vector(16)
   let nrise = 0
   let nfall = 0
   foreach edge 2 3
+    let tp = -1
     meas tran tp when v(t0)=$&half cross=$edge
+    if tp < 0
+      echo "error: code $code: T0 has no crossing for PRF edge $edge"
+      quit 1
+    end
     let k = 1
     foreach tap t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
+      let tn = -1
       meas tran tn when v($tap)=$&half cross=$edge
+      if tn < 0
+        echo "error: code $code: $tap has no crossing for PRF edge $edge"
+        quit 1
+      end
       let interval = tn - tp
       let direction = k - 2 * floor(k / 2)
       if $edge = 2
