@@ -1,7 +1,7 @@
-* KLU with reltol 3e-5 at a 10 ps step read S1's interval deviation 0.04
-* points low against a 1 ps Sparse run at code 7 at tt (3.97 against 4.01%),
-* and costs about what a 20 ps step does there; 20 ps read 0.10 points low.
-.option klu reltol=3e-5
+* KLU at reltol 1e-4 and a 20 ps step read 9.08 and 2.76% at codes 7 and
+* 55 at tt, against 9.28 and 2.73% at reltol 3e-5 and 10 ps, in half the
+* CPU time.
+.option klu reltol=1e-4
 
 .control
 let supply = @vdd[dc]
@@ -19,30 +19,30 @@ foreach code 7 55
     let bit = bit + 1
   end
 
-* PRF rises at 0.5 ns, falls after 9 ns high and rises again after 9 ns
-* low. The run stops once T16 has fallen after that second rise, so it ends
-* soon after the last crossing at any code and corner. The 40 ns bound is
-* reached only by a dead line.
+* PRF is high in the operating point, falls at 0.2 ns and rises after 9 ns
+* low, as in the pulse bench. The run stops once T16 has fallen after that
+* rise, so it ends soon after the last crossing at any code and corner. The
+* 30 ns bound is reached only by a dead line.
   delete all
-  stop when time gt 18.7n
-  tran 10p 40n
+  stop when time gt 9.5n
+  tran 20p 30n
   delete all
   stop when v(t16) lt $&low
   resume
   delete all
 
 * The falling PRF edge and the rising one after it, so every stage is timed
-* in both directions. The first rising edge is left out, because S1's
-* interval reads 10 ps long on the edge after the operating point at code 7
-* against a rising edge after a full PRF cycle. An interval takes the
-* direction of the edge at its later tap, and odd taps rise after a rising
-* PRF edge because every stage inverts. Each time is cleared before its
-* meas, because a failed meas keeps the previous value.
+* in both directions, each from the state it has in operation. An interval
+* takes the direction of the edge at its later tap, and odd taps rise after
+* a rising PRF edge because every stage inverts. Each time is cleared before
+* its meas, because a failed meas keeps the previous value.
   let rise = vector(16)
   let fall = vector(16)
+  let rise_tap = vector(16)
+  let fall_tap = vector(16)
   let nrise = 0
   let nfall = 0
-  foreach edge 2 3
+  foreach edge 1 2
     let tp = -1
     meas tran tp when v(t0)=$&half cross=$edge
     if tp < 0
@@ -59,14 +59,16 @@ foreach code 7 55
       end
       let interval = tn - tp
       let direction = k - 2 * floor(k / 2)
-      if $edge = 2
+      if $edge = 1
         let direction = 1 - direction
       end
       if direction = 1
         let rise[nrise] = interval
+        let rise_tap[nrise] = k
         let nrise = nrise + 1
       else
         let fall[nfall] = interval
+        let fall_tap[nfall] = k
         let nfall = nfall + 1
       end
       let tp = tn
@@ -87,11 +89,15 @@ foreach code 7 55
     let k = k + 1
   end
   let worst = 0
+  let worst_tap = 0
+  let worst_rise = 0
   let k = 0
   while k < nrise
     let dev = 100 * abs(rise[k] - mean_rise) / mean_rise
     if dev > worst
       let worst = dev
+      let worst_tap = rise_tap[k]
+      let worst_rise = 1
     end
     let k = k + 1
   end
@@ -100,12 +106,15 @@ foreach code 7 55
     let dev = 100 * abs(fall[k] - mean_fall) / mean_fall
     if dev > worst
       let worst = dev
+      let worst_tap = fall_tap[k]
+      let worst_rise = 0
     end
     let k = k + 1
   end
   let rise_ps = mean_rise * 1e12
   let fall_ps = mean_fall * 1e12
-  echo "# code $code"
+  let worst_from = worst_tap - 1
+  echo "# code $code, worst interval T$&worst_from to T$&worst_tap, rising $&worst_rise"
   echo "td_rise_ps = $&rise_ps"
   echo "td_fall_ps = $&fall_ps"
   echo "mismatch_pct = $&worst"

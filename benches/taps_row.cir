@@ -3,7 +3,7 @@
 
 * SUPPLY AND INPUTS
 Vdd VDD 0 {vdd}
-Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 9n 18.2n)
+Vp p_s 0 PULSE({vdd} 0 0.2n 100p 100p 9n 40n)
 Rp p_s P 50
 Vring ring_s 0 0
 Rring ring_s RING 50
