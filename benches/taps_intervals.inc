@@ -1,6 +1,6 @@
 * KLU at reltol 1e-4 and a 20 ps step read 9.08 and 2.76% at codes 7 and
-* 55 at tt, against 9.28 and 2.73% at reltol 3e-5 and 10 ps, in half the
-* CPU time.
+* 55 at tt, against 9.34 and 2.62% in a 1 ps Sparse run at reltol 1e-5, in
+* 120 s of CPU where reltol 3e-5 at 10 ps took 260 s (9.28 and 2.73%).
 .option klu reltol=1e-4
 
 .control

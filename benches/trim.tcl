@@ -49,7 +49,8 @@ set first_td32 {tt 120.0e-12 ss_hot 175.0e-12 ff_cold 82.0e-12}
 set slow_td32 175.0e-12
 set run_margin 1.1                      ;# on a period guessed from another code
 set known_margin 1.03                   ;# on the period measured at the code
-set slots 2                             ;# ngspice runs at once
+set slots 3                             ;# ngspice runs at once
+set guesses_per_channel 2
 
 source [file join $root benches runs.tcl]
 source [file join $root benches server.tcl]
@@ -236,19 +237,24 @@ proc ring_result {job path} {
 # altered.
 
 proc pulse_server_deck {} {
-    global pulse_step pulse_timing pulse_enable_input
+    global pulse_step pulse_timing pulse_enable_input vdd
     set text [deck_text pulse.cir [list CODE 32 STEP [format %gp [expr {$pulse_step * 1e12}]] \
         STOP [nanoseconds [dict get $pulse_timing stop]] ENABLE_INPUT $pulse_enable_input RAW %RAWFILE%]]
     if {![regexp -lineanchor {^\.control\n(.*?)^\.endc\n} $text whole control]} {
         fail "benches/pulse.cir has no .control block"
     }
+    if {![regexp -lineanchor {^Vprf prf_s 0 PWL\(([^)]*)\)} $text -> points]} {
+        fail "benches/pulse.cir has no PWL source Vprf"
+    }
     set circuit [string map [list $whole ""] $text]
-    return [list $circuit [split [string trimright $control "\n"] "\n"]]
+    set running [string map [list "{vdd}" $vdd] $points]
+    return [list $circuit [split [string trimright $control "\n"] "\n"] $running]
 }
 
 proc pulse_commands {code raw} {
-    global pulse_control
+    global pulse_control pulse_prf
     set commands [code_commands $code]
+    lappend commands "alter @vprf\[pwl\] = \[ $pulse_prf \]"
     foreach line $pulse_control {
         set line [string trim $line]
         if {$line ne "" && ![string match "\\**" $line]} {
@@ -257,6 +263,39 @@ proc pulse_commands {code raw} {
     }
     lappend commands "destroy all"
     return $commands
+}
+
+# A probe is the first rising PRF edge after an operating point with PRF
+# low, at a 10 ps step, which the spectral measurement takes as its
+# coarsest. It only tells whether a code gives a valid pulse, in a third of
+# a running pulse's time.
+set probe_rise 0.2e-9
+set probe_length 7.0e-9
+set probe_step 10e-12
+
+proc probe_commands {code raw} {
+    global vdd probe_rise probe_length probe_step ring_edge
+    set commands [code_commands $code]
+    set points [pwl [list 0 0 $probe_rise 0 [expr {$probe_rise + $ring_edge}] $vdd]]
+    lappend commands "alter @vprf\[pwl\] = \[ $points \]"
+    set step [format %gp [expr {$probe_step * 1e12}]]
+    lappend commands "tran $step [nanoseconds [expr {$probe_rise + $probe_length}]] 0 $step"
+    lappend commands "write $raw v(load)" "destroy all"
+    return $commands
+}
+
+proc probe_result {code path} {
+    global probe_rise probe_length probe_step load_hysteresis
+    if {[catch {pulse_meas::read_raw $path} raw]} {
+        fail "probe code $code: $raw"
+    }
+    set stop [expr {$probe_rise + $probe_length}]
+    if {[catch {pulse_meas::spectrum $raw v(load) $probe_rise $stop -step $probe_step} spectrum]} {
+        return [dict create valid 0 reason $spectrum]
+    }
+    set fc [expr {1e9 * [dict get $spectrum fc_ghz]}]
+    set edges [dict get [pulse_meas::load_edges $raw v(load) $probe_rise $stop [expr {1.0 / $fc}] $load_hysteresis] edges]
+    return [dict create valid [expr {$edges == 16}] fc $fc edges $edges]
 }
 
 proc pulse_result {code raw goal} {
@@ -294,66 +333,117 @@ proc pulse_summary {code pulse} {
 }
 
 # SCHEDULER
-# Jobs wait in two queues, ring jobs first, and run on idle servers with at
-# most slots runs at once. Each finished job is handed to its caller's
-# handler, which may queue more.
+# Jobs wait in queues in order of priority (ring runs that a search waits
+# for, ring runs that a search is predicted to ask for next, probes,
+# pulses) and run on idle servers, at most slots at once. Each finished job
+# is handed to its handler, which may queue more.
 
-proc queue_ring {job} {
-    global ring_queue
-    lappend ring_queue $job
+proc queue_ring {job {queue ring}} {
+    global queues
+    dict lappend queues $queue $job
 }
 
 proc queue_pulse {code goal handler} {
-    global pulse_queue
-    lappend pulse_queue [dict create code $code goal $goal handler $handler]
+    global queues
+    dict lappend queues pulse [dict create code $code goal $goal handler $handler]
+}
+
+proc queue_probe {code} {
+    global queues
+    dict lappend queues probe [dict create code $code]
+}
+
+proc pending_jobs {} {
+    global queues
+    set count 0
+    dict for {queue jobs} $queues {
+        incr count [llength $jobs]
+    }
+    return $count
+}
+
+# The next job that an idle server can take, or nothing.
+proc next_job {} {
+    global queues running ring_servers pulse_server ring_hz
+    set idle_ring ""
+    foreach server $ring_servers {
+        if {![dict exists $running $server]} {
+            set idle_ring $server
+            break
+        }
+    }
+    foreach queue {ring guess probe pulse} {
+        set jobs [dict get $queues $queue]
+        if {$queue in {ring guess}} {
+            # A predicted code that a search has asked for since, or that
+            # is known already, leaves the guesses.
+            if {$queue eq "guess"} {
+                set jobs [lmap job $jobs {expr {[dict exists $ring_hz [dict get $job code]] ? [continue] : $job}}]
+                dict set queues guess $jobs
+            }
+            if {$idle_ring ne "" && [llength $jobs]} {
+                dict set queues $queue [lrange $jobs 1 end]
+                return [list $idle_ring ring [lindex $jobs 0]]
+            }
+        } elseif {![dict exists $running $pulse_server] && [llength $jobs]} {
+            dict set queues $queue [lrange $jobs 1 end]
+            return [list $pulse_server $queue [lindex $jobs 0]]
+        }
+    }
+    return {}
 }
 
 proc schedule {} {
-    global ring_queue pulse_queue running slots ring_servers pulse_server work job_count
-    while {[llength $ring_queue] || [llength $pulse_queue] || [dict size $running]} {
+    global running slots job_count
+    while 1 {
         while {[dict size $running] < $slots} {
-            set idle {}
-            foreach server $ring_servers {
-                if {![dict exists $running $server]} {
-                    lappend idle $server
-                }
-            }
-            if {[llength $ring_queue] && [llength $idle]} {
-                set job [lindex $ring_queue 0]
-                set ring_queue [lrange $ring_queue 1 end]
-                set server [lindex $idle 0]
-                set raw [file join [server_folder $server] [dict get $job name]_[incr job_count].raw]
-                server_send $server [ring_commands $job $raw]
-                dict set running $server [list ring $job $raw]
-            } elseif {[llength $pulse_queue] && ![dict exists $running $pulse_server]} {
-                set job [lindex $pulse_queue 0]
-                set pulse_queue [lrange $pulse_queue 1 end]
-                set raw [file join [server_folder $pulse_server] pulse_c[dict get $job code]_[incr job_count].raw]
-                server_send $pulse_server [pulse_commands [dict get $job code] $raw]
-                dict set running $pulse_server [list pulse $job $raw]
-            } else {
+            set next [next_job]
+            if {$next eq ""} {
                 break
             }
+            lassign $next server kind job
+            set raw [file join [server_folder $server] [dict get $job code]_[incr job_count].raw]
+            switch -- $kind {
+                ring {
+                    server_send $server [ring_commands $job $raw]
+                }
+                probe {
+                    server_send $server [probe_commands [dict get $job code] $raw]
+                }
+                pulse {
+                    server_send $server [pulse_commands [dict get $job code] $raw]
+                }
+            }
+            dict set running $server [list $kind $job $raw]
         }
         if {[dict size $running] == 0} {
+            if {[pending_jobs]} {
+                fail "jobs are left that no server can take"
+            }
             break
         }
         set server [server_any [dict keys $running]]
         server_wait $server
         lassign [dict get $running $server] kind job raw
         dict unset running $server
-        if {$kind eq "ring"} {
-            lassign [ring_result $job $raw] status value
-            if {$status eq "again"} {
-                queue_ring $value
-            } else {
-                ring_done $job $value
+        set code [dict get $job code]
+        switch -- $kind {
+            ring {
+                lassign [ring_result $job $raw] status value
+                if {$status eq "again"} {
+                    queue_ring $value
+                } else {
+                    ring_done $job $value
+                }
             }
-        } else {
-            set code [dict get $job code]
-            set pulse [pulse_result $code $raw [dict get $job goal]]
-            puts [pulse_summary $code $pulse]
-            {*}[dict get $job handler] $code $pulse
+            probe {
+                stretch_probe $code [probe_result $code $raw]
+            }
+            pulse {
+                set pulse [pulse_result $code $raw [dict get $job goal]]
+                puts [pulse_summary $code $pulse]
+                {*}[dict get $job handler] $code $pulse
+            }
         }
     }
 }
@@ -376,6 +466,7 @@ proc ring_done {job result} {
                     advance $channel
                 }
             }
+            guess_codes
         }
         alive {
             dict set alive_runs $code [expr {[dict get $result rises] - 1}]
@@ -389,10 +480,82 @@ proc ring_done {job result} {
 }
 
 proc request_ring {code} {
-    global ring_hz requested
-    if {![dict exists $ring_hz $code] && ![dict exists $requested $code]} {
+    global ring_hz requested queues
+    if {[dict exists $ring_hz $code]} {
+        return
+    }
+    set guesses [dict get $queues guess]
+    set index [lsearch -exact [lmap job $guesses {dict get $job code}] $code]
+    if {$index >= 0} {
+        dict set queues guess [lreplace $guesses $index $index]
+        dict unset requested $code
+    }
+    if {![dict exists $requested $code]} {
         dict set requested $code 1
         queue_ring [ring_job ring $code]
+    }
+}
+
+# PREDICTED CODES
+# The search's path is predicted from the frequencies known so far, each
+# unknown code scaled from the nearest known one by (B + code), so that
+# idle ring servers run the codes that the searches will most likely ask
+# for next. The path follows trim_search: a bit is kept where the count is
+# at most the target, and the result is then compared with the code above.
+# The prediction only orders ring runs; every decision is trim_search's.
+
+proc predicted_count {code} {
+    global ring_hz window fref base_units
+    if {[dict size $ring_hz] == 0} {
+        return [expr {$window / (4 * $fref * [period_guess $code])}]
+    }
+    set nearest -1
+    foreach known [dict keys $ring_hz] {
+        if {$nearest < 0 || abs($known - $code) < abs($nearest - $code)} {
+            set nearest $known
+        }
+    }
+    set hz [expr {[dict get $ring_hz $nearest] * ($base_units + $code) / ($base_units + $nearest)}]
+    return [expr {$hz * $window / (4 * $fref)}]
+}
+
+proc predicted_path {target} {
+    set code 0
+    set path {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        lappend path $trial
+        if {[predicted_count $trial] <= $target} {
+            set code $trial
+        }
+    }
+    if {$code < 63} {
+        lappend path [expr {$code + 1}]
+    }
+    if {$code > 0} {
+        lappend path [expr {$code - 1}]
+    }
+    return $path
+}
+
+proc guess_codes {} {
+    global answers targets ring_hz requested queues guesses_per_channel
+    foreach channel {1 2} {
+        if {[dict exists $answers $channel]} {
+            continue
+        }
+        set added 0
+        foreach code [predicted_path [dict get $targets $channel]] {
+            if {$added >= $guesses_per_channel} {
+                break
+            }
+            if {[dict exists $ring_hz $code] || [dict exists $requested $code]} {
+                continue
+            }
+            dict set requested $code 1
+            queue_ring [ring_job ring $code] guess
+            incr added
+        }
     }
 }
 
@@ -498,26 +661,38 @@ proc table_add {channel code} {
 
 # STRETCH
 # The highest code that still gives a valid 16-edge pulse, from code 63
-# down. Where code 63 gives none, the search halves the range between the
-# highest code known to fail and the lowest code tried that passes, so the
-# figure's code passes and the code above it fails, both simulated.
+# down. Probes find it: where code 63 gives none, the search halves the
+# range between the lowest code known to fail and the highest known to
+# pass, so the code found passes and the code above it fails. A running
+# pulse at the code found then gives the figure, and where that pulse is
+# not valid the next code down is tried.
 
-proc stretch_probe {code pulse} {
+proc stretch_probe {code probe} {
     global stretch
-    dict set stretch tried $code [dict get $pulse valid]
-    if {[dict get $pulse valid] && [dict exists $pulse fc]} {
-        dict set stretch pulses $code $pulse
+    dict set stretch tried $code [dict get $probe valid]
+    if {[dict get $probe valid]} {
         dict set stretch low $code
     } else {
         dict set stretch high $code
     }
     set low [dict get $stretch low]
     set high [dict get $stretch high]
-    if {$high - $low <= 1} {
-        return
+    if {$high - $low > 1} {
+        queue_probe [expr {$low < 0 ? ($high - 1) / 2 : ($low + $high) / 2}]
+    } elseif {$low >= 0} {
+        queue_pulse $low 4.5e9 stretch_pulse
     }
-    set next [expr {$low < 0 ? ($high - 1) / 2 : ($low + $high) / 2}]
-    queue_pulse $next 4.5e9 stretch_probe
+}
+
+proc stretch_pulse {code pulse} {
+    global stretch
+    if {[dict get $pulse valid] && [dict exists $pulse fc]} {
+        dict set stretch code $code
+        dict set stretch pulse $pulse
+    } elseif {$code > 0} {
+        dict set stretch tried $code 0
+        queue_pulse [expr {$code - 1}] 4.5e9 stretch_pulse
+    }
 }
 
 proc channel_pulse {code pulse} {
@@ -561,8 +736,7 @@ set calls [dict create]
 set answers [dict create]
 set channel_pulses [dict create]
 set running [dict create]
-set ring_queue {}
-set pulse_queue {}
+set queues [dict create ring {} guess {} probe {} pulse {}]
 set job_count 0
 set started [clock milliseconds]
 
@@ -583,7 +757,7 @@ set ring_servers {ring_a ring_b}
 foreach server $ring_servers {
     server_open $server $ring_text
 }
-lassign [pulse_server_deck] pulse_text pulse_control
+lassign [pulse_server_deck] pulse_text pulse_control pulse_prf
 set pulse_server pulse
 server_open $pulse_server $pulse_text
 
@@ -615,12 +789,13 @@ foreach channel {1 2} {
     close [open [file join $work ch$channel ring.tbl] w]
     puts "channel $channel: target [dict get $targets $channel] counts for [expr {$goal / 1e9}] GHz"
 }
-set stretch [dict create low -1 high 64 tried {} pulses {}]
-queue_pulse 63 4.5e9 stretch_probe
+set stretch [dict create low -1 high 64 tried {}]
+queue_probe 63
 
 foreach channel {1 2} {
     advance $channel
 }
+guess_codes
 schedule
 foreach channel {1 2} {
     if {![dict exists $answers $channel]} {
@@ -724,10 +899,11 @@ puts [format "ring_start_ns = %.3f" [expr {1e9 * [tcl::mathfunc::max {*}$starts]
 dict for {code valid} [dict get $stretch tried] {
     puts "# stretch: code $code [expr {$valid ? "gives" : "gives no"}] valid pulse"
 }
-set fastest [dict get $stretch low]
-if {$fastest >= 0} {
+if {[dict exists $stretch code]} {
+    set fastest [dict get $stretch code]
+    puts "# stretch: [pulse_summary $fastest [dict get $stretch pulse]]"
     puts "fmax_code = $fastest"
-    puts [format "fmax_ghz = %.4f" [expr {[dict get $stretch pulses $fastest fc] / 1e9}]]
+    puts [format "fmax_ghz = %.4f" [expr {[dict get $stretch pulse fc] / 1e9}]]
 } else {
     puts "# stretch: no code gives a valid pulse"
 }
