@@ -1,22 +1,24 @@
-* step: tap delay over codes @FIRST@ to @LAST@, delay line loaded by the combiner
+* step: tap delay over codes @CODES@ on running edges, delay line loaded by the combiner
 .include "@HEADER@"
 .include "@NETLIST@"
-.param code=@FIRST@
 
 * SUPPLY AND INPUTS
+* Each code has its own slot: the code sources move at the slot's start,
+* P rises after the code has settled and falls again, and the next slot
+* starts once T15 has risen, so one operating point serves every code.
 Vdd VDD 0 {vdd}
-Vp p_s 0 PULSE(0 {vdd} 0.5n 100p 100p 20n 40n)
+Vp p_s 0 PWL(@PRF@)
 Rp p_s P 50
 Vring ring_s 0 0
 Rring ring_s RING 50
 Vstby stby_s 0 0
 Rstby stby_s STBY 50
-Vc0 c0 0 {vdd*(code-2*floor(code/2))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Vc0 c0 0 PWL(@CODE0@)
+Vc1 c1 0 PWL(@CODE1@)
+Vc2 c2 0 PWL(@CODE2@)
+Vc3 c3 0 PWL(@CODE3@)
+Vc4 c4 0 PWL(@CODE4@)
+Vc5 c5 0 PWL(@CODE5@)
 Rc0 c0 CODE0 50
 Rc1 c1 CODE1 50
 Rc2 c2 CODE2 50
@@ -31,39 +33,15 @@ Xcomb 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 B1 B2 B3 B4 B5
 Xring RET RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
-* KLU with reltol 3e-5 at a 20 ps step gave Td within 0.05% of a 1 ps
-* Sparse run at codes 0, 1, 15, 16, 31 and 32 at ss_hot and ff_cold, and
-* up to code 63 at tt. The default reltol read Td(63) 0.13% long at tt.
-.option klu reltol=3e-5
+* KLU with reltol 1e-4, trtol 14 and device bypass gave the largest steps at
+* tt (0 to 1, 31 to 32) within 0.01 points of a 1 ps Sparse run of the same
+* schedule (4.6699 and 1.7817% against 4.6765 and 1.7910%), where reltol 3e-5
+* took 1.6 times the iterations. Static stretches may take 200 ps steps.
+.option klu reltol=1e-4 trtol=14 bypass=1
 
 .control
-save v(vdd) v(t1) v(t15)
-let supply = @vdd[dc]
-set supply = $&supply
-
-* The first code runs @FIRST_STOP@. Every later code stops 10% past the
-* span to the previous code's T15 crossing, which still measures a step of
-* twice the row's limit in the wrong direction. The code sources are altered
-* in place, because alterparam and reset parse the extracted row again for
-* every code.
-let stop = @FIRST_STOP@
-let c = @FIRST@
-while c <= @LAST@
-  let bit = 0
-  foreach source vc0 vc1 vc2 vc3 vc4 vc5
-    let level = $supply * (floor(c / 2^bit) - 2 * floor(c / 2^(bit + 1)))
-    alter $source dc = $&level
-    let bit = bit + 1
-  end
-  tran 20p $&stop
-  let half = v(vdd)[0] / 2
-  meas tran t1 when v(t1)=$&half cross=1
-  meas tran t15 when v(t15)=$&half cross=1
-  let td_ps = (t15 - t1) / 14 * 1e12
-  echo "td $&c $&td_ps"
-  let stop = 0.5n + 1.1 * (t15 - 0.5n)
-  let c = c + 1
-end
+save v(t1) v(t15)
+tran 20p @STOP@ 0 200p
 write @RAW@ v(t1) v(t15)
 .endc
 .end

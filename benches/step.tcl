@@ -12,29 +12,159 @@ proc fail {message} {
 source [file join $root benches runs.tcl]
 lassign [signoff_environment] vdd corner
 
-# SWEEP
-# The 64 codes in two parts of about equal run time, one ngspice process
-# each, since a low code's run is longer. The first code of each part runs
-# for a fixed time, long enough for T15 at ss_hot.
-set halves {{0 21 12n} {22 63 8n}}
+# SCHEDULE
+# Every code has a slot in one transient, so one operating point serves a
+# whole part. The code moves at the slot's start and P rises settle later.
+# code_drv's enables along the row settle slowly: with 1 ns, Td(32) read
+# 2.9% long at tt, and with 3 ns it matched the first edge after the
+# operating point within 0.02%. P falls four bounds after it rises, while
+# the rising sweep is still in the line, so both sweeps share their time
+# steps. The next slot starts a window after P's rise, so every measured
+# edge follows at least settle of rest.
+# The first code runs an unmeasured slot first, because at ff_cold the
+# first edge after the operating point read Td(0) 0.25% short at reltol 1e-4.
+set edge 100e-12
+set lead 0.5e-9
+set settle 4.0e-9
+set parts 2
 set work [file join $env(SIGNOFF_DIR) step]
 file delete -force $work
 file mkdir $work
 
+# A bound on Td at every corner: ss_hot read 421.7, 173.3 and 111.9 ps at
+# codes 0, 32 and 63. T15 rises about 16 Td after P, so a window of 20
+# bounds leaves a quarter of it to spare.
+proc bound {code} {
+    return [expr {460e-12 * 22.3 / (22.3 + $code)}]
+}
+
+proc window {code} {
+    return [expr {20 * [bound $code] + 0.3e-9}]
+}
+
+proc high {code} {
+    return [expr {4 * [bound $code]}]
+}
+
+# PWL points, eight pairs a line.
+proc pwl {points} {
+    set lines {}
+    for {set index 0} {$index < [llength $points]} {incr index 16} {
+        lappend lines [join [lrange $points $index [expr {$index + 15}]] " "]
+    }
+    return [join $lines "\n+ "]
+}
+
+proc level {code bit} {
+    global vdd
+    return [expr {(($code >> $bit) & 1) * $vdd}]
+}
+
+# Returns the deck's PWL text by name, the stop time and the measuring
+# window of each code, for a list of codes in the order given.
+proc schedule {codes} {
+    global vdd edge lead settle
+    set prf [list 0 0]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set source($bit) [list 0 [level [lindex $codes 0] $bit]]
+    }
+    set windows {}
+    set start 0.0
+    set previous {}
+    foreach code [linsert $codes 0 [lindex $codes 0]] {
+        if {$previous ne {}} {
+            for {set bit 0} {$bit < 6} {incr bit} {
+                lappend source($bit) [format %.6g $start] [level $previous $bit] \
+                    [format %.6g [expr {$start + $edge}]] [level $code $bit]
+            }
+        }
+        set rise [expr {$start + ($previous eq {} ? $lead : $settle)}]
+        set fall [expr {$rise + [high $code]}]
+        foreach {time value} [list $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0] {
+            lappend prf [format %.6g $time] $value
+        }
+        set end [expr {$rise + [window $code]}]
+        if {$previous ne {}} {
+            lappend windows $code $rise $end
+        }
+        set start $end
+        set previous $code
+    }
+    set text [dict create PRF [pwl $prf]]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set text CODE$bit [pwl $source($bit)]
+    }
+    return [list $text $start $windows]
+}
+
+# The rising crossings of half the supply inside a window.
+proc rising_crossings {times values from to} {
+    global vdd
+    set half [expr {$vdd / 2.0}]
+    set found {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {} && $time > $from && $previous_time < $to
+                && $previous_value < $half && $value >= $half} {
+            set crossing [expr {$previous_time + ($half - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            if {$crossing >= $from && $crossing < $to} {
+                lappend found $crossing
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+# SWEEP
+# The codes are split into parts of about equal simulated time, one
+# ngspice process each.
+set total 0.0
+for {set code 0} {$code < 64} {incr code} {
+    set total [expr {$total + $settle + [window $code]}]
+}
+set groups {}
+set group {}
+set sum 0.0
+for {set code 0} {$code < 64} {incr code} {
+    lappend group $code
+    set sum [expr {$sum + $settle + [window $code]}]
+    if {$sum >= $total * ([llength $groups] + 1) / $parts || $code == 63} {
+        lappend groups $group
+        set group {}
+    }
+}
+
 set decks {}
-foreach half $halves {
-    lassign $half first last first_stop
-    lappend decks [list codes_$first [deck_text step.cir [list FIRST $first LAST $last FIRST_STOP $first_stop RAW codes_$first.raw]]]
+set windows [dict create]
+foreach group $groups {
+    set name codes_[lindex $group 0]
+    lassign [schedule $group] text stop part_windows
+    dict set windows $name $part_windows
+    set values [list CODES "[lindex $group 0] to [lindex $group end]" \
+                    STOP [format %.4fn [expr {$stop * 1e9}]] RAW $name.raw]
+    dict for {key value} $text {
+        lappend values $key $value
+    }
+    lappend decks [list $name [deck_text step.cir $values]]
 }
 set cpu 0.0
 set td [dict create]
 dict for {name seconds} [run_batch $decks] {
     puts [format "# run %s: %.1f s CPU" $name $seconds]
     set cpu [expr {$cpu + $seconds}]
-    foreach line [split [read_file [file join $work $name $name.log]] "\n"] {
-        if {[regexp {^td ([0-9]+) ([-+0-9.eE]+)\s*$} $line -> code value]} {
-            dict set td [expr {int($code)}] $value
+    set raw [read_raw $name]
+    set times [pulse_meas::column $raw time]
+    set t1 [pulse_meas::column $raw v(t1)]
+    set t15 [pulse_meas::column $raw v(t15)]
+    foreach {code from to} [dict get $windows $name] {
+        set first_tap [rising_crossings $times $t1 $from $to]
+        set last_tap [rising_crossings $times $t15 $from $to]
+        if {[llength $first_tap] != 1 || [llength $last_tap] != 1} {
+            fail "code $code: [llength $first_tap] rising crossings of T1 and [llength $last_tap] of T15 between [nanoseconds $from] and [nanoseconds $to], expected one each"
         }
+        dict set td $code [expr {([lindex $last_tap 0] - [lindex $first_tap 0]) / 14 * 1e12}]
     }
 }
 
