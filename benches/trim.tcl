@@ -532,9 +532,6 @@ proc predicted_path {target} {
     if {$code < 63} {
         lappend path [expr {$code + 1}]
     }
-    if {$code > 0} {
-        lappend path [expr {$code - 1}]
-    }
     return $path
 }
 
@@ -599,7 +596,7 @@ proc sar_call {channel} {
 # window, so each count is the one the counter gives over 256 reference
 # cycles.
 proc advance {channel} {
-    global ring_hz waiting sar_calls calls answers work goal_hz
+    global ring_hz waiting sar_calls calls answers work goal_hz queues requested
     while 1 {
         if {[dict incr calls $channel] > $sar_calls} {
             fail "channel $channel: the search did not end in $sar_calls calls"
@@ -634,6 +631,13 @@ proc advance {channel} {
         fail "trim_sar.tcl gave [llength [dict get $answer visited]] visits and [llength [dict get $answer counts]] counts"
     }
     dict set answers $channel $answer
+
+    # The guesses so far were made for both searches, so they are made again.
+    foreach job [dict get $queues guess] {
+        dict unset requested [dict get $job code]
+    }
+    dict set queues guess {}
+    guess_codes
     set code [dict get $answer code]
     puts "channel $channel: code $code, visited [dict get $answer visited], counts [dict get $answer counts]"
     foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
