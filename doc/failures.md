@@ -170,3 +170,17 @@ Drawn with binary leg widths, the history-free stage read a code step of 5.22% a
 
 The CI run of 2c2b84a, the first with the history-free row, was green (SIGNOFF OPEN and SIGNOFF PASS) but took 2785 s of wall time and 17909 s of CPU, against 45 minutes and 200 CPU-minutes; the run of a0bf6b4 before it took 2021 s and 11814 s. The row holds 1,452 transistors against 1,148, and every bench slowed with it. The trim bench at tt took 2314 CPU-seconds and 1596 s of wall time against its 35 minutes: with PRF held high, source stepping (gminsteps=0 in the ring deck) failed at tt and ngspice fell back to a transient operating point, 655 s on each channel against 38 to 66 s at the other corners. The same deck with gmin stepping took 63 s, and RING_CLK's first rise and the return's first crossing moved by 0.4 ps. The ring deck now uses gmin stepping. Single trim runs with it read every figure as CI did, within 0.003 ns of start-up and 0.001% of ring error, and took 1020, 1008 and 1518 CPU-seconds at tt, ss_hot and ff_cold against 2314, 1593 and 1306, which still leaves CI near 270 CPU-minutes. The step sweep at ff_cold took 2208 CPU-seconds and is the next item to cut. Source stepping (gminsteps=0) in the step deck is not the way: in single step runs on the history-free row it had done 50 of 64 codes at ss_hot and 26 at ff_cold after 14 minutes of wall time, where CI's gmin stepping finished all 64 in about 9 and 17 minutes, so those runs were stopped.
 
+
+## Tap matching at the trimmed codes
+
+The taps decks ran codes 20 and 26 at every corner, on the second and third PRF edges after 4.4 ns phases. Moved to codes 7 and 55, which bound the nominal codes of every corner, and to the pulse bench's edges (PRF high in the operating point, falling at 0.2 ns, rising after 9 ns low), the worst interval at code 7 reads 9.08% at tt and about 8% at ff_cold against the 5% limit, and 2.76% at code 55 (taps deck, extracted row; a 1 ps Sparse run at tt read 9.34% and 2.62%). It is always the interval from T0 to T1, on the falling PRF edge, and it grows with the time PRF has rested: at tt, code 7, S1's falling interval read 211.4 ps with the falling edge 0.2 ns after T16 had settled, 221.5 ps after 4.4 ns high, 224.6 ps after 9 ns high and about 235 ps from the operating point, against a mean of 215 ps. The rising interval read 225.3 ps on the first edge after the operating point and 215.3 ps after 4.6 or 9 ns low.
+
+S1's holders are tied off in the row, because T0's own input changes with the mode, and S0 has none, so at code 7 the 56 units of disabled legs in S1 float as the whole line's did before the holders. Gating S1's holders with P, S0's input in pulse mode, took the figure from 8.15% to 6.35% on the schematic row at tt (taps deck with `--schematic`, reltol 1e-4, 20 ps), so part of the excess is S0's. That trial was not drawn or landed: in ring mode P is held and would hold one of S1's holder sets on. The rows tap_match, tap_match_mc and tap_match_row are listed in `signoff/pending` until S0 and S1 are made history-free.
+
+## Step sweep in one transient
+
+The step bench now runs each half of the codes in one transient, with PWL code sources that move between PRF edges, so one operating point serves 32 codes. After a code change code_drv's enables along the row take 2 to 3 ns to settle at tt: with 1 ns between the code change and the PRF edge, Td(32) read 2.9% long, so every code now waits 4 ns. At reltol 1e-4 the first edge after the operating point at ff_cold read Td(0) 0.25% short, so each part runs its first code once unmeasured. At tt the sweep's cost is the transient itself, not the operating point (about 3 s against 50 s at code 0), so the change saved CPU only at ff_cold, where each code's operating point had gone through gmin stepping (2208 CPU-seconds before, about 1220 after).
+
+## Trim bench CPU
+
+A ring run at tt, code 32, took 2.3 s for its operating point and 54 s for 11.2 ns of transient at the 10 ps step, against about 15 s to read the netlist. The bench now keeps the macro loaded in ngspice servers in pipe mode, runs three simulations at once, and runs in idle slots the codes that the searches are predicted to ask for next. The liveness run, ten periods after start-up, took 161 s at the default reltol and 61 s at reltol 1e-2, where it read the period 2.7% long, which only moves its stop. At ff_cold code 63 gives no main lobe above 2 GHz, and finding the highest valid code with running pulses took seven pulses; it now takes short probes on the first edge after the operating point at a 10 ps step, and one running pulse at the code found.
