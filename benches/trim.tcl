@@ -265,39 +265,6 @@ proc pulse_commands {code raw} {
     return $commands
 }
 
-# A probe is the first rising PRF edge after an operating point with PRF
-# low, at a 10 ps step, which the spectral measurement takes as its
-# coarsest. It only tells whether a code gives a valid pulse, in a third of
-# a running pulse's time.
-set probe_rise 0.2e-9
-set probe_length 7.0e-9
-set probe_step 10e-12
-
-proc probe_commands {code raw} {
-    global vdd probe_rise probe_length probe_step ring_edge
-    set commands [code_commands $code]
-    set points [pwl [list 0 0 $probe_rise 0 [expr {$probe_rise + $ring_edge}] $vdd]]
-    lappend commands "alter @vprf\[pwl\] = \[ $points \]"
-    set step [format %gp [expr {$probe_step * 1e12}]]
-    lappend commands "tran $step [nanoseconds [expr {$probe_rise + $probe_length}]] 0 $step"
-    lappend commands "write $raw v(load)" "destroy all"
-    return $commands
-}
-
-proc probe_result {code path} {
-    global probe_rise probe_length probe_step load_hysteresis
-    if {[catch {pulse_meas::read_raw $path} raw]} {
-        fail "probe code $code: $raw"
-    }
-    set stop [expr {$probe_rise + $probe_length}]
-    if {[catch {pulse_meas::spectrum $raw v(load) $probe_rise $stop -step $probe_step} spectrum]} {
-        return [dict create valid 0 reason $spectrum]
-    }
-    set fc [expr {1e9 * [dict get $spectrum fc_ghz]}]
-    set edges [dict get [pulse_meas::load_edges $raw v(load) $probe_rise $stop [expr {1.0 / $fc}] $load_hysteresis] edges]
-    return [dict create valid [expr {$edges == 16}] fc $fc edges $edges]
-}
-
 proc pulse_result {code raw goal} {
     global pulse_step pulse_enable_input vdd
     if {[catch {pulse_meas::read_raw $raw} data]} {
@@ -408,7 +375,7 @@ proc schedule {} {
                     server_send $server [ring_commands $job $raw]
                 }
                 probe {
-                    server_send $server [probe_commands [dict get $job code] $raw]
+                    server_send $server [pulse_commands [dict get $job code] $raw]
                 }
                 pulse {
                     server_send $server [pulse_commands [dict get $job code] $raw]
@@ -437,7 +404,9 @@ proc schedule {} {
                 }
             }
             probe {
-                stretch_probe $code [probe_result $code $raw]
+                set pulse [pulse_result $code $raw 4.5e9]
+                puts [pulse_summary $code $pulse]
+                stretch_probe $code $pulse
             }
             pulse {
                 set pulse [pulse_result $code $raw [dict get $job goal]]
@@ -665,17 +634,17 @@ proc table_add {channel code} {
 
 # STRETCH
 # The highest code that still gives a valid 16-edge pulse, from code 63
-# down. Probes find it: where code 63 gives none, the search halves the
-# range between the lowest code known to fail and the highest known to
-# pass, so the code found passes and the code above it fails. A running
-# pulse at the code found then gives the figure, and where that pulse is
-# not valid the next code down is tried.
+# down. Where code 63 gives none, the search halves the range between the
+# lowest code known to fail and the highest known to pass, so the code
+# found passes and the code above it fails, both on running pulses.
 
-proc stretch_probe {code probe} {
+proc stretch_probe {code pulse} {
     global stretch
-    dict set stretch tried $code [dict get $probe valid]
-    if {[dict get $probe valid]} {
+    set valid [expr {[dict get $pulse valid] && [dict exists $pulse fc]}]
+    dict set stretch tried $code $valid
+    if {$valid} {
         dict set stretch low $code
+        dict set stretch pulses $code $pulse
     } else {
         dict set stretch high $code
     }
@@ -684,18 +653,8 @@ proc stretch_probe {code probe} {
     if {$high - $low > 1} {
         queue_probe [expr {$low < 0 ? ($high - 1) / 2 : ($low + $high) / 2}]
     } elseif {$low >= 0} {
-        queue_pulse $low 4.5e9 stretch_pulse
-    }
-}
-
-proc stretch_pulse {code pulse} {
-    global stretch
-    if {[dict get $pulse valid] && [dict exists $pulse fc]} {
-        dict set stretch code $code
-        dict set stretch pulse $pulse
-    } elseif {$code > 0} {
-        dict set stretch tried $code 0
-        queue_pulse [expr {$code - 1}] 4.5e9 stretch_pulse
+        dict set stretch code $low
+        dict set stretch pulse [dict get $stretch pulses $low]
     }
 }
 
@@ -793,7 +752,7 @@ foreach channel {1 2} {
     close [open [file join $work ch$channel ring.tbl] w]
     puts "channel $channel: target [dict get $targets $channel] counts for [expr {$goal / 1e9}] GHz"
 }
-set stretch [dict create low -1 high 64 tried {}]
+set stretch [dict create low -1 high 64 tried {} pulses {}]
 queue_probe 63
 
 foreach channel {1 2} {

@@ -183,4 +183,4 @@ The step bench now runs each half of the codes in one transient, with PWL code s
 
 ## Trim bench CPU
 
-A ring run at tt, code 32, took 2.3 s for its operating point and 54 s for 11.2 ns of transient at the 10 ps step, against about 15 s to read the netlist. The bench now keeps the macro loaded in ngspice servers in pipe mode, runs three simulations at once, and runs in idle slots the codes that the searches are predicted to ask for next. The liveness run, ten periods after start-up, took 161 s at the default reltol and 61 s at reltol 1e-2, where it read the period 2.7% long, which only moves its stop. At ff_cold code 63 gives no main lobe above 2 GHz, and finding the highest valid code with running pulses took seven pulses; it now takes short probes on the first edge after the operating point at a 10 ps step, and one running pulse at the code found.
+A ring run at tt, code 32, took 2.3 s for its operating point and 54 s for 11.2 ns of transient at the 10 ps step, against about 15 s to read the netlist. The bench now keeps the macro loaded in ngspice servers in pipe mode, runs three simulations at once, and runs in idle slots the codes that the searches are predicted to ask for next. The liveness run, ten periods after start-up, took 161 s at the default reltol and 61 s at reltol 1e-2, where it read the period 2.7% long, which only moves its stop. At ff_cold code 63 gives no main lobe above 2 GHz, and finding the highest valid code takes seven running pulses (code 22, 5.078 GHz, in a single trim run). Short probes on the first PRF edge after an operating point with PRF low were tried in their place and gave no pulse at all, since the arm latch sets only in a low phase that began after STBY and RING fell, which an operating point does not give. The search runs on running pulses, and at ff_cold the bench takes about 18 minutes of wall time, over a third of its limit.
