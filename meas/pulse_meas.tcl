@@ -18,8 +18,9 @@ namespace eval ::pulse_meas {
     variable swing_hysteresis 0.10         ;# of the burst peak-to-peak
     variable edge_low 0.30                 ;# of VDD
     variable edge_high 0.70                ;# of VDD
+    variable lobe_span 1.0e9               ;# sidelobes within this of fc
 
-    namespace export read_raw variables column spectrum swing edges load_edges energy parse_value
+    namespace export read_raw variables column spectrum swing edges load_edges envelope lobes energy parse_value
 }
 
 # RAW FILE READER
@@ -705,6 +706,167 @@ proc ::pulse_meas::load_edges {raw node t0 t1 period hysteresis} {
     return [dict create edges [expr {$rising + $falling}] rising $rising falling $falling times $edgeTimes]
 }
 
+# ENVELOPE
+# Each half-cycle of the burst runs from one counted load edge to the next,
+# the last one to the window end, so rest before the burst and the first
+# excursion give no trough or peak. Levels are taken against the mean of
+# the window's first 100 ps.
+
+proc ::pulse_meas::envelope {raw node t0 t1 period hysteresis} {
+    variable rest_time
+
+    set marks [dict get [load_edges $raw $node $t0 $t1 $period $hysteresis] times]
+    if {[llength $marks] < 2} {
+        fail "$node: [llength $marks] edges at the load in the window, a trough and a peak need at least 2"
+    }
+    set times [column $raw time]
+    set values [column $raw $node]
+    lassign [window_points $times $values $t0 $t1] times values
+
+    # REST LEVEL
+    set rest {}
+    foreach time $times value $values {
+        if {$time > $t0 + $rest_time} {
+            break
+        }
+        lappend rest $value
+    }
+    set level [expr {[tcl::mathop::+ {*}$rest] / double([llength $rest])}]
+
+    # HALF-CYCLES
+    # A half-cycle that starts on a falling edge holds a trough, and the
+    # sense of each edge is the load's slope across it. Troughs and peaks
+    # must alternate.
+    set delta [expr {$period / 20.0}]
+    lappend marks $t1
+    set troughs {}
+    set peaks {}
+    set previous ""
+    for {set n 0} {$n + 1 < [llength $marks]} {incr n} {
+        set start [lindex $marks $n]
+        set stop [lindex $marks $n+1]
+        set segment [list [interpolate $times $values $start] [interpolate $times $values $stop]]
+        foreach time $times value $values {
+            if {$time > $start && $time < $stop} {
+                lappend segment $value
+            }
+        }
+        set low [tcl::mathfunc::min {*}$segment]
+        set high [tcl::mathfunc::max {*}$segment]
+        set slope [expr {[interpolate $times $values [expr {$start + $delta}]] - [interpolate $times $values [expr {$start - $delta}]]}]
+        set kind [expr {$slope < 0.0 ? "trough" : "peak"}]
+        if {$kind eq $previous} {
+            fail "$node: two ${kind}s in a row at [format %.4g [expr {$start * 1e9}]] ns, the burst does not alternate"
+        }
+        set previous $kind
+        if {$kind eq "trough"} {
+            lappend troughs [expr {1e3 * ($low - $level)}]
+        } else {
+            lappend peaks [expr {1e3 * ($high - $level)}]
+        }
+    }
+    if {$troughs eq {} || $peaks eq {}} {
+        fail "$node: [llength $troughs] troughs and [llength $peaks] peaks in the window"
+    }
+    return [dict create troughs_mv $troughs peaks_mv $peaks rest_v $level \
+        trough_deep_mv [tcl::mathfunc::min {*}$troughs] \
+        trough_shallow_mv [tcl::mathfunc::max {*}$troughs] \
+        peak_large_mv [tcl::mathfunc::max {*}$peaks] \
+        peak_small_mv [tcl::mathfunc::min {*}$peaks]]
+}
+
+# LOBES
+# Both lobes are local maxima of the spectrum on the 10 MHz grid from
+# 10 MHz up, refined to 1 MHz, in dB against the main lobe's peak. The
+# baseband lobe is the highest below fc - span, and the sidelobe the highest
+# within span of fc outside the -10 dB band, so the two never share a lobe.
+
+proc ::pulse_meas::lobes {raw node t0 t1 args} {
+    variable sample_step
+    variable rest_fraction
+    variable lobe_span
+
+    set step $sample_step
+    set restFraction $rest_fraction
+    set span $lobe_span
+    foreach {option value} $args {
+        switch -- $option {
+            -step { set step $value }
+            -rest { set restFraction $value }
+            -span { set span $value }
+            default { fail "unknown lobes option \"$option\"" }
+        }
+    }
+    if {!($span > 0.0)} {
+        fail "span must be positive, got $span"
+    }
+    return [with_step $step lobes_of $raw $node $t0 $t1 $restFraction $span]
+}
+
+proc ::pulse_meas::lobes_of {raw node t0 t1 restFraction span} {
+    variable grid_step
+    variable fine_step
+
+    set main [spectrum_of $raw $node $t0 $t1 $restFraction]
+    set baseline [dict get $main baseline_v]
+    set samples [lmap value [burst $raw $node $t0 $t1] {expr {$value - $baseline}}]
+    set peak [dict get $main peak_db]
+    set centre [expr {1e9 * [dict get $main fc_ghz]}]
+    set low [expr {1e9 * [dict get $main fl_ghz]}]
+    set high [expr {1e9 * [dict get $main fh_ghz]}]
+
+    # GRID
+    set count [expr {int(ceil(($centre + $span) / $grid_step)) + 2}]
+    set levels {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend levels [decibel [magnitude $samples [expr {$n * $grid_step}]]]
+    }
+
+    # LOCAL MAXIMA
+    set baseband -1
+    set side -1
+    for {set n 1} {$n + 1 < $count} {incr n} {
+        set level [lindex $levels $n]
+        if {!($level > [lindex $levels $n-1] && $level >= [lindex $levels $n+1])} {
+            continue
+        }
+        set frequency [expr {$n * $grid_step}]
+        if {$frequency < $centre - $span} {
+            if {$baseband < 0 || $level > [lindex $levels $baseband]} {
+                set baseband $n
+            }
+        } elseif {$frequency <= $centre + $span && ($frequency < $low || $frequency > $high)} {
+            if {$side < 0 || $level > [lindex $levels $side]} {
+                set side $n
+            }
+        }
+    }
+    if {$baseband < 0} {
+        fail "$node: no baseband lobe below [format %.3f [expr {($centre - $span) / 1e9}]] GHz"
+    }
+    if {$side < 0} {
+        fail "$node: no sidelobe within [format %g [expr {$span / 1e9}]] GHz of fc outside [format %.3f [expr {$low / 1e9}]] to [format %.3f [expr {$high / 1e9}]] GHz"
+    }
+
+    # REFINEMENT
+    set result [dict create fc_ghz [dict get $main fc_ghz] peak_db $peak]
+    foreach name {baseband_lobe sidelobe} index [list $baseband $side] {
+        set best [lindex $levels $index]
+        set where [expr {$index * $grid_step}]
+        for {set offset [expr {-$grid_step + $fine_step}]} {$offset < $grid_step - 1.0} {set offset [expr {$offset + $fine_step}]} {
+            set frequency [expr {$index * $grid_step + $offset}]
+            set level [decibel [magnitude $samples $frequency]]
+            if {$level > $best} {
+                set best $level
+                set where $frequency
+            }
+        }
+        dict set result ${name}_db [expr {$best - $peak}]
+        dict set result ${name}_ghz [expr {$where / 1e9}]
+    }
+    return $result
+}
+
 # ENERGY
 
 proc ::pulse_meas::energy {raw node t0 t1 vdd sign} {
@@ -765,6 +927,8 @@ proc ::pulse_meas::usage {} {
   swing    RAW NODE T0 T1 ?-step STEP?
   edges    RAW NODE T0 T1 VDD
   load-edges RAW NODE T0 T1 PERIOD HYSTERESIS
+  envelope RAW NODE T0 T1 PERIOD HYSTERESIS
+  lobes    RAW NODE T0 T1 ?-rest FRACTION? ?-step STEP? ?-span SPAN?
   energy   RAW NODE T0 T1 VDD SIGN
   header   RAW"
 }
@@ -772,13 +936,13 @@ proc ::pulse_meas::usage {} {
 proc ::pulse_meas::main {arguments} {
     set command [lindex $arguments 0]
     set rest [lrange $arguments 1 end]
-    set counts {spectrum 4 swing 4 edges 5 load-edges 6 energy 6 header 1}
+    set counts {spectrum 4 swing 4 edges 5 load-edges 6 envelope 6 lobes 4 energy 6 header 1}
     if {![dict exists $counts $command]} {
         puts stderr [usage]
         return 2
     }
     set needed [dict get $counts $command]
-    if {[llength $rest] < $needed || ($command ni {spectrum swing} && [llength $rest] != $needed)} {
+    if {[llength $rest] < $needed || ($command ni {spectrum swing lobes} && [llength $rest] != $needed)} {
         puts stderr [usage]
         return 2
     }
@@ -825,6 +989,22 @@ proc ::pulse_meas::main {arguments} {
                 set result [load_edges $raw $node $t0 $t1 [parse_value [lindex $rest 4]] [parse_value [lindex $rest 5]]]
                 foreach key {edges rising falling} {
                     puts "$key = [dict get $result $key]"
+                }
+            }
+            envelope {
+                set result [envelope $raw $node $t0 $t1 [parse_value [lindex $rest 4]] [parse_value [lindex $rest 5]]]
+                foreach key {trough_deep_mv trough_shallow_mv peak_large_mv peak_small_mv} {
+                    puts "$key = [format %.1f [dict get $result $key]]"
+                }
+            }
+            lobes {
+                set options [lrange $rest 4 end]
+                if {[llength $options] % 2} {
+                    fail "lobes options come in pairs"
+                }
+                set result [lobes $raw $node $t0 $t1 {*}[concat {*}[lmap {key value} $options {list $key [parse_value $value]}]]]
+                foreach key {baseband_lobe_db baseband_lobe_ghz sidelobe_db sidelobe_ghz} digits {2 3 2 3} {
+                    puts "$key = [format %.${digits}f [dict get $result $key]]"
                 }
             }
             energy {

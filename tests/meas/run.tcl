@@ -46,6 +46,13 @@ proc near {value expected tolerance label} {
     return "$label = [format %.4f $value] (expected [format %.4f $expected])"
 }
 
+proc within {value expected tolerance label} {
+    if {abs($value - $expected) > $tolerance} {
+        error "$label = [format %.4f $value], expected [format %.4f $expected] within [format %g $tolerance]"
+    }
+    return "$label = [format %.4f $value] (expected [format %.4f $expected])"
+}
+
 proc band_order {result} {
     if {!([dict get $result fl_ghz] < [dict get $result fm_ghz] && [dict get $result fm_ghz] < [dict get $result fh_ghz])} {
         error "band out of order: fl [dict get $result fl_ghz], fm [dict get $result fm_ghz], fh [dict get $result fh_ghz]"
@@ -116,7 +123,7 @@ file delete -force $scratch
 file mkdir $scratch
 set startCpu [clock microseconds]
 
-foreach deck {tones.cir supply.cir load.cir} {
+foreach deck {tones.cir supply.cir load.cir lobes.cir} {
     expect_pass "ngspice $deck" {
         set here [pwd]
         cd $scratch
@@ -305,6 +312,57 @@ expect_error "load edges of a missing node" {no variable} {
     pulse_meas::load_edges $load v(nothere) 0.5e-9 6e-9 250e-12 0.05
 }
 
+# ENVELOPE
+
+set lobes ""
+expect_pass "read lobes.raw" {
+    set lobes [pulse_meas::read_raw [file join $scratch lobes.raw]]
+    return "lobes.raw [dict get $lobes points] points"
+}
+foreach {node order} {v(enva) "deepest trough first" v(envb) "shallowest trough first"} {
+    expect_pass "envelope, $order" [list apply {{node} {
+        global lobes
+        set result [pulse_meas::envelope $lobes $node 0.5e-9 6.5e-9 250e-12 0.05]
+        if {[llength [dict get $result troughs_mv]] != 8 || [llength [dict get $result peaks_mv]] != 8} {
+            error "[llength [dict get $result troughs_mv]] troughs and [llength [dict get $result peaks_mv]] peaks, expected 8 and 8"
+        }
+        set lines {}
+        foreach {key expected} {trough_deep_mv -700 trough_shallow_mv -350 peak_large_mv 400 peak_small_mv -50} {
+            lappend lines [within [dict get $result $key] $expected 2.0 $key]
+        }
+        return [join $lines ", "]
+    }} $node]
+}
+expect_error "envelope of rest alone" {edges at the load} {
+    pulse_meas::envelope $lobes v(enva) 0.1e-9 0.9e-9 250e-12 0.05
+}
+expect_error "envelope of a missing node" {no variable} {
+    pulse_meas::envelope $lobes v(nothere) 0.5e-9 6.5e-9 250e-12 0.05
+}
+
+# LOBES
+
+foreach {node side lower} {v(lobea) below 1 v(lobeb) above 0} {
+    expect_pass "lobes, larger sidelobe $side the band" [list apply {{node lower} {
+        global lobes
+        set result [pulse_meas::lobes $lobes $node 0.5e-9 6.5e-9]
+        set lines [list [within [dict get $result sidelobe_db] -6.02 0.3 sidelobe_db]]
+        lappend lines [within [dict get $result sidelobe_ghz] [expr {$lower ? 3.2 : 4.8}] 0.02 sidelobe_ghz]
+        lappend lines [within [dict get $result baseband_lobe_db] -7.96 0.3 baseband_lobe_db]
+        lappend lines [within [dict get $result baseband_lobe_ghz] [expr {$lower ? 0.8 : 1.6}] 0.02 baseband_lobe_ghz]
+        return [join $lines ", "]
+    }} $node $lower]
+}
+expect_error "lobes with no main lobe above 2 GHz" {no main lobe above 2 GHz} {
+    pulse_meas::lobes $tones v(t12) 0.5e-9 4.5e-9
+}
+expect_error "lobes of a window that ends inside the burst" {not at rest} {
+    pulse_meas::lobes $lobes v(lobea) 0.5e-9 4.0e-9
+}
+expect_error "lobes of a missing node" {no variable} {
+    pulse_meas::lobes $lobes v(nothere) 0.5e-9 6.5e-9
+}
+
 # COARSER STEP
 
 expect_pass "spectrum and swing resampled at 5 ps" {
@@ -451,6 +509,19 @@ expect_pass "cli load edges" {
         error "load-edges gave exit $exit: $output"
     }
     return [lindex [split $output \n] 0]
+}
+expect_pass "cli envelope and lobes" {
+    lassign [run_cli envelope [file join $scratch lobes.raw] enva 0.5n 6.5n 250p 50m] exit output
+    if {$exit != 0 || ![regexp -line {^trough_deep_mv = -700\.0$} $output]} {
+        error "envelope gave exit $exit: $output"
+    }
+    set lines [list [lindex [split $output \n] 0]]
+    lassign [run_cli lobes [file join $scratch lobes.raw] lobea 0.5n 6.5n -step 2p] exit output
+    if {$exit != 0 || ![regexp -line {^sidelobe_db = -6\.0[0-9]$} $output]} {
+        error "lobes gave exit $exit: $output"
+    }
+    lappend lines [lindex [split $output \n] 2]
+    return [join $lines ", "]
 }
 expect_pass "cli failures exit non-zero" {
     lassign [run_cli spectrum [file join $scratch absent.raw] v(t35) 0.5n 3.5n] missingExit missingOutput

@@ -20,6 +20,8 @@ tclsh meas/pulse_meas.tcl COMMAND ARGUMENTS
 | `swing` | `RAW NODE T0 T1` and optionally `-step STEP` | `swing_mv`, `cycles` |
 | `edges` | `RAW NODE T0 T1 VDD` | `edges`, `rising`, `falling` |
 | `load-edges` | `RAW NODE T0 T1 PERIOD HYSTERESIS` | `edges`, `rising`, `falling` |
+| `envelope` | `RAW NODE T0 T1 PERIOD HYSTERESIS` | `trough_deep_mv`, `trough_shallow_mv`, `peak_large_mv`, `peak_small_mv` |
+| `lobes` | `RAW NODE T0 T1` and optionally `-rest FRACTION`, `-step STEP`, `-span SPAN` | `baseband_lobe_db`, `baseband_lobe_ghz`, `sidelobe_db`, `sidelobe_ghz` |
 | `energy` | `RAW NODE T0 T1 VDD SIGN` | `energy_pj` |
 | `header` | `RAW` | plot name, format, point count and variable names |
 
@@ -94,15 +96,39 @@ set result [pulse_meas::spectrum $raw v(out) 2e-9 8e-9]
 puts [dict get $result fc_ghz]
 ```
 
-The procedures `spectrum`, `swing`, `edges` and `energy` return dictionaries with the keys printed by the command line (unrounded), and raise an error with the code `PULSE_MEAS` when a measurement fails.
+The procedures `spectrum`, `swing`, `edges`, `load_edges`, `envelope`, `lobes` and `energy` return dictionaries with the keys printed by the command line (unrounded), and raise an error with the code `PULSE_MEAS` when a measurement fails.
 
 ## Tests
 
-`tclsh tests/meas/run.tcl` runs the decks in `tests/cases/meas/` with `ngspice -b` into a scratch folder and checks the results against tones and waveforms whose answers are known. The -10 dB width of a rectangular-gated tone of length T is 1.476 / T, so a 2 ns burst has a BW10 of 738 MHz. The spectrum cases allow 1% on fc and 10% on BW10.
+`tclsh tests/meas/run.tcl` runs the decks in `tests/cases/meas/` with `ngspice -b` into a scratch folder and checks the results against tones and waveforms whose answers are known. The -10 dB width of a rectangular-gated tone of length T is 1.476 / T, so a 2 ns burst has a BW10 of 738 MHz. The spectrum cases allow 1% on fc and 10% on BW10. The lobe cases sum Hann-windowed tones on multiples of 400 MHz under one 5 ns window, so that at each tone the others fall in a null, and a tone at half (0.4 times) the main tone's amplitude must read -6.02 (-7.96) dB within 0.3 dB, with the larger lobe on either side. The envelope cases are triangle bursts with known troughs and peaks, in both orders.
 
 ## Edges at the load
 
 Edges are counted on the load itself, so a cycle that the pad loses is a lost edge. Each sample is compared with the mean of one RF period (PERIOD, which is 2 Td) centred on it, and an edge is counted each time the difference passes through the hysteresis band (50 mV in the benches) from one side to the other. The first excursion only sets the state, because the centred mean moves ahead of the first edge by half a period. The waveform is interpolated onto a grid of PERIOD/200, so this count needs no fixed step.
+
+## Envelope at the load
+
+The envelope takes the burst's half-cycles from the edges that `load-edges` counts: each one runs from a counted edge to the next, and the last one to the window end. A half-cycle that starts on a falling edge (the load's slope across the edge, over a tenth of PERIOD, is negative) holds a trough, its lowest point, and the others hold a peak, their highest point. Rest before the burst and the first excursion, which only sets the count's state, give neither. Every level is taken against the rest level, the mean of the window's first 100 ps.
+
+| Figure | Definition |
+| --- | --- |
+| `trough_deep_mv` | lowest trough |
+| `trough_shallow_mv` | highest trough |
+| `peak_large_mv` | highest peak, normally the overshoot that ends the burst |
+| `peak_small_mv` | lowest peak |
+
+The measurement fails when fewer than two edges are counted, when troughs and peaks do not alternate, or when the window holds no trough or no peak.
+
+## Lobes
+
+The lobes are taken from the same burst, window and rest check as the spectrum. The DTFT is evaluated on a 10 MHz grid from 10 MHz to SPAN above fc (1 GHz by default), and a lobe is a local maximum of that grid, refined to 1 MHz. Both levels are in dB against the main lobe's peak (fM).
+
+| Figure | Definition |
+| --- | --- |
+| `baseband_lobe_db`, `baseband_lobe_ghz` | the highest lobe below fc - SPAN |
+| `sidelobe_db`, `sidelobe_ghz` | the highest lobe within SPAN of fc and outside [fL, fH] |
+
+The two ranges do not overlap, so a near sidelobe is never read as the baseband lobe. On our bursts the highest lobe below the band is the slow swing of the coupling capacitor, near 0.2 GHz and a few dB above the main lobe. It depends on the window length, because its period is close to the window's. The measurement fails wherever the spectrum does, and when either range holds no local maximum.
 
 ## Coarser steps
 
