@@ -18,6 +18,11 @@ source [file join $root benches nominal_codes.tcl]
 set goal_hz {1 3.5e9 2 4.0e9}
 set lead_code 63                        ;# S0 and S1 fastest, so EN's lead is least
 set lead_stop 11.0e-9
+# EN's lead is a time between two crossings and needs no fixed step. At tt
+# the default step (50 ps maximum) read 349.8 ps against 349.4 ps at a
+# 10 ps fixed step, where a tenth of the margin is 30 ps, and took 28 s of
+# CPU rather than 60.
+set lead_step 50e-12
 set work [file join $env(SIGNOFF_DIR) pulse]
 file delete -force $work
 file mkdir $work
@@ -39,11 +44,36 @@ foreach channel {1 2} {
     set code [dict get $entry ch$channel]
     lappend decks [list pulse_ch$channel [pulse_deck $code $pulse_step [dict get $pulse_timing stop] pulse_ch$channel.raw]]
 }
-lappend decks [list lead_c$lead_code [pulse_deck $lead_code 10e-12 $lead_stop lead_c$lead_code.raw]]
+lappend decks [list lead_c$lead_code [pulse_deck $lead_code $lead_step $lead_stop lead_c$lead_code.raw]]
 set cpu 0.0
 dict for {name seconds} [run_batch $decks] {
     puts [format "# run %s: %.1f s CPU" $name $seconds]
     set cpu [expr {$cpu + $seconds}]
+}
+
+# BURST SHAPE
+# Printed for the datasheet, judged by no row: the envelope at the load
+# against its rest level, and the baseband lobe and the largest near
+# sidelobe against the main lobe.
+proc burst_shape {raw fc} {
+    global pulse_timing pulse_step load_hysteresis
+    set rise [dict get $pulse_timing rise]
+    set stop [dict get $pulse_timing stop]
+    if {[catch {pulse_meas::envelope $raw v(load) $rise $stop [expr {1.0 / $fc}] $load_hysteresis} envelope]} {
+        puts "# envelope: $envelope"
+    } else {
+        foreach {name key} {trough_deep trough_deep_mv trough_shallow trough_shallow_mv peak_large peak_large_mv peak_small peak_small_mv} {
+            puts [format "envelope_%s_mv = %.1f" $name [dict get $envelope $key]]
+        }
+    }
+    if {[catch {pulse_meas::lobes $raw v(load) $rise $stop -step $pulse_step} lobes]} {
+        puts "# lobes: $lobes"
+    } else {
+        foreach name {baseband_lobe sidelobe} {
+            puts [format "%s_db = %.2f" $name [dict get $lobes ${name}_db]]
+            puts [format "%s_ghz = %.3f" $name [dict get $lobes ${name}_ghz]]
+        }
+    }
 }
 
 # FIGURES
@@ -85,6 +115,7 @@ foreach channel {1 2} {
     if {[dict exists $figures lead]} {
         puts [format "en_lead_ps = %.1f" [expr {1e12 * [dict get $figures lead]}]]
     }
+    burst_shape [read_raw pulse_ch$channel] [expr {[dict exists $figures fc] ? [dict get $figures fc] : $goal}]
 }
 
 puts "# code $lead_code, EN against the first tap buffer's NAND input"

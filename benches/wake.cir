@@ -34,8 +34,9 @@ Rant LOAD 0 50
 Cclk RING_CLK 0 20f
 
 * Gear integration: with the trapezoidal rule a wake at ss_hot once
-* stopped with "timestep too small" at the STBY edge.
-.option method=gear
+* stopped with "timestep too small" at the STBY edge. trtol comes from the
+* bench, 7 (the default) for the pulses and 14 for the default-step cases.
+.option method=gear trtol=@TRTOL@
 
 * KLU: the operating point converges in tens of iterations, where Sparse
 * needs over a thousand through gmin stepping. Where STBY and RING are low

@@ -20,11 +20,15 @@ source [file join $root benches nominal_codes.tcl]
 set fc_tolerance_pct 0.7
 set edge 100e-12
 set burst_length 7.0e-9                 ;# window of one burst after its PRF rise
-# OUT's deviation is a peak of a few tens of millivolts. At tt, RING rising
-# with PRF high, KLU at a 5 ps step read 21.24 mV against 21.36 mV at 1 ps
-# (-0.55%), where a 10 ps step read 20.75 and the default step of 50 ps
-# 20.60, so the deviation cases run at the pulse step too.
-set hold_step $pulse_step
+# Cases that only watch OUT and the load run at the default step with twice
+# the default truncation error. At tt, RING rising with PRF high, KLU at a
+# 200 ps maximum step and trtol 14 read 20.02 mV, at trtol 7 with a 50 ps
+# or 200 ps maximum step 20.49 mV, and a 1 ps Sparse run 21.36 mV, where a
+# tenth of the margin is 7.9 mV. The running and first pulses keep the fixed pulse step and the
+# default trtol, because at 10 ps the swing ratio at code 32 moved from
+# 0.998 to 1.018.
+set hold_step 200e-12
+set hold_trtol 14
 set work [file join $env(SIGNOFF_DIR) wake]
 file delete -force $work
 file mkdir $work
@@ -48,8 +52,10 @@ proc levels {start flips} {
 }
 
 proc wake_deck {name code step stop prf stby ring} {
+    global hold_step hold_trtol
+    set trtol [expr {$step == $hold_step ? $hold_trtol : 7}]
     return [list $name [deck_text wake.cir [list CODE $code PRF $prf STBY $stby RING $ring \
-        STEP [format %gp [expr {$step * 1e12}]] STOP [nanoseconds $stop] RAW $name.raw]]]
+        STEP [format %gp [expr {$step * 1e12}]] STOP [nanoseconds $stop] TRTOL $trtol RAW $name.raw]]]
 }
 
 proc deviation {raw t0 t1} {
@@ -74,42 +80,34 @@ set labels [list ch1 [dict get $entry ch1]]
 if {[dict get $entry high] != [dict get $entry ch1]} {
     lappend labels high [dict get $entry high]
 }
-set decks {}
-foreach {label code} $labels {
-    lappend decks [wake_deck running_$label $code $pulse_step \
-        [expr {$running_rise + $burst_length}] [levels 1 {0.2e-9 9.3e-9}] [levels 0 {}] [levels 0 {}]]
-    lappend decks [wake_deck first_$label $code $pulse_step \
-        [expr {$first_rise + $burst_length}] [levels 0 [list $first_rise]] [levels 1 {0.5e-9}] [levels 0 {}]]
+proc running_deck {label code} {
+    global pulse_step running_rise burst_length
+    return [wake_deck running_$label $code $pulse_step [expr {$running_rise + $burst_length}] \
+        [levels 1 {0.2e-9 9.3e-9}] [levels 0 {}] [levels 0 {}]]
 }
 
 # MODE CHANGES
+# RING rises with PRF high, 7 ns after a pulse, and PRF falls and rises in
+# ring mode. PRF falls again at 17 ns, and RING falls at 20 ns, 1 ns before
+# PRF rises, with ring edges still in the line. That edge must emit nothing,
+# and the next one at 39 ns, after a full low phase, a pulse. The second
+# case starts once the first has seen a whole PRF cycle in ring mode, so
+# they share one run. OUT's largest deviation comes within 4 ns of RING
+# rising, before the PRF edge in ring mode. The longest runs go first.
+set code [dict get $entry ch1]
+set decks [list [running_deck ch1 $code] [wake_deck ring $code $hold_step 46e-9 \
+    [levels 0 {1e-9 10e-9 13e-9 17e-9 21e-9 30e-9 39e-9}] [levels 0 {}] [levels 0 {8e-9 20e-9}]]]
+foreach {label label_code} $labels {
+    if {$label ne "ch1"} {
+        lappend decks [running_deck $label $label_code]
+    }
+    lappend decks [wake_deck first_$label $label_code $pulse_step [expr {$first_rise + $burst_length}] \
+        [levels 0 [list $first_rise]] [levels 1 {0.5e-9}] [levels 0 {}]]
+}
 # STBY falls with PRF high: nothing may leave before the rising edge that
 # follows a full low phase (16 ns).
-set code [dict get $entry ch1]
 lappend decks [wake_deck stby_prf_high $code $hold_step 16e-9 \
     [levels 1 {6e-9}] [levels 1 {1e-9}] [levels 0 {}]]
-# RING rises with PRF high, 7 ns after a pulse, and a PRF edge arrives in ring mode.
-lappend decks [wake_deck ring_prf_high $code $hold_step 25e-9 \
-    [levels 0 {1e-9 10e-9 21e-9}] [levels 0 {}] [levels 0 {8e-9}]]
-# RING falls 1 ns before PRF rises, with ring edges still in the line. That
-# edge must emit nothing, and the next one after a full low phase a pulse.
-lappend decks [wake_deck ring_falls_late $code $hold_step 35e-9 \
-    [levels 0 {10e-9 19e-9 28e-9}] [levels 0 {}] [levels 0 {0.5e-9 9e-9}]]
-
-set cpu 0.0
-dict for {name seconds} [run_batch $decks] {
-    puts [format "# run %s: %.1f s CPU" $name $seconds]
-    set cpu [expr {$cpu + $seconds}]
-}
-
-set worst 0.0
-set valid 1
-proc case_deviation {name value} {
-    global worst
-    puts "# $name"
-    puts [format "case_dev_mv = %.3f" $value]
-    set worst [expr {max($worst, $value)}]
-}
 
 # FIRST PULSE AGAINST THE RUNNING ONE
 # fc and swing of one burst at the load after its PRF rise.
@@ -121,7 +119,79 @@ proc burst {raw rise} {
     return [list [expr {1e9 * [dict get $spectrum fc_ghz]}] [dict get $swing swing_mv]]
 }
 
-set burst_end {}
+# STANDBY FROM THE END OF A BURST
+# STBY rises as a burst ends and falls 10 ns, then 30 ns, later. The burst
+# needs no running edge, so PRF rises at 1 ns from the operating point with
+# the latches set, as in the ring run, and STBY rises where the running
+# burst ended, counted from its PRF rise. The deviation counts only once
+# the burst is seen to have reached the load.
+set late_rise 1e-9
+set late_cases {}
+proc late_decks {} {
+    global running_rise late_rise burst_length load_hysteresis hold_step code late_cases burst_end burst_period
+    set raw [read_raw running_ch1]
+    if {[catch {burst $raw $running_rise} running_burst]} {
+        return {}
+    }
+    set burst_period [expr {1.0 / [lindex $running_burst 0]}]
+    set times [dict get [pulse_meas::load_edges $raw v(load) $running_rise [expr {$running_rise + $burst_length}] \
+        $burst_period $load_hysteresis] times]
+    if {$times eq {}} {
+        return {}
+    }
+    set burst_end [expr {[lindex $times end] - $running_rise + $late_rise}]
+    set decks {}
+    foreach gap {10e-9 30e-9} {
+        set name burst_end_[expr {round($gap * 1e9)}]ns
+        set wake [expr {$burst_end + $gap}]
+        dict set late_cases $name [list $gap $wake]
+        lappend decks [wake_deck $name $code $hold_step [expr {$wake + 6e-9}] \
+            [levels 0 [list $late_rise]] [levels 0 [list $burst_end $wake]] [levels 0 {}]]
+    }
+    return $decks
+}
+
+# RUNS
+# Two at a time, each started as soon as a slot is free. The cases from a
+# burst's end join once the running burst is in.
+set cpu 0.0
+set burst_end ""
+proc pool {decks limit} {
+    global cpu finished
+    set active {}
+    while {$decks ne {} || [dict size $active] > 0} {
+        while {$decks ne {} && [dict size $active] < $limit} {
+            set decks [lassign $decks deck]
+            lassign $deck name text
+            set pipe [start_run $name $text]
+            fileevent $pipe readable [list set finished $name]
+            dict set active $name $pipe
+        }
+        vwait finished
+        set name $finished
+        set pipe [dict get $active $name]
+        fileevent $pipe readable {}
+        set seconds [finish_run $name $pipe]
+        dict unset active $name
+        puts [format "# run %s: %.1f s CPU" $name $seconds]
+        set cpu [expr {$cpu + $seconds}]
+        if {$name eq "running_ch1"} {
+            lappend decks {*}[late_decks]
+        }
+    }
+}
+pool $decks 2
+
+set worst 0.0
+set valid 1
+proc case_deviation {name value} {
+    global worst
+    puts "# $name"
+    puts [format "case_dev_mv = %.3f" $value]
+    set worst [expr {max($worst, $value)}]
+}
+
+# FIGURES
 foreach {label code} $labels {
     set running [read_raw running_$label]
     set first [read_raw first_$label]
@@ -135,11 +205,6 @@ foreach {label code} $labels {
     set running_edges [pulse_meas::load_edges $running v(load) $running_rise [expr {$running_rise + $burst_length}] $period $load_hysteresis]
     puts [format "running_fc_ghz = %.4f" [expr {$fc_running / 1e9}]]
     puts "running_edges = [dict get $running_edges edges]"
-    if {[dict get $running_edges edges] > 0} {
-        dict set burst_end $label [lindex [dict get $running_edges times] end]
-        dict set burst_period $label $period
-    }
-
     case_deviation "STBY falls with PRF low, code $code" [deviation $first 0.5e-9 $first_rise]
     set edges [dict get [pulse_meas::load_edges $first v(load) $first_rise [expr {$first_rise + $burst_length}] $period $load_hysteresis] edges]
     puts "first_edges_counted = $edges"
@@ -161,48 +226,30 @@ foreach {label code} $labels {
 }
 
 case_deviation "STBY falls with PRF high" [deviation [read_raw stby_prf_high] 1e-9 16e-9]
-case_deviation "RING rises with PRF high" [deviation [read_raw ring_prf_high] 8e-9 25e-9]
-set late [read_raw ring_falls_late]
-case_deviation "RING falls 1 ns before PRF rises" [deviation $late 9e-9 19e-9]
-if {[catch {pulse_meas::load_edges $late v(load) 28e-9 35e-9 [expr {1.0 / 3.5e9}] $load_hysteresis} after]} {
+set ring [read_raw ring]
+case_deviation "RING rises with PRF high" [deviation $ring 8e-9 17e-9]
+case_deviation "RING falls 1 ns before PRF rises" [deviation $ring 17e-9 30e-9]
+if {[catch {pulse_meas::load_edges $ring v(load) 39e-9 46e-9 [expr {1.0 / 3.5e9}] $load_hysteresis} after]} {
     puts "# pulse after ring mode: $after"
 } else {
     puts "after_ring_edges = [dict get $after edges]"
 }
 
-# STANDBY FROM THE END OF A BURST
-# STBY rises as the running burst ends and falls 10 ns, then 30 ns, later.
-# The deviation counts only once the burst is seen to have reached the load.
-if {[dict exists $burst_end ch1]} {
-    set code [dict get $entry ch1]
-    set end [dict get $burst_end ch1]
-    set period [dict get $burst_period ch1]
-    foreach gap {10e-9 30e-9} {
-        set name burst_end_[expr {round($gap * 1e9)}]ns
-        set wake [expr {$end + $gap}]
-        dict set late_cases $name [list $gap $wake]
-        lappend late_decks [wake_deck $name $code $hold_step [expr {$wake + 6e-9}] \
-            [levels 1 {0.2e-9 9.3e-9}] [levels 0 [list $end $wake]] [levels 0 {}]]
-    }
-    dict for {name seconds} [run_batch $late_decks] {
-        puts [format "# run %s: %.1f s CPU" $name $seconds]
-        set cpu [expr {$cpu + $seconds}]
-    }
-    dict for {name started} $late_cases {
-        lassign $started gap wake
-        set raw [read_raw $name]
-        set edges [dict get [pulse_meas::load_edges $raw v(load) $running_rise [expr {$end + $period}] $period $load_hysteresis] edges]
-        puts "# $name: burst with $edges edges at the load before STBY rose"
-        if {$edges < 16} {
-            puts "# $name: the burst did not reach the load whole, so the case gives no deviation"
-            set valid 0
-            continue
-        }
-        case_deviation "STBY rises at the burst's end, falls [expr {round($gap * 1e9)}] ns later" [deviation $raw $wake [expr {$wake + 6e-9}]]
-    }
-} else {
+if {$burst_end eq ""} {
     puts "# no running burst, so the cases from a burst's end were not run"
     set valid 0
+}
+dict for {name started} $late_cases {
+    lassign $started gap wake
+    set raw [read_raw $name]
+    set edges [dict get [pulse_meas::load_edges $raw v(load) $late_rise [expr {$burst_end + $burst_period}] $burst_period $load_hysteresis] edges]
+    puts "# $name: burst with $edges edges at the load before STBY rose"
+    if {$edges < 16} {
+        puts "# $name: the burst did not reach the load whole, so the case gives no deviation"
+        set valid 0
+        continue
+    }
+    case_deviation "STBY rises at the burst's end, falls [expr {round($gap * 1e9)}] ns later" [deviation $raw $wake [expr {$wake + 6e-9}]]
 }
 
 if {$valid} {
