@@ -18,10 +18,10 @@ source [file join $root benches nominal_codes.tcl]
 set goal_hz {1 3.5e9 2 4.0e9}
 set lead_code 63                        ;# S0 and S1 fastest, so EN's lead is least
 set lead_stop 11.0e-9
-# EN's lead is a time between two crossings and needs no fixed step. At tt
-# the default step (50 ps maximum) read 349.8 ps against 349.4 ps at a
-# 10 ps fixed step, where a tenth of the margin is 30 ps, and took 28 s of
-# CPU rather than 60.
+# EN's lead is a time between two crossings and needs no fixed step. The
+# default step (50 ps maximum) read 349.8 ps at tt and 285.3 ps at ff_cold,
+# against 350.5 and 281.4 ps in 1 ps Sparse runs, where a tenth of the margin
+# is 23 ps at ff_cold. It took 28 s of CPU at tt rather than 60.
 set lead_step 50e-12
 set work [file join $env(SIGNOFF_DIR) pulse]
 file delete -force $work
