@@ -331,3 +331,58 @@ in ``signoff/pending``.
      - low
      - The arm latch sets only in a low phase that began after RING fell.
      - wake bench, case with RING falling 1 ns before PRF rises (wake_hold)
+   * - V1
+     - CI on a machine 1.75 times slower took 77 minutes and 441 CPU-minutes and ended SIGNOFF
+       FAIL: trim and wake passed their time limits, with the benches at 60 to 90% of their
+       limits where they were measured.
+     - high
+     - Run lengths cut, rows kept. The trim bench is one process that keeps the macro loaded
+       in ngspice servers, runs three simulations at once and runs predicted search codes in
+       idle slots. The step sweep runs one transient per half with PWL codes, so one operating
+       point serves 32 codes. The wake bench runs every case that takes no spectrum at the
+       default step (worst OUT deviation 20.0 mV against 21.4 mV in a 1 ps Sparse run). The
+       taps runs use the pulse bench's edges at reltol 1e-4 and 20 ps, and the drawn row's
+       own tap matching runs at tt only. CI is still over its budget; ``signoff/pending``
+       (ci_budget) and the README's run-time table give the figures.
+     - ``.ci/run``'s printed times and the README's run-time table
+   * - V2
+     - A failed meas keeps its old value, so a crossing after a run's stop read the previous
+       code's value.
+     - medium
+     - The step bench takes T1 and T15 from the raw file in Tcl, inside each code's own
+       window, and fails naming the code where a window lacks exactly one crossing. The
+       history and taps decks clear each vector before its meas and fail naming the code
+       (and tap). The ring runs take their edges from the raw file and fail naming the code
+       when the loop gives too few.
+     - step, history, taps and trim benches
+   * - V3
+     - The taps decks ran codes 20 and 26, which no trimmed part runs.
+     - medium
+     - Codes 7 and 55 at every corner, on the pulse bench's edges. This found the interval
+       from T0 to T1 at 9.1% at code 7 (tt), because S1's holders are tied off and S0 has
+       none; tap_match, tap_match_mc and tap_match_row are pending until S0 and S1 are
+       history-free (design failures notes, "Tap matching at the trimmed codes").
+     - taps (tap_match, tap_match_mc), taps_row (tap_match_row)
+   * - V4
+     - The stretch figure was fc at code 63, which gives no main lobe at ff_cold.
+     - low
+     - The trim bench searches down from code 63 for the highest code with a valid 16-edge
+       pulse (the code found passes and the code above it fails) and prints fmax_code.
+     - trim (reach_4g5, printed)
+   * - V5
+     - Five leaf schematics were written by a Tcl generator, with overlapping labels, and
+       code_drv and dl_mux_stage had no wires.
+     - medium
+     - The generator is gone. Every .sch is drawn with wires and notes on its sizes, and the
+       pad-driver fault patches pad_driver.sch. Each cell's netlist had the same ports,
+       device lines and internal net names before and after, and DRC and LVS of dl_row still
+       pass (911 devices).
+     - ``make netlists``; the pad-driver fault's build
+   * - V6
+     - The burst's envelope and its near spectrum were not printed, so a datasheet could not
+       state them.
+     - low
+     - The pulse bench prints each channel's deepest and shallowest trough, largest and
+       smallest peak, baseband lobe and largest sidelobe within 1 GHz of fc, as figures that
+       no row judges (``pulse_meas::envelope`` and ``pulse_meas::lobes``, with tests).
+     - pulse bench (printed figures)
