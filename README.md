@@ -104,10 +104,10 @@ Every deck of the macro runs KLU, whose operating point converges in about 50 it
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells; `cells.tcl` writes `tap_buf.sch`, `pad_driver.sch`, `ring_buf.sch`, `gate_and.sch` and `dl_stage.sch` |
+| `xschem/` | leaf cells, each an xschem schematic drawn with wires and edited directly, with the reasons for its sizes beside its devices; `make netlists` writes them to `build/netlists/` |
 | `spice/` | the combiner (17 tap buffers), the drawn row's schematic `dl_row`, and the levels above the leaf cells in `hazel_pulse.spice` (delay_line, the macro's body `hazel_pulse_blocks` with one supply pin per block group, and `hazel_pulse`) |
 | `rtl/`, `tb/` | `trim_search.sv` and its Icarus benches |
-| `benches/` | ngspice decks, the command benches (`pulse.tcl`, `wake.tcl`, `trim.tcl`) with their shared run and figure code, and the nominal code table |
+| `benches/` | ngspice decks, the command benches (`pulse.tcl`, `wake.tcl`, `trim.tcl`, `step.tcl`) with their shared run and figure code, the ngspice servers of the trim bench (`server.tcl`), and the nominal code table |
 | `meas/` | the spectral and pulse measurement, with `tests/meas` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
