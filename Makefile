@@ -12,8 +12,9 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 CH     ?= 2
 CORNER ?= tt
 
-# Every ngspice run of the macro holds about 1.2 GB and a command bench runs
-# two at a time, so signoff runs at most six benches at once.
+# Every ngspice run of the macro holds about 1.5 GB and a command bench runs
+# two at a time (the trim bench three, with three servers loaded), so signoff
+# runs at most six benches at once.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
 .PHONY: all netlists typ corners trim test signoff layout layout-png model datasheet clean check-ch check-corner

@@ -587,9 +587,7 @@ proc advance {channel} {
             request_ring $need
             return
         }
-        set handle [open $table a]
-        puts $handle [format "%d %.9e" $need [dict get $ring_hz $need]]
-        close $handle
+        table_add $channel $need
     }
     foreach key {code count visited counts} {
         if {![dict exists $answer $key]} {

@@ -933,6 +933,14 @@ proc ::pulse_meas::usage {} {
   header   RAW"
 }
 
+# Option pairs of a command line, each value parsed.
+proc ::pulse_meas::cli_options {command options} {
+    if {[llength $options] % 2} {
+        fail "$command options come in pairs"
+    }
+    return [concat {*}[lmap {key value} $options {list $key [parse_value $value]}]]
+}
+
 proc ::pulse_meas::main {arguments} {
     set command [lindex $arguments 0]
     set rest [lrange $arguments 1 end]
@@ -961,21 +969,13 @@ proc ::pulse_meas::main {arguments} {
         set t1 [parse_value $stop]
         switch -- $command {
             spectrum {
-                set options [lrange $rest 4 end]
-                if {[llength $options] % 2} {
-                    fail "spectrum options come in pairs"
-                }
-                set result [spectrum $raw $node $t0 $t1 {*}[concat {*}[lmap {key value} $options {list $key [parse_value $value]}]]]
+                set result [spectrum $raw $node $t0 $t1 {*}[cli_options spectrum [lrange $rest 4 end]]]
                 foreach key {fc_ghz bw10_mhz fm_ghz fl_ghz fh_ghz} digits {4 1 4 4 4} {
                     puts "$key = [format %.${digits}f [dict get $result $key]]"
                 }
             }
             swing {
-                set options [lrange $rest 4 end]
-                if {[llength $options] % 2} {
-                    fail "swing options come in pairs"
-                }
-                set result [swing $raw $node $t0 $t1 {*}[concat {*}[lmap {key value} $options {list $key [parse_value $value]}]]]
+                set result [swing $raw $node $t0 $t1 {*}[cli_options swing [lrange $rest 4 end]]]
                 puts "swing_mv = [format %.2f [dict get $result swing_mv]]"
                 puts "cycles = [dict get $result cycles]"
             }
@@ -998,11 +998,7 @@ proc ::pulse_meas::main {arguments} {
                 }
             }
             lobes {
-                set options [lrange $rest 4 end]
-                if {[llength $options] % 2} {
-                    fail "lobes options come in pairs"
-                }
-                set result [lobes $raw $node $t0 $t1 {*}[concat {*}[lmap {key value} $options {list $key [parse_value $value]}]]]
+                set result [lobes $raw $node $t0 $t1 {*}[cli_options lobes [lrange $rest 4 end]]]
                 foreach key {baseband_lobe_db baseband_lobe_ghz sidelobe_db sidelobe_ghz} digits {2 3 2 3} {
                     puts "$key = [format %.${digits}f [dict get $result $key]]"
                 }
