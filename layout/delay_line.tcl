@@ -480,7 +480,8 @@ proc draw_dl_chain {stage} {
     # HOLDER GATES
     # Tap k feeds the holders two stages on, on metal4 that changes track
     # halfway, so every tap from T0 over the dummy to T16 has the same wire.
-    # S1 and the dummy tie HP to VDD and HN to VSS.
+    # S1's holders take P, which comes in on track b from the left edge, and
+    # the dummy ties HP to VDD and HN to VSS.
     set track_a [expr {$pout_y + 1.5}]
     set track_b [expr {$pout_y + 2.5}]
     set jog [expr {($hold_x + $out_x) / 2.0}]
@@ -498,7 +499,13 @@ proc draw_dl_chain {stage} {
         via2 $drop $hp_y
         via2 $drop $hn_y
     }
-    foreach k {0 1} {
+    set drop [expr {$width + $hold_x}]
+    rect m4 0 [expr {$track_b - 0.2}] [expr {$drop + 0.2}] [expr {$track_b + 0.2}]
+    via3 $drop $track_b
+    rect m3 [expr {$drop - 0.2}] [expr {$hn_y - 0.2}] [expr {$drop + 0.2}] [expr {$hp_y + 0.2}]
+    via2 $drop $hp_y
+    via2 $drop $hn_y
+    foreach k {0} {
         set x [expr {$k * $width + $hold_x}]
         foreach {from to} [list $hp_y $vdd_y $hn_y $vss_y] {
             via2 $x $from
@@ -509,6 +516,7 @@ proc draw_dl_chain {stage} {
 
     # PORTS
     port_label T0 m3 0 [expr {$in_y - 0.2}] 0.4 [expr {$in_y + 0.2}]
+    port_label P m4 0 [expr {$track_b - 0.2}] 0.4 [expr {$track_b + 0.2}]
     for {set k 1} {$k <= 16} {incr k} {
         set tx [expr {$k * $width + $out_x}]
         port_label T$k m3 [expr {$tx - 0.2}] $bottom [expr {$tx + 0.2}] [expr {$bottom + 0.4}]
@@ -525,7 +533,8 @@ proc draw_dl_chain {stage} {
     port_label VDD m2 0.9 [expr {$vdd_y - 0.4}] 1.2 [expr {$vdd_y + 0.4}]
     port_label VSS m2 0.9 [expr {$vss_y - 0.3}] 1.2 [expr {$vss_y + 0.18}]
 
-    return [dict create pitch $width tap_length [expr {$out_y - $bottom}] ret_x $ret_x]
+    return [dict create pitch $width tap_length [expr {$out_y - $bottom}] ret_x $ret_x \
+        hold_y $track_b]
 }
 
 # S0
@@ -640,13 +649,14 @@ proc draw_mux_bank {legs x rows order input} {
 # of the row. Its code tracks stop short of the right edge, because the first
 # stage's EN tracks start at the same heights.
 proc draw_dl_mux_stage {} {
-    # PRF bank at 2.0 times the PMOS and 1.6 times the NMOS width of a stage.
+    # PRF bank at 2.0 times the PMOS and 1.6 times the NMOS width of a stage,
+    # with the base PMOS at 2.5 times.
     # The loop bank's fingers are dl_stage's. Widths that do not split into
     # fingers on the 10 nm grid are rounded per finger (PMOS p4 and p5, NMOS
     # pb and p4), at most 0.14% off the schematic.
     # leg  pmos_w  pmos_nf  nmos_w  nmos_nf  pmos_gate  nmos_gate
     set prf_legs {
-        pb  11.0   4  3.70  4  BPB    BP
+        pb  11.0   5  3.70  4  BPB    BP
         p0   2.0   1  0.67  1  ENPB0  ENP0
         p1   4.0   1  1.34  1  ENPB1  ENP1
         p2   8.0   1  2.69  1  ENPB2  ENP2
@@ -787,6 +797,17 @@ proc draw_dl_row {stage mux chain} {
     rect m3 [expr {$mux_out - 0.2}] [expr {$in_y - 0.2}] [expr {$x0 + 0.4}] [expr {$in_y + 0.2}]
     rect m3 [expr {$mux_out - 0.2}] [expr {$out_y - 0.2}] [expr {$t0_x + 0.2}] [expr {$out_y + 0.2}]
     rect m3 [expr {$t0_x - 0.2}] $bottom [expr {$t0_x + 0.2}] [expr {$out_y + 0.2}]
+
+    # S1 HOLDERS
+    # P rises on metal3 from its bar at S0's left end and runs on metal4 to
+    # the chain's holder track.
+    set hold_y [dict get $chain hold_y]
+    set rise_x [expr {[dict get $mux start] + 0.2}]
+    via1 $rise_x $in_y
+    via2 $rise_x $in_y
+    rect m3 [expr {$rise_x - 0.2}] [expr {$in_y - 0.2}] [expr {$rise_x + 0.2}] [expr {$hold_y + 0.2}]
+    via3 $rise_x $hold_y
+    rect m4 [expr {$rise_x - 0.2}] [expr {$hold_y - 0.2}] [expr {$x0 + 0.4}] [expr {$hold_y + 0.2}]
 
     # RETURN
     # The return runs on metal4 over the VDD strap, clear of the metal3 taps,

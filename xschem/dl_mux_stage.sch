@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {dl_stage legs at 2.0 times its PMOS and 1.6 times its NMOS, so T0 has the edge of a tap despite the idle loop bank. The
-base legs are switched by mode (BP and BPB here, BL and BLB in the loop bank).} -100 -137.0 0 0 0.2 0.2 {}
+base PMOS is 2.5 times: at 2.0 times T0 rose slowly at code 7, where the idle drains outweigh the enabled legs, and S1's
+interval read 7% long. The base legs are switched by mode (BP and BPB here, BL and BLB in the loop bank).} -100 -137.0 0 0 0.2 0.2 {}
 T {PRF BANK} -100 -165.0 0 0 0.3 0.3 {}
 T {T16 sees one stage input, as every tap does. The idle bank still puts its drains on T0 in both modes.} 2780 -123.5 0 0 0.2 0.2 {}
 T {LOOP BANK} 2780 -151.5 0 0 0.3 0.3 {}
@@ -46,12 +47,12 @@ C {devices/ipin.sym} -600 1160 0 0 {name=p30 lab=BL}
 C {devices/ipin.sym} -600 1200 0 0 {name=p31 lab=BLB}
 C {devices/iopin.sym} -600 1240 0 0 {name=p32 lab=VDD}
 C {devices/iopin.sym} -600 1280 0 0 {name=p33 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPE_pb L=0.4 W=44.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPE_pb L=0.4 W=55.0 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 0 130 0 {lab=VDD}
 C {devices/lab_pin.sym} 130 0 0 1 {name=l1 lab=VDD}
 N 20 -30 20 -60 {lab=VDD}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l2 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MPI_pb L=0.15 W=44.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MPI_pb L=0.15 W=55.0 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="0" ps="0" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 120 130 120 {lab=VDD}
 C {devices/lab_pin.sym} 130 120 0 1 {name=l3 lab=VDD}
 N 20 30 20 90 {lab=}

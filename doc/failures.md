@@ -175,7 +175,9 @@ The CI run of 2c2b84a, the first with the history-free row, was green (SIGNOFF O
 
 The taps decks ran codes 20 and 26 at every corner, on the second and third PRF edges after 4.4 ns phases. Moved to codes 7 and 55, which bound the nominal codes of every corner, and to the pulse bench's edges (PRF high in the operating point, falling at 0.2 ns, rising after 9 ns low), the worst interval at code 7 reads 9.08% at tt and about 8% at ff_cold against the 5% limit, and 2.76% at code 55 (taps deck, extracted row; a 1 ps Sparse run at tt read 9.34% and 2.62%). It is always the interval from T0 to T1, on the falling PRF edge, and it grows with the time PRF has rested: at tt, code 7, S1's falling interval read 211.4 ps with the falling edge 0.2 ns after T16 had settled, 221.5 ps after 4.4 ns high, 224.6 ps after 9 ns high and about 235 ps from the operating point, against a mean of 215 ps. The rising interval read 225.3 ps on the first edge after the operating point and 215.3 ps after 4.6 or 9 ns low.
 
-S1's holders are tied off in the row, because T0's own input changes with the mode, and S0 has none, so at code 7 the 56 units of disabled legs in S1 float as the whole line's did before the holders. Gating S1's holders with P, S0's input in pulse mode, took the figure from 8.15% to 6.35% on the schematic row at tt (taps deck with `--schematic`, reltol 1e-4, 20 ps), so part of the excess is S0's. That trial was not drawn or landed: in ring mode P is held and would hold one of S1's holder sets on. The rows tap_match, tap_match_mc and tap_match_row are listed in `signoff/pending` until S0 and S1 are made history-free.
+S1's holders were tied off in the row, because T0's own input changes with the mode, so at code 7 the 56 units of disabled legs in S1 floated as the whole line's did before the holders. Gating S1's holders with P, S0's input in pulse mode, took the figure from 8.15% to 6.35% on the schematic row at tt (taps deck with `--schematic`, reltol 1e-4, 20 ps). The rest was T0's rise. At code 7 the idle drains on T0 (both of S0's banks) outweigh the enabled legs, and with S0's base PMOS at twice a stage's, S1's falling interval on the first falling PRF edge read 201.9 ps against a mean of 189.5 ps on the schematic row at tt. A base PMOS of 66 um read 181.4 ps and one of 55 um 190.9 ps, while code 55 moved from -3.4% to -3.2% on its worst interval. Holders on S0's PRF bank, gated by the node before P's last inverter, moved S1's interval by 0.4 ps on the falling edge and 0.9 ps on a rising edge after PRF had rested low, so they were not drawn.
+
+The row now has S1's holders on P, carried on metal4 from S0's input bar, and S0's base PMOS at 55 um in five fingers (DRC 0, LVS 911 devices match). On the extracted row the taps deck reads 1.16% and 2.44% at codes 7 and 55 at tt, 1.58% and 2.44% at ss_hot and 1.70% and 2.72% at ff_cold, and 1.15 to 2.63% over the ten mismatch samples at tt (`signoff sim` of the taps bench at each corner). In ring mode P is held, so one side of S1's holders stays on and its idle legs add a little drive on one edge of the loop. At code 7 on the schematic row the ring period moved by -0.18% with PRF held high and +0.06% with PRF held low, against a difference of 0.7% between the two PRF levels that the landed row already had.
 
 ## Step sweep in one transient
 
