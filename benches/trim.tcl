@@ -13,10 +13,9 @@ proc fail {message} {
 # k_ring = ring_stages f_ring / fc at channel 2's nominal code at tt, on a
 # running edge, printed by `tclsh benches/trim.tcl --calibrate` in the
 # bench's signoff environment at tt, and held for every corner and code.
-# 0.972 is that run's 0.97156 at code 29 (f_ring 203.20 MHz, fc 3.9739 GHz),
-# on the extracted row of the history-free stage with the tap buffers and
-# windows (2026-12-24).
-set k_ring 0.972
+# 0.970 is that run's 0.97032 at code 29 (f_ring 202.95 MHz, fc 3.9739 GHz),
+# on the extracted row with S1's holders on P and S0's base PMOS at 55 um.
+set k_ring 0.970
 set ring_stages 19                      ;# S0 to S18 in ring mode
 set window 256                          ;# reference cycles
 set fref 10.0e6
@@ -506,7 +505,7 @@ proc predicted_path {target} {
 
 proc guess_codes {} {
     global answers targets ring_hz requested queues guesses_per_channel
-    foreach channel {1 2} {
+    foreach channel [dict keys $targets] {
         if {[dict exists $answers $channel]} {
             continue
         }
@@ -696,6 +695,7 @@ set waiting [dict create]
 set calls [dict create]
 set answers [dict create]
 set channel_pulses [dict create]
+set targets [dict create]
 set running [dict create]
 set queues [dict create ring {} guess {} probe {} pulse {}]
 set job_count 0
@@ -742,7 +742,6 @@ if {$mode eq "--calibrate"} {
 # SEARCHES, NEIGHBOURS AND THE STRETCH
 # Both channels search side by side and share every ring run. The stretch
 # search starts at code 63 and fills the slots the searches leave idle.
-set targets [dict create]
 foreach channel {1 2} {
     set goal [dict get $goal_hz $channel]
     dict set targets $channel [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
