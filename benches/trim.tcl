@@ -36,12 +36,20 @@ set ring_step 10p
 set alive_step 100p
 set alive_reltol 1e-2
 set alive_margin 1.08
+# A code whose count lies more than far_fraction from both targets only
+# steers the search, so it runs at the alive run's settings. Those read the
+# ring slow, never fast: against the 10 ps runs of the trim bench, 2.4% at
+# code 16 and 4.4% at code 32 at tt, 7.3% at code 32 at ff_cold. A count
+# read 8% under a target is therefore still under it even at 7.3%, and one
+# read 8% over it is further over, so no decision turns. The trimmed code
+# and its neighbours always come from the 10 ps run.
+set far_fraction 0.08
 set ring_start 0.2e-9                   ;# RING leaves 0 V
 set ring_edge 100.0e-12
 set ring_periods 1                      ;# periods averaged after start-up
 set ring_alive 10                       ;# periods the ring must still run after start-up
 set ring_attempts 3
-set sar_calls 12
+set sar_calls 16
 set base_units 22                       ;# dl_stage base leg, for run lengths only
 # Td(32) a little above the step bench's at each corner, for the first run
 # length only. A corner not listed takes one above ss_hot.
@@ -49,6 +57,9 @@ set first_td32 {tt 120.0e-12 ss_hot 175.0e-12 ff_cold 82.0e-12}
 set slow_td32 175.0e-12
 set run_margin 1.1                      ;# on a period guessed from another code
 set known_margin 1.03                   ;# on the period measured at the code
+# The run with PRF high needs only the first rise, which came 0.64 to 0.85
+# periods after RING in the trim runs at all three corners.
+set high_periods 1.0
 set slots 3                             ;# ngspice runs at once
 set guesses_per_channel 2
 
@@ -91,9 +102,9 @@ proc clock_edges {raw node} {
 }
 
 proc period_guess {code} {
-    global ring_hz base_units slow_td32 first_td32 ring_stages corner
+    global search_hz base_units slow_td32 first_td32 ring_stages corner
     set nearest -1
-    foreach known [dict keys $ring_hz] {
+    foreach known [dict keys $search_hz] {
         if {$nearest < 0 || abs($known - $code) < abs($nearest - $code)} {
             set nearest $known
         }
@@ -102,7 +113,7 @@ proc period_guess {code} {
         set td32 [expr {[dict exists $first_td32 $corner] ? [dict get $first_td32 $corner] : $slow_td32}]
         return [expr {2.0 * $ring_stages * $td32 * ($base_units + 32.0) / ($base_units + $code)}]
     }
-    return [expr {($base_units + $nearest) / (($base_units + $code) * [dict get $ring_hz $nearest])}]
+    return [expr {($base_units + $nearest) / (($base_units + $code) * [dict get $search_hz $nearest])}]
 }
 
 # RING_CLK rises that the running loop causes: the rises after the first
@@ -147,23 +158,32 @@ proc code_commands {code} {
 }
 
 # RING JOBS
-# Three kinds, each on one of the ring servers, which hold the macro in
+# Four kinds, each on one of the ring servers, which hold the macro in
 # ring mode with RING rising at ring_start and PRF held at a DC level:
 #   ring     the frequency with PRF low, as k_ring was taken: the first
 #            periods after start-up, and the start-up itself
+#   coarse   the same at the alive run's settings, for a code far from
+#            both targets
 #   alive    the ring still running ring_alive periods after start-up, at
 #            a coarse step that only counts RING_CLK rises
 #   high     start-up with PRF high
 # A run too short for what it needs runs again, longer.
 
 proc ring_job {kind code} {
-    global ring_periods ring_alive ring_hz ring_starts ring_start run_margin known_margin ring_step alive_step alive_margin
+    global ring_periods ring_alive ring_hz ring_starts ring_start run_margin known_margin ring_step alive_step alive_margin high_periods
     switch -- $kind {
         ring {
             set period [period_guess $code]
             set needed $ring_periods
             set stop [expr {$ring_start + $run_margin * $period * ($needed + 1.2)}]
             set step $ring_step
+            set level 0
+        }
+        coarse {
+            set period [expr {$alive_margin * [period_guess $code]}]
+            set needed $ring_periods
+            set stop [expr {$ring_start + $run_margin * $period * ($needed + 1.2)}]
+            set step $alive_step
             set level 0
         }
         alive {
@@ -176,7 +196,7 @@ proc ring_job {kind code} {
         high {
             set period [expr {1.0 / [dict get $ring_hz $code]}]
             set needed 0
-            set stop [expr {$ring_start + $known_margin * $period * 1.75}]
+            set stop [expr {$ring_start + $known_margin * $period * $high_periods}]
             set step $ring_step
             set level 1
         }
@@ -189,11 +209,12 @@ proc ring_commands {job raw} {
     global vdd alive_reltol
     set commands [code_commands [dict get $job code]]
     lappend commands [format "alter vprf dc = %g" [expr {[dict get $job level] * $vdd}]]
-    if {[dict get $job kind] eq "alive"} {
+    set coarse [expr {[dict get $job kind] in {alive coarse}}]
+    if {$coarse} {
         lappend commands "option reltol=$alive_reltol"
     }
     lappend commands "tran [dict get $job step] [nanoseconds [dict get $job stop]]"
-    if {[dict get $job kind] eq "alive"} {
+    if {$coarse} {
         lappend commands "option reltol=1e-3"
     }
     lappend commands "write $raw v(ring_clk) v(xdut.xcore.ret)" "destroy all"
@@ -213,7 +234,7 @@ proc ring_result {job path} {
     set code [dict get $job code]
     if {[llength $rises] >= $needed + 1} {
         set result [dict create start [expr {[lindex $rises 0] - $begin}] rises [llength $rises]]
-        if {$kind eq "ring"} {
+        if {$kind in {ring coarse}} {
             set mean [expr {([lindex $rises $needed] - [lindex $rises 0]) / $needed}]
             dict set result hz [expr {1.0 / $mean}]
         }
@@ -331,7 +352,7 @@ proc pending_jobs {} {
 
 # The next job that an idle server can take, or nothing.
 proc next_job {} {
-    global queues running ring_servers pulse_server ring_hz
+    global queues running ring_servers pulse_server search_hz
     set idle_ring ""
     foreach server $ring_servers {
         if {![dict exists $running $server]} {
@@ -345,7 +366,7 @@ proc next_job {} {
             # A predicted code that a search has asked for since, or that
             # is known already, leaves the guesses.
             if {$queue eq "guess"} {
-                set jobs [lmap job $jobs {expr {[dict exists $ring_hz [dict get $job code]] ? [continue] : $job}}]
+                set jobs [lmap job $jobs {expr {[dict exists $search_hz [dict get $job code]] ? [continue] : $job}}]
                 dict set queues guess $jobs
             }
             if {$idle_ring ne "" && [llength $jobs]} {
@@ -420,22 +441,28 @@ proc schedule {} {
 # RING RESULTS
 
 proc ring_done {job result} {
-    global ring_hz ring_starts alive_runs high_starts waiting
+    global ring_hz search_hz ring_starts alive_runs high_starts window fref
     set code [dict get $job code]
     switch -- [dict get $job kind] {
         ring {
             dict set ring_hz $code [dict get $result hz]
+            dict set search_hz $code [dict get $result hz]
             dict set ring_starts $code [dict get $result start]
             puts [format "ring code %d: %.4f MHz, start-up %.3f ns with PRF low" \
                 $code [expr {1e-6 * [dict get $result hz]}] [expr {1e9 * [dict get $result start]}]]
-            foreach channel [dict keys $waiting] {
-                if {[dict get $waiting $channel] == $code} {
-                    dict unset waiting $channel
-                    table_add $channel $code
-                    advance $channel
-                }
+            ring_known $code
+        }
+        coarse {
+            set count [expr {[dict get $result hz] * $window / (4 * $fref)}]
+            set text [format "coarse code %d: %.4f MHz, count %.0f" $code [expr {1e-6 * [dict get $result hz]}] $count]
+            if {[far $count]} {
+                puts "$text, far from both targets"
+                dict set search_hz $code [dict get $result hz]
+                ring_known $code
+            } else {
+                puts "$text, near a target, so it runs again at the fine step"
+                request_fine $code
             }
-            guess_codes
         }
         alive {
             dict set alive_runs $code [expr {[dict get $result rises] - 1}]
@@ -448,21 +475,77 @@ proc ring_done {job result} {
     }
 }
 
+# Channels that wait for the code take its frequency and search on.
+proc ring_known {code} {
+    global waiting
+    foreach channel [dict keys $waiting] {
+        if {[dict get $waiting $channel] == $code} {
+            dict unset waiting $channel
+            table_set $channel $code
+            advance $channel
+        }
+    }
+    guess_codes
+}
+
+proc far {count} {
+    global targets far_fraction
+    dict for {channel target} $targets {
+        if {abs($count - $target) <= $far_fraction * $target} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ring_kind {code} {
+    return [expr {[far [predicted_count $code]] ? "coarse" : "ring"}]
+}
+
+# A code that a search asks for.
 proc request_ring {code} {
-    global ring_hz requested queues
-    if {[dict exists $ring_hz $code]} {
+    global search_hz requested queues
+    if {[dict exists $search_hz $code]} {
         return
     }
     set guesses [dict get $queues guess]
     set index [lsearch -exact [lmap job $guesses {dict get $job code}] $code]
     if {$index >= 0} {
+        drop_guess [lindex $guesses $index]
         dict set queues guess [lreplace $guesses $index $index]
-        dict unset requested $code
     }
     if {![dict exists $requested $code]} {
-        dict set requested $code 1
-        queue_ring [ring_job ring $code]
+        queue_code $code ring
     }
+}
+
+proc queue_code {code queue} {
+    global requested fine_requested
+    set kind [ring_kind $code]
+    dict set requested $code 1
+    if {$kind eq "ring"} {
+        dict set fine_requested $code 1
+    }
+    queue_ring [ring_job $kind $code] $queue
+}
+
+proc drop_guess {job} {
+    global requested fine_requested
+    dict unset requested [dict get $job code]
+    if {[dict get $job kind] eq "ring"} {
+        dict unset fine_requested [dict get $job code]
+    }
+}
+
+# A code that needs the 10 ps run: a coarse one near a target, the trimmed
+# code and its neighbours.
+proc request_fine {code} {
+    global ring_hz fine_requested
+    if {[dict exists $ring_hz $code] || [dict exists $fine_requested $code]} {
+        return
+    }
+    dict set fine_requested $code 1
+    queue_ring [ring_job ring $code]
 }
 
 # PREDICTED CODES
@@ -474,18 +557,8 @@ proc request_ring {code} {
 # The prediction only orders ring runs; every decision is trim_search's.
 
 proc predicted_count {code} {
-    global ring_hz window fref base_units
-    if {[dict size $ring_hz] == 0} {
-        return [expr {$window / (4 * $fref * [period_guess $code])}]
-    }
-    set nearest -1
-    foreach known [dict keys $ring_hz] {
-        if {$nearest < 0 || abs($known - $code) < abs($nearest - $code)} {
-            set nearest $known
-        }
-    }
-    set hz [expr {[dict get $ring_hz $nearest] * ($base_units + $code) / ($base_units + $nearest)}]
-    return [expr {$hz * $window / (4 * $fref)}]
+    global window fref
+    return [expr {$window / (4 * $fref * [period_guess $code])}]
 }
 
 proc predicted_path {target} {
@@ -505,8 +578,8 @@ proc predicted_path {target} {
 }
 
 proc guess_codes {} {
-    global answers targets ring_hz requested queues guesses_per_channel
-    foreach channel {1 2} {
+    global answers targets search_hz requested queues guesses_per_channel
+    foreach channel [dict keys $targets] {
         if {[dict exists $answers $channel]} {
             continue
         }
@@ -515,11 +588,10 @@ proc guess_codes {} {
             if {$added >= $guesses_per_channel} {
                 break
             }
-            if {[dict exists $ring_hz $code] || [dict exists $requested $code]} {
+            if {[dict exists $search_hz $code] || [dict exists $requested $code]} {
                 continue
             }
-            dict set requested $code 1
-            queue_ring [ring_job ring $code] guess
+            queue_code $code guess
             incr added
         }
     }
@@ -565,7 +637,7 @@ proc sar_call {channel} {
 # window, so each count is the one the counter gives over 256 reference
 # cycles.
 proc advance {channel} {
-    global ring_hz waiting sar_calls calls answers work goal_hz queues requested
+    global ring_hz search_hz tables waiting sar_calls calls answers work goal_hz queues requested
     while 1 {
         if {[dict incr calls $channel] > $sar_calls} {
             fail "channel $channel: the search did not end in $sar_calls calls"
@@ -582,12 +654,12 @@ proc advance {channel} {
         if {$need > 63 || [string first "\n$need " "\n[read_file $table]"] >= 0} {
             fail "trim_sar.tcl asked again for code $need"
         }
-        if {![dict exists $ring_hz $need]} {
+        if {![dict exists $search_hz $need]} {
             dict set waiting $channel $need
             request_ring $need
             return
         }
-        table_add $channel $need
+        table_set $channel $need
     }
     foreach key {code count visited counts} {
         if {![dict exists $answer $key]} {
@@ -597,19 +669,37 @@ proc advance {channel} {
     if {[llength [dict get $answer visited]] != [llength [dict get $answer counts]]} {
         fail "trim_sar.tcl gave [llength [dict get $answer visited]] visits and [llength [dict get $answer counts]] counts"
     }
+
+    # A coarse frequency at the result or beside it is measured again at
+    # the fine step, and the search runs again on it.
+    set code [dict get $answer code]
+    foreach check [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        if {![dict exists $tables $channel $check]} {
+            continue
+        }
+        if {![dict exists $ring_hz $check]} {
+            puts "channel $channel: code $check is coarse beside the result $code, run it at the fine step"
+            dict set waiting $channel $check
+            request_fine $check
+            return
+        }
+        if {[dict get $tables $channel $check] != [dict get $ring_hz $check]} {
+            table_set $channel $check
+            tailcall advance $channel
+        }
+    }
     dict set answers $channel $answer
 
     # The guesses so far were made for both searches, so they are made again.
     foreach job [dict get $queues guess] {
-        dict unset requested [dict get $job code]
+        drop_guess $job
     }
     dict set queues guess {}
     guess_codes
-    set code [dict get $answer code]
     puts "channel $channel: code $code, visited [dict get $answer visited], counts [dict get $answer counts]"
     foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
         if {$neighbour >= 0 && $neighbour <= 63} {
-            request_ring $neighbour
+            request_fine $neighbour
         }
     }
 
@@ -622,43 +712,72 @@ proc advance {channel} {
     queue_pulse $code [dict get $goal_hz $channel] channel_pulse
 }
 
-# Appends the frequency of a code that a channel waited for to its table.
-proc table_add {channel code} {
-    global ring_hz work
-    set handle [open [file join $work ch$channel ring.tbl] a]
-    puts $handle [format "%d %.9e" $code [dict get $ring_hz $code]]
+# Puts the frequency of a code that a channel waited for in its table,
+# which is written again whole, so a fine frequency replaces a coarse one.
+proc table_set {channel code} {
+    global search_hz tables work
+    dict set tables $channel $code [dict get $search_hz $code]
+    set handle [open [file join $work ch$channel ring.tbl] w]
+    dict for {known hz} [dict get $tables $channel] {
+        puts $handle [format "%d %.9e" $known $hz]
+    }
     close $handle
 }
 
 # STRETCH
 # The highest code that still gives a valid 16-edge pulse, from code 63
 # down. Where code 63 gives none, the search halves the range between the
-# lowest code known to fail and the highest known to pass, so the code
-# found passes and the code above it fails, both on running pulses.
+# highest code known to pass and the lowest known to fail, so the code
+# found passes and the code above it fails, both on running pulses. The
+# trimmed pulses count as known once measured, so channel 2's code bounds
+# the range from below. The halving does not wait for it, because at
+# ff_cold the probes then run beside the searches, and the same number of
+# probes after them would add about ten minutes of wall time.
 
-proc stretch_probe {code pulse} {
+proc stretch_learn {code pulse} {
     global stretch
     set valid [expr {[dict get $pulse valid] && [dict exists $pulse fc]}]
     dict set stretch tried $code $valid
     if {$valid} {
-        dict set stretch low $code
         dict set stretch pulses $code $pulse
-    } else {
+        if {$code > [dict get $stretch low]} {
+            dict set stretch low $code
+        }
+    } elseif {$code < [dict get $stretch high]} {
         dict set stretch high $code
+    }
+}
+
+proc stretch_next {} {
+    global stretch
+    if {[dict get $stretch probing] || [dict exists $stretch code] || ![dict exists $stretch tried 63]} {
+        return
     }
     set low [dict get $stretch low]
     set high [dict get $stretch high]
-    if {$high - $low > 1} {
-        queue_probe [expr {$low < 0 ? ($high - 1) / 2 : ($low + $high) / 2}]
-    } elseif {$low >= 0} {
-        dict set stretch code $low
-        dict set stretch pulse [dict get $stretch pulses $low]
+    if {$high - $low <= 1} {
+        if {$low >= 0} {
+            dict set stretch code $low
+            dict set stretch pulse [dict get $stretch pulses $low]
+        }
+        return
     }
+    dict set stretch probing 1
+    queue_probe [expr {$low < 0 ? ($high - 1) / 2 : ($low + $high) / 2}]
+}
+
+proc stretch_probe {code pulse} {
+    global stretch
+    dict set stretch probing 0
+    stretch_learn $code $pulse
+    stretch_next
 }
 
 proc channel_pulse {code pulse} {
     global channel_pulses
     dict set channel_pulses $code $pulse
+    stretch_learn $code $pulse
+    stretch_next
 }
 
 # CALIBRATION
@@ -672,7 +791,7 @@ proc calibrate_pulse {code pulse} {
 proc calibrate {} {
     global ring_periods ring_stages nominal_codes ring_hz calibration
     set code [dict get $nominal_codes tt ch2]
-    request_ring $code
+    request_fine $code
     queue_pulse $code 4.0e9 calibrate_pulse
     schedule
     if {![dict exists $calibration fc]} {
@@ -687,7 +806,11 @@ proc calibrate {} {
 }
 
 # MAIN
+set targets [dict create]
 set ring_hz [dict create]
+set search_hz [dict create]
+set tables [dict create 1 {} 2 {}]
+set fine_requested [dict create]
 set ring_starts [dict create]
 set alive_runs [dict create]
 set high_starts [dict create]
@@ -742,7 +865,6 @@ if {$mode eq "--calibrate"} {
 # SEARCHES, NEIGHBOURS AND THE STRETCH
 # Both channels search side by side and share every ring run. The stretch
 # search starts at code 63 and fills the slots the searches leave idle.
-set targets [dict create]
 foreach channel {1 2} {
     set goal [dict get $goal_hz $channel]
     dict set targets $channel [expr {int(round($goal * $window * $k_ring / ($ring_stages * 4 * $fref)))}]
@@ -750,7 +872,7 @@ foreach channel {1 2} {
     close [open [file join $work ch$channel ring.tbl] w]
     puts "channel $channel: target [dict get $targets $channel] counts for [expr {$goal / 1e9}] GHz"
 }
-set stretch [dict create low -1 high 64 tried {} pulses {}]
+set stretch [dict create low -1 high 64 tried {} pulses {} probing 1]
 queue_probe 63
 
 foreach channel {1 2} {
