@@ -19,6 +19,7 @@ namespace eval ::pulse_meas {
     variable edge_low 0.30                 ;# of VDD
     variable edge_high 0.70                ;# of VDD
     variable lobe_span 1.0e9               ;# sidelobes within this of fc
+    variable baseband_floor 0.4e9          ;# lowest baseband lobe
 
     namespace export read_raw variables column spectrum swing edges load_edges envelope lobes energy parse_value
 }
@@ -776,34 +777,43 @@ proc ::pulse_meas::envelope {raw node t0 t1 period hysteresis} {
 }
 
 # LOBES
-# Both lobes are local maxima of the spectrum on the 10 MHz grid from
-# 10 MHz up, refined to 1 MHz, in dB against the main lobe's peak. The
-# baseband lobe is the highest below fc - span, and the sidelobe the highest
-# within span of fc outside the -10 dB band, so the two never share a lobe.
+# Both lobes are local maxima of the spectrum on the 10 MHz grid, refined to
+# 1 MHz, in dB against the main lobe's peak. The baseband lobe is the highest
+# from the floor to fc - span, and the sidelobe the highest within span of fc
+# outside the -10 dB band, so the two never share a lobe. Below the floor
+# lies the coupling capacitor's high-pass corner (0.32 GHz for 10 pF into
+# 50 ohms), where the pulse bench found a lobe near 0.17 GHz standing above
+# the main lobe; the floor keeps the figure on the burst's own baseband lobe.
 
 proc ::pulse_meas::lobes {raw node t0 t1 args} {
     variable sample_step
     variable rest_fraction
     variable lobe_span
+    variable baseband_floor
 
     set step $sample_step
     set restFraction $rest_fraction
     set span $lobe_span
+    set floor $baseband_floor
     foreach {option value} $args {
         switch -- $option {
             -step { set step $value }
             -rest { set restFraction $value }
             -span { set span $value }
+            -floor { set floor $value }
             default { fail "unknown lobes option \"$option\"" }
         }
     }
     if {!($span > 0.0)} {
         fail "span must be positive, got $span"
     }
-    return [with_step $step lobes_of $raw $node $t0 $t1 $restFraction $span]
+    if {!($floor >= 0.0)} {
+        fail "floor must not be negative, got $floor"
+    }
+    return [with_step $step lobes_of $raw $node $t0 $t1 $restFraction $span $floor]
 }
 
-proc ::pulse_meas::lobes_of {raw node t0 t1 restFraction span} {
+proc ::pulse_meas::lobes_of {raw node t0 t1 restFraction span floor} {
     variable grid_step
     variable fine_step
 
@@ -832,6 +842,9 @@ proc ::pulse_meas::lobes_of {raw node t0 t1 restFraction span} {
         }
         set frequency [expr {$n * $grid_step}]
         if {$frequency < $centre - $span} {
+            if {$frequency < $floor} {
+                continue
+            }
             if {$baseband < 0 || $level > [lindex $levels $baseband]} {
                 set baseband $n
             }
@@ -842,7 +855,7 @@ proc ::pulse_meas::lobes_of {raw node t0 t1 restFraction span} {
         }
     }
     if {$baseband < 0} {
-        fail "$node: no baseband lobe below [format %.3f [expr {($centre - $span) / 1e9}]] GHz"
+        fail "$node: no baseband lobe from [format %.3f [expr {$floor / 1e9}]] to [format %.3f [expr {($centre - $span) / 1e9}]] GHz"
     }
     if {$side < 0} {
         fail "$node: no sidelobe within [format %g [expr {$span / 1e9}]] GHz of fc outside [format %.3f [expr {$low / 1e9}]] to [format %.3f [expr {$high / 1e9}]] GHz"
@@ -928,7 +941,7 @@ proc ::pulse_meas::usage {} {
   edges    RAW NODE T0 T1 VDD
   load-edges RAW NODE T0 T1 PERIOD HYSTERESIS
   envelope RAW NODE T0 T1 PERIOD HYSTERESIS
-  lobes    RAW NODE T0 T1 ?-rest FRACTION? ?-step STEP? ?-span SPAN?
+  lobes    RAW NODE T0 T1 ?-rest FRACTION? ?-step STEP? ?-span SPAN? ?-floor HZ?
   energy   RAW NODE T0 T1 VDD SIGN
   header   RAW"
 }

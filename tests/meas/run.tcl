@@ -353,6 +353,16 @@ foreach {node side lower} {v(lobea) below 1 v(lobeb) above 0} {
         return [join $lines ", "]
     }} $node $lower]
 }
+expect_pass "lobes, baseband lobe under the floor left out" {
+    global lobes
+    set result [pulse_meas::lobes $lobes v(lobea) 0.5e-9 6.5e-9 -floor 1.0e9]
+    set lines [list [within [dict get $result baseband_lobe_db] -13.98 0.3 baseband_lobe_db]]
+    lappend lines [within [dict get $result baseband_lobe_ghz] 1.6 0.02 baseband_lobe_ghz]
+    return [join $lines ", "]
+}
+expect_error "lobes with the floor above the baseband" {no baseband lobe} {
+    pulse_meas::lobes $lobes v(lobea) 0.5e-9 6.5e-9 -floor 3.5e9
+}
 expect_error "lobes with no main lobe above 2 GHz" {no main lobe above 2 GHz} {
     pulse_meas::lobes $tones v(t12) 0.5e-9 4.5e-9
 }

@@ -5,7 +5,7 @@
 * of 400 MHz, so at each tone the others and their images fall in a null of
 * the window and their sidelobes are 48 dB down. The main tone is 4.0 GHz,
 * 0.3 V. At half its amplitude a lobe stands 6.02 dB under it, at 0.4 of it
-* 7.96 dB.
+* 7.96 dB, at 0.2 of it 13.98 dB.
 BLOBEA lobea 0 V = (time >= 1n && time <= 6n) ? 0.5*(1-cos(2*pi*(time-1n)/5n))*(0.3*sin(2*pi*4.0e9*(time-1n)) + 0.15*sin(2*pi*3.2e9*(time-1n)) + 0.075*sin(2*pi*4.8e9*(time-1n)) + 0.12*sin(2*pi*0.8e9*(time-1n)) + 0.06*sin(2*pi*1.6e9*(time-1n))) : 0
 BLOBEB lobeb 0 V = (time >= 1n && time <= 6n) ? 0.5*(1-cos(2*pi*(time-1n)/5n))*(0.3*sin(2*pi*4.0e9*(time-1n)) + 0.075*sin(2*pi*3.2e9*(time-1n)) + 0.15*sin(2*pi*4.8e9*(time-1n)) + 0.06*sin(2*pi*0.8e9*(time-1n)) + 0.12*sin(2*pi*1.6e9*(time-1n))) : 0
 
