@@ -33,11 +33,13 @@ Xcomb 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 B1 B2 B3 B4 B5
 Xring RET RING RING_CLK VDD 0 ring_buf
 Cclk RING_CLK 0 20f
 
-* KLU with reltol 1e-4, trtol 14 and device bypass gave the largest steps at
-* tt (0 to 1, 31 to 32) within 0.01 points of a 1 ps Sparse run of the same
-* schedule (4.6699 and 1.7817% against 4.6765 and 1.7910%), where reltol 3e-5
-* took 1.6 times the iterations. Static stretches may take 200 ps steps.
-.option klu reltol=1e-4 trtol=14 bypass=1
+* KLU with reltol 1e-4, the default trtol and device bypass. On this
+* schedule at tt a 1 ps Sparse run of codes 0 and 1 (ref01) gave a step of
+* 4.6840%, and three repeats of the pair (tr7) read 4.6791 to 4.6815%. With
+* trtol 14 four repeats (n_1e4) spread from 4.6705 to 4.7425%, because Td(0)
+* moved with the time steps, for 20% fewer iterations. The whole bench at
+* tt then read 4.6795%. Static stretches may take 200 ps steps.
+.option klu reltol=1e-4 bypass=1
 
 .control
 save v(t1) v(t15)

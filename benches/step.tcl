@@ -17,10 +17,12 @@ lassign [signoff_environment] vdd corner
 # whole part. The code moves at the slot's start and P rises settle later.
 # code_drv's enables along the row settle slowly: with 1 ns, Td(32) read
 # 2.9% long at tt, and with 3 ns it matched the first edge after the
-# operating point within 0.02%. P falls four bounds after it rises, while
-# the rising sweep is still in the line, so both sweeps share their time
-# steps. The next slot starts a window after P's rise, so every measured
-# edge follows at least settle of rest.
+# operating point within 0.02%.
+# P falls five units after it rises, so the falling sweep runs five stages
+# behind the rising one and both share their time steps. The slot ends soon
+# after T15's rise, and the falling sweep leaves the line early in the next
+# settle. In runs of codes 0, 1, 31 and 32 at tt (x2 and x4, trtol 14), a
+# settle of 8 ns moved Td by at most 0.01% from 4 ns.
 # The first code runs an unmeasured slot first, because at ff_cold the
 # first edge after the operating point read Td(0) 0.25% short at reltol 1e-4.
 set edge 100e-12
@@ -31,19 +33,26 @@ set work [file join $env(SIGNOFF_DIR) step]
 file delete -force $work
 file mkdir $work
 
-# A bound on Td at every corner: ss_hot read 421.7, 173.3 and 111.9 ps at
-# codes 0, 32 and 63. T15 rises about 16 Td after P, so a window of 20
-# bounds leaves a quarter of it to spare.
-proc bound {code} {
-    return [expr {460e-12 * 22.3 / (22.3 + $code)}]
+# A unit of a little over Td at each corner, from the step bench's Td(0) of
+# 286.6, 421.7 and 189.3 ps at tt, ss_hot and ff_cold. T15 rises about 15.5 Td
+# after P, so a window of 18 units leaves more than two stages to spare.
+set unit_zero [dict create tt 300e-12 ss_hot 445e-12 ff_cold 200e-12]
+if {![dict exists $unit_zero $corner]} {
+    fail "no Td estimate for corner $corner"
+}
+set unit_zero [dict get $unit_zero $corner]
+
+proc unit {code} {
+    global unit_zero
+    return [expr {$unit_zero * 22.3 / (22.3 + $code)}]
 }
 
 proc window {code} {
-    return [expr {20 * [bound $code] + 0.3e-9}]
+    return [expr {18 * [unit $code] + 0.2e-9}]
 }
 
 proc high {code} {
-    return [expr {4 * [bound $code]}]
+    return [expr {5 * [unit $code]}]
 }
 
 # PWL points, eight pairs a line.
