@@ -23,6 +23,14 @@ set lead_stop 11.0e-9
 # against 350.5 and 281.4 ps in 1 ps Sparse runs, where a tenth of the margin
 # is 23 ps at ff_cold. It took 28 s of CPU at tt rather than 60.
 set lead_step 50e-12
+# Each channel's pulse goes in two parts: PRF's fall and the low phase at
+# the lead step up to 0.1 ns before the rise, then the burst at the fixed
+# pulse step from the node voltages where the first part ended. At tt,
+# code 23, this bench reads fc 3.5156 GHz, swing 654.4 mV and EN's lead
+# 462.5 ps, against 3.5160 GHz, 659.5 mV and 463.8 ps in a 1 ps Sparse run
+# of the whole pulse with reltol 1e-4, and 3.5156 GHz, 654.3 mV and
+# 462.3 ps where the whole pulse ran at the fixed step.
+set handover [expr {[dict get $pulse_timing rise] - 0.1e-9}]
 set work [file join $env(SIGNOFF_DIR) pulse]
 file delete -force $work
 file mkdir $work
@@ -38,15 +46,84 @@ proc pulse_deck {code step stop raw} {
         RAW $raw ENABLE_INPUT $pulse_enable_input]]
 }
 
+# Replaces one whole line of a deck, which must be there once, and returns
+# the deck and the line it replaced.
+proc replace_line {text pattern line} {
+    set lines [split $text "\n"]
+    set found [lsearch -all -regexp $lines $pattern]
+    if {[llength $found] != 1} {
+        fail "benches/pulse.cir: [llength $found] lines match \"$pattern\", one is needed"
+    }
+    return [list [join [lreplace $lines $found $found $line] "\n"] [lindex $lines $found]]
+}
+
+# Runs at the lead step, one circuit read for all: the lead run and each
+# channel's first part, which writes every node at its end. A part is
+# {name code stop first}.
+proc lead_batch {name parts} {
+    global lead_step vdd
+    lassign [lindex $parts 0] -> code stop
+    set text [pulse_deck $code $lead_step $stop %RAW%]
+    if {![regexp -lineanchor {^\.control\n.*?^\.endc\n} $text control]} {
+        fail "benches/pulse.cir has no .control block"
+    }
+    if {![regexp -line {^write %RAW% (.*)$} $control -> vectors]} {
+        fail "benches/pulse.cir writes no raw file"
+    }
+    set lines {}
+    foreach part $parts {
+        lassign $part part_name code stop first
+        set commands {}
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend commands [format "alter vc%d dc = %g" $bit [expr {$vdd * (($code >> $bit) & 1)}]]
+        }
+        set step [format %gp [expr {$lead_step * 1e12}]]
+        lappend commands "tran $step [nanoseconds $stop] 0 $step" "write %FOLDER%/$part_name.raw $vectors"
+        if {$first} {
+            lappend commands "write %FOLDER%/${part_name}_state.raw"
+        }
+        lappend lines $part_name $commands
+    }
+    return [list $name [string map [list $control ".control\n[batch_control $name $lines]\n.endc\n"] $text]]
+}
+
+# The second part starts from the first part's nodes with PRF's rise 0.1 ns
+# in, at the fixed pulse step.
+proc second_part_deck {code first name} {
+    global pulse_step pulse_timing handover
+    set text [pulse_deck $code $pulse_step [expr {[dict get $pulse_timing stop] - $handover}] $name.raw]
+    set rise [expr {[dict get $pulse_timing rise] - $handover}]
+    lassign [replace_line $text {^Vprf } [format "Vprf prf_s 0 PWL(0 0 %.4gn 0 %.4gn {vdd})" \
+        [expr {1e9 * $rise}] [expr {1e9 * ($rise + 0.1e-9)}]]] text
+    lassign [replace_line $text {^\.nodeset } ".include \"[initial_conditions $first $name $handover]\""] text
+    return $text
+}
+
 # RUNS
-set decks {}
+# Two at a time, the second parts ahead of the queue once the first parts
+# are in.
+set parts {}
+set codes {}
 foreach channel {1 2} {
     set code [dict get $entry ch$channel]
-    lappend decks [list pulse_ch$channel [pulse_deck $code $pulse_step [dict get $pulse_timing stop] pulse_ch$channel.raw]]
+    dict set codes pulse_ch${channel}_settle [list pulse_ch$channel $code]
+    lappend parts [list pulse_ch${channel}_settle $code $handover 1]
 }
-lappend decks [list lead_c$lead_code [pulse_deck $lead_code $lead_step $lead_stop lead_c$lead_code.raw]]
+lappend parts [list lead_c$lead_code $lead_code $lead_stop 0]
+proc follow {name} {
+    global codes handovers handover
+    set decks {}
+    foreach part [batch_parts $name] {
+        if {[dict exists $codes $part]} {
+            lassign [dict get $codes $part] second code
+            dict set handovers $second [list $part $handover]
+            lappend decks [list $second [second_part_deck $code $part $second]]
+        }
+    }
+    return $decks
+}
 set cpu 0.0
-dict for {name seconds} [run_batch $decks] {
+dict for {name seconds} [run_pool [list [lead_batch lead $parts]] 2 follow] {
     puts [format "# run %s: %.1f s CPU" $name $seconds]
     set cpu [expr {$cpu + $seconds}]
 }
@@ -81,7 +158,7 @@ puts "# $corner, codes from [dict get $entry run]"
 foreach channel {1 2} {
     set code [dict get $entry ch$channel]
     set goal [dict get $goal_hz $channel]
-    set figures [pulse_figures [read_raw pulse_ch$channel] $vdd $goal $pulse_step $pulse_enable_input]
+    set figures [pulse_figures [read_run pulse_ch$channel] $vdd $goal $pulse_step $pulse_enable_input]
     puts "# channel $channel, code $code"
     if {[dict exists $figures errors]} {
         dict for {part message} [dict get $figures errors] {
@@ -115,7 +192,7 @@ foreach channel {1 2} {
     if {[dict exists $figures lead]} {
         puts [format "en_lead_ps = %.1f" [expr {1e12 * [dict get $figures lead]}]]
     }
-    burst_shape [read_raw pulse_ch$channel] [expr {[dict exists $figures fc] ? [dict get $figures fc] : $goal}]
+    burst_shape [read_run pulse_ch$channel] [expr {[dict exists $figures fc] ? [dict get $figures fc] : $goal}]
 }
 
 puts "# code $lead_code, EN against the first tap buffer's NAND input"

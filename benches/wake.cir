@@ -41,16 +41,15 @@ Cclk RING_CLK 0 20f
 * KLU: the operating point converges in tens of iterations, where Sparse
 * needs over a thousand through gmin stepping. Where STBY and RING are low
 * in the operating point, the line-clean and arm latches hold either
-* state; the nodeset takes the running one, both set, as benches/pulse.cir
-* does. Sparse landed on "not armed" there, so the case with RING rising
-* 7 ns after a pulse had no pulse. Where STBY or RING is high, the latches
-* have one state.
+* state; the bench's nodeset takes the running one, both set, as
+* benches/pulse.cir does. Sparse landed on "not armed" there, so the case
+* with RING rising 7 ns after a pulse had no pulse. Where STBY or RING is
+* high, the latches have one state. A run that goes on from another's end
+* holds every node at that end's voltage instead.
 .option klu
-.nodeset v(xdut.xcore.xgate.clean)={vdd} v(xdut.xcore.xgate.armed)={vdd}
+@START@
 
 .control
-save v(out) v(load)
-tran @STEP@ @STOP@ 0 @STEP@
-write @RAW@ v(out) v(load)
+@CONTROL@
 .endc
 .end

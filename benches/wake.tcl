@@ -29,6 +29,15 @@ set burst_length 7.0e-9                 ;# window of one burst after its PRF ris
 # 0.998 to 1.018.
 set hold_step 200e-12
 set hold_trtol 14
+# The running and first pulses go in two parts: up to 0.1 ns before the
+# measured PRF rise at the hold step, then the burst at the fixed pulse step
+# from the node voltages where the first part ended. At tt, code 23, the
+# running and first pulses read 3.5145 GHz, 655.4 mV and 3.5145 GHz,
+# 654.7 mV (swing ratio 0.999) in this bench, against 3.5160 GHz, 659.5 mV
+# and 3.5160 GHz, 659.4 mV (1.000) in 1 ps Sparse runs of the whole pulse
+# with reltol 1e-4, where a tenth of the ratio's margin is 0.01.
+set handover_lead 0.1e-9
+set nodeset {.nodeset v(xdut.xcore.xgate.clean)={vdd} v(xdut.xcore.xgate.armed)={vdd}}
 set work [file join $env(SIGNOFF_DIR) wake]
 file delete -force $work
 file mkdir $work
@@ -51,11 +60,65 @@ proc levels {start flips} {
     return [join $points " "]
 }
 
-proc wake_deck {name code step stop prf stby ring} {
-    global hold_step hold_trtol
-    set trtol [expr {$step == $hold_step ? $hold_trtol : 7}]
-    return [list $name [deck_text wake.cir [list CODE $code PRF $prf STBY $stby RING $ring \
-        STEP [format %gp [expr {$step * 1e12}]] STOP [nanoseconds $stop] TRTOL $trtol RAW $name.raw]]]
+# Sources are given as a starting level and the times at which it flips.
+proc wake_text {code trtol prf stby ring start control} {
+    return [deck_text wake.cir [list CODE $code PRF [levels {*}$prf] STBY [levels {*}$stby] RING [levels {*}$ring] \
+        TRTOL $trtol START $start CONTROL $control]]
+}
+
+proc tran_line {step stop} {
+    set step [format %gp [expr {$step * 1e12}]]
+    return "tran $step [nanoseconds $stop] 0 $step"
+}
+
+# One run at the fixed pulse step from the state in an include.
+proc pulse_deck {name code stop prf stby ring state} {
+    global pulse_step
+    set control [list "save v(out) v(load)" [tran_line $pulse_step $stop] "write $name.raw v(out) v(load)"]
+    return [list $name [wake_text $code 7 $prf $stby $ring ".include \"$state\"" [join $control "\n"]]]
+}
+
+# Runs at the hold step, one circuit read for all. Each part sets its code
+# and sources, and a first part writes every node at its end. A part is
+# {name code stop prf stby ring first}.
+proc hold_batch {name parts} {
+    global hold_step hold_trtol nodeset vdd
+    set lines {}
+    foreach part $parts {
+        lassign $part part_name code stop prf stby ring first
+        set commands {}
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend commands [format "alter vc%d dc = %g" $bit [expr {$vdd * (($code >> $bit) & 1)}]]
+        }
+        foreach source {prf stby ring} {
+            lappend commands "alter @v$source\[pwl\] = \[ [levels {*}[set $source]] \]"
+        }
+        lappend commands [tran_line $hold_step $stop] "write %FOLDER%/$part_name.raw v(out) v(load)"
+        if {$first} {
+            lappend commands "write %FOLDER%/${part_name}_state.raw"
+        }
+        lappend lines $part_name $commands
+    }
+    lassign [lindex $parts 0] -> code stop prf stby ring
+    return [list $name [wake_text $code $hold_trtol $prf $stby $ring $nodeset [batch_control $name $lines]]]
+}
+
+# A run in two parts: the hold step up to the handover, then the pulse step.
+set second_parts [dict create]
+proc first_part {name code stop prf stby ring rise} {
+    global handover_lead second_parts
+    set offset [expr {$rise - $handover_lead}]
+    dict set second_parts ${name}_settle [list $name $code $stop $prf $stby $ring $offset]
+    return [list ${name}_settle $code $offset $prf $stby $ring 1]
+}
+
+proc second_part {first} {
+    global second_parts handovers
+    lassign [dict get $second_parts $first] name code stop prf stby ring offset
+    set state [initial_conditions $first $name $offset]
+    dict set handovers $name [list $first $offset]
+    return [pulse_deck $name $code [expr {$stop - $offset}] \
+        [levels_from {*}$prf $offset] [levels_from {*}$stby $offset] [levels_from {*}$ring $offset] $state]
 }
 
 proc deviation {raw t0 t1} {
@@ -80,10 +143,16 @@ set labels [list ch1 [dict get $entry ch1]]
 if {[dict get $entry high] != [dict get $entry ch1]} {
     lappend labels high [dict get $entry high]
 }
-proc running_deck {label code} {
-    global pulse_step running_rise burst_length
-    return [wake_deck running_$label $code $pulse_step [expr {$running_rise + $burst_length}] \
-        [levels 1 {0.2e-9 9.3e-9}] [levels 0 {}] [levels 0 {}]]
+proc running_part {label code} {
+    global running_rise burst_length
+    return [first_part running_$label $code [expr {$running_rise + $burst_length}] \
+        {1 {0.2e-9 9.3e-9}} {0 {}} {0 {}} $running_rise]
+}
+set settle_parts {}
+foreach {label label_code} $labels {
+    lappend settle_parts [running_part $label $label_code]
+    lappend settle_parts [first_part first_$label $label_code [expr {$first_rise + $burst_length}] \
+        [list 0 [list $first_rise]] {1 {0.5e-9}} {0 {}} $first_rise]
 }
 
 # MODE CHANGES
@@ -93,21 +162,13 @@ proc running_deck {label code} {
 # and the next one at 39 ns, after a full low phase, a pulse. The second
 # case starts once the first has seen a whole PRF cycle in ring mode, so
 # they share one run. OUT's largest deviation comes within 4 ns of RING
-# rising, before the PRF edge in ring mode. The longest runs go first.
-set code [dict get $entry ch1]
-set decks [list [running_deck ch1 $code] [wake_deck ring $code $hold_step 46e-9 \
-    [levels 0 {1e-9 10e-9 13e-9 17e-9 21e-9 30e-9 39e-9}] [levels 0 {}] [levels 0 {8e-9 20e-9}]]]
-foreach {label label_code} $labels {
-    if {$label ne "ch1"} {
-        lappend decks [running_deck $label $label_code]
-    }
-    lappend decks [wake_deck first_$label $label_code $pulse_step [expr {$first_rise + $burst_length}] \
-        [levels 0 [list $first_rise]] [levels 1 {0.5e-9}] [levels 0 {}]]
-}
+# rising, before the PRF edge in ring mode.
 # STBY falls with PRF high: nothing may leave before the rising edge that
 # follows a full low phase (16 ns).
-lappend decks [wake_deck stby_prf_high $code $hold_step 16e-9 \
-    [levels 1 {6e-9}] [levels 1 {1e-9}] [levels 0 {}]]
+set code [dict get $entry ch1]
+set mode_parts [list \
+    [list ring $code 46e-9 {0 {1e-9 10e-9 13e-9 17e-9 21e-9 30e-9 39e-9}} {0 {}} {0 {8e-9 20e-9}} 0] \
+    [list stby_prf_high $code 16e-9 {1 {6e-9}} {1 {1e-9}} {0 {}} 0]]
 
 # FIRST PULSE AGAINST THE RUNNING ONE
 # fc and swing of one burst at the load after its PRF rise.
@@ -128,8 +189,8 @@ proc burst {raw rise} {
 set late_rise 1e-9
 set late_cases {}
 proc late_decks {} {
-    global running_rise late_rise burst_length load_hysteresis hold_step code late_cases burst_end burst_period
-    set raw [read_raw running_ch1]
+    global running_rise late_rise burst_length load_hysteresis code late_cases burst_end burst_period
+    set raw [read_run running_ch1]
     if {[catch {burst $raw $running_rise} running_burst]} {
         return {}
     }
@@ -140,47 +201,40 @@ proc late_decks {} {
         return {}
     }
     set burst_end [expr {[lindex $times end] - $running_rise + $late_rise}]
-    set decks {}
+    set parts {}
     foreach gap {10e-9 30e-9} {
         set name burst_end_[expr {round($gap * 1e9)}]ns
         set wake [expr {$burst_end + $gap}]
         dict set late_cases $name [list $gap $wake]
-        lappend decks [wake_deck $name $code $hold_step [expr {$wake + 6e-9}] \
-            [levels 0 [list $late_rise]] [levels 0 [list $burst_end $wake]] [levels 0 {}]]
+        lappend parts [list $name $code [expr {$wake + 6e-9}] \
+            [list 0 [list $late_rise]] [list 0 [list $burst_end $wake]] {0 {}} 0]
     }
-    return $decks
+    return [list [hold_batch burst_ends $parts]]
 }
 
 # RUNS
-# Two at a time, each started as soon as a slot is free. The cases from a
-# burst's end join once the running burst is in.
-set cpu 0.0
+# Two at a time. The second parts go ahead of the queue once the first parts
+# are in, and the cases from a burst's end join once the running burst is in.
 set burst_end ""
-proc pool {decks limit} {
-    global cpu finished
-    set active {}
-    while {$decks ne {} || [dict size $active] > 0} {
-        while {$decks ne {} && [dict size $active] < $limit} {
-            set decks [lassign $decks deck]
-            lassign $deck name text
-            set pipe [start_run $name $text]
-            fileevent $pipe readable [list set finished $name]
-            dict set active $name $pipe
-        }
-        vwait finished
-        set name $finished
-        set pipe [dict get $active $name]
-        fileevent $pipe readable {}
-        set seconds [finish_run $name $pipe]
-        dict unset active $name
-        puts [format "# run %s: %.1f s CPU" $name $seconds]
-        set cpu [expr {$cpu + $seconds}]
-        if {$name eq "running_ch1"} {
-            lappend decks {*}[late_decks]
+proc follow {name} {
+    global second_parts
+    set decks {}
+    foreach part [batch_parts $name] {
+        if {[dict exists $second_parts $part]} {
+            lappend decks [second_part $part]
         }
     }
+    if {$name eq "running_ch1"} {
+        lappend decks {*}[late_decks]
+    }
+    return $decks
 }
-pool $decks 2
+set decks [list [hold_batch settle $settle_parts] [hold_batch modes $mode_parts]]
+set cpu 0.0
+dict for {name seconds} [run_pool $decks 2 follow] {
+    puts [format "# run %s: %.1f s CPU" $name $seconds]
+    set cpu [expr {$cpu + $seconds}]
+}
 
 set worst 0.0
 set valid 1
@@ -193,8 +247,8 @@ proc case_deviation {name value} {
 
 # FIGURES
 foreach {label code} $labels {
-    set running [read_raw running_$label]
-    set first [read_raw first_$label]
+    set running [read_run running_$label]
+    set first [read_run first_$label]
     puts "# code $code ($label), first pulse 10 ns after standby against a running pulse"
     if {[catch {burst $running $running_rise} running_burst]} {
         puts "# running pulse: $running_burst"
