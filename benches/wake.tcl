@@ -31,11 +31,13 @@ set hold_step 200e-12
 set hold_trtol 14
 # The running and first pulses go in two parts: up to 0.1 ns before the
 # measured PRF rise at the hold step, then the burst at the fixed pulse step
-# from the node voltages where the first part ended. At tt, code 23, the
-# running and first pulses read 3.5145 GHz, 655.4 mV and 3.5145 GHz,
-# 654.7 mV (swing ratio 0.999) in this bench, against 3.5160 GHz, 659.5 mV
-# and 3.5160 GHz, 659.4 mV (1.000) in 1 ps Sparse runs of the whole pulse
-# with reltol 1e-4, where a tenth of the ratio's margin is 0.01.
+# from the node voltages where the first part ended. At tt the running and
+# first pulses read 3.5145 GHz, 655.4 mV and 3.5145 GHz, 654.7 mV (swing
+# ratio 0.999) at code 23, and 4.2037 GHz, 593.2 mV and 4.2037 GHz,
+# 591.6 mV (0.997) at code 32, in this bench. 1 ps Sparse runs of the whole
+# pulses with reltol 1e-4 read 3.5160 GHz, 659.5 mV and 3.5160 GHz,
+# 659.4 mV (1.000), and 4.2060 GHz, 598.1 mV and 4.2060 GHz, 598.1 mV
+# (1.000). A tenth of the ratio's margin is 0.01.
 set handover_lead 0.1e-9
 set nodeset {.nodeset v(xdut.xcore.xgate.clean)={vdd} v(xdut.xcore.xgate.armed)={vdd}}
 set work [file join $env(SIGNOFF_DIR) wake]
