@@ -24,13 +24,17 @@ set lead_stop 11.0e-9
 # is 23 ps at ff_cold. It took 28 s of CPU at tt rather than 60.
 set lead_step 50e-12
 # Each channel's pulse goes in two parts: PRF's fall and the low phase at
-# the lead step up to 0.1 ns before the rise, then the burst at the fixed
-# pulse step from the node voltages where the first part ended. At tt,
-# code 23, this bench reads fc 3.5156 GHz, swing 654.4 mV and EN's lead
-# 462.5 ps, against 3.5160 GHz, 659.5 mV and 463.8 ps in a 1 ps Sparse run
-# of the whole pulse with reltol 1e-4, and 3.5156 GHz, 654.3 mV and
-# 462.3 ps where the whole pulse ran at the fixed step.
+# the default step with twice the default truncation error, as the wake
+# bench's hold cases, up to 0.1 ns before the rise, then the burst at the
+# fixed pulse step from the node voltages where the first part ended. At
+# tt, code 23, this bench reads fc 3.5156 GHz, swing 654.4 mV, EN's lead
+# 462.2 ps and 113.06 pJ, against 3.5160 GHz, 659.5 mV, 463.8 ps and
+# 117.6 pJ in a 1 ps Sparse run of the whole pulse with reltol 1e-4, and
+# 3.5156 GHz, 654.3 mV, 462.3 ps and 112.96 pJ where the whole pulse ran
+# at the fixed step.
 set handover [expr {[dict get $pulse_timing rise] - 0.1e-9}]
+set rest_step 200e-12
+set rest_trtol 14
 set work [file join $env(SIGNOFF_DIR) pulse]
 file delete -force $work
 file mkdir $work
@@ -57,11 +61,11 @@ proc replace_line {text pattern line} {
     return [list [join [lreplace $lines $found $found $line] "\n"] [lindex $lines $found]]
 }
 
-# Runs at the lead step, one circuit read for all: the lead run and each
-# channel's first part, which writes every node at its end. A part is
+# One circuit read for all: each channel's first part, which writes every
+# node at its end, and the lead run at the lead step. A part is
 # {name code stop first}.
 proc lead_batch {name parts} {
-    global lead_step vdd
+    global lead_step rest_step rest_trtol vdd
     lassign [lindex $parts 0] -> code stop
     set text [pulse_deck $code $lead_step $stop %RAW%]
     if {![regexp -lineanchor {^\.control\n.*?^\.endc\n} $text control]} {
@@ -77,8 +81,10 @@ proc lead_batch {name parts} {
         for {set bit 0} {$bit < 6} {incr bit} {
             lappend commands [format "alter vc%d dc = %g" $bit [expr {$vdd * (($code >> $bit) & 1)}]]
         }
-        set step [format %gp [expr {$lead_step * 1e12}]]
-        lappend commands "tran $step [nanoseconds $stop] 0 $step" "write %FOLDER%/$part_name.raw $vectors"
+        lassign [expr {$first ? [list $rest_step $rest_trtol] : [list $lead_step 7]}] step trtol
+        set step [format %gp [expr {$step * 1e12}]]
+        lappend commands "option trtol=$trtol" "tran $step [nanoseconds $stop] 0 $step" \
+            "write %FOLDER%/$part_name.raw $vectors"
         if {$first} {
             lappend commands "write %FOLDER%/${part_name}_state.raw"
         }
