@@ -13,9 +13,9 @@ CH     ?= 2
 CORNER ?= tt
 
 # Every ngspice run of the macro holds about 1.5 GB and a command bench runs
-# two at a time (the trim bench three, with three servers loaded), so signoff
-# runs at most six benches at once.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# two at a time (the trim bench up to four, with as many servers loaded), so
+# signoff runs at most five benches at once.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 
 .PHONY: all netlists typ corners trim test signoff layout layout-png model datasheet clean check-ch check-corner
 

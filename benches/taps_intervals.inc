@@ -1,6 +1,7 @@
-* KLU at reltol 1e-4 and a 20 ps step read 9.08 and 2.76% at codes 7 and
-* 55 at tt, against 9.34 and 2.62% in a 1 ps Sparse run at reltol 1e-5, in
-* 120 s of CPU where reltol 3e-5 at 10 ps took 260 s (9.28 and 2.73%).
+* KLU at reltol 1e-4 with a 200 ps largest step read 1.08 and 2.45% at
+* codes 7 and 55 at tt, against 1.53 and 2.37% in a 1 ps Sparse run at
+* reltol 1e-5, so the printed worst is 0.07 points high. A 20 ps step read
+* 1.16 and 2.44% in 15% more CPU, and the default reltol 1.13 and 3.38%.
 .option klu reltol=1e-4
 
 .control
@@ -25,7 +26,7 @@ foreach code 7 55
 * 30 ns bound is reached only by a dead line.
   delete all
   stop when time gt 9.5n
-  tran 20p 30n
+  tran 20p 30n 0 200p
   delete all
   stop when v(t16) lt $&low
   resume

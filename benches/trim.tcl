@@ -59,7 +59,8 @@ set known_margin 1.03                   ;# on the period measured at the code
 # The run with PRF high needs only the first rise, which came 0.64 to 0.85
 # periods after RING in the trim runs at all three corners.
 set high_periods 1.0
-set slots 3                             ;# ngspice runs at once
+set slots 4                             ;# ngspice runs at once
+set stretch_probes 2                    ;# stretch pulses in flight
 set guesses_per_channel 2
 
 source [file join $root benches runs.tcl]
@@ -351,11 +352,18 @@ proc pending_jobs {} {
 
 # The next job that an idle server can take, or nothing.
 proc next_job {} {
-    global queues running ring_servers pulse_server search_hz
+    global queues running ring_servers pulse_servers pulse_spare pulse_text search_hz
     set idle_ring ""
     foreach server $ring_servers {
         if {![dict exists $running $server]} {
             set idle_ring $server
+            break
+        }
+    }
+    set idle_pulse ""
+    foreach server $pulse_servers {
+        if {![dict exists $running $server]} {
+            set idle_pulse $server
             break
         }
     }
@@ -372,9 +380,16 @@ proc next_job {} {
                 dict set queues $queue [lrange $jobs 1 end]
                 return [list $idle_ring ring [lindex $jobs 0]]
             }
-        } elseif {![dict exists $running $pulse_server] && [llength $jobs]} {
+        } elseif {$idle_pulse eq "" && $queue eq "probe" && $pulse_spare ne "" && [llength $jobs]} {
+            server_open $pulse_spare $pulse_text
+            lappend pulse_servers $pulse_spare
+            set idle_pulse $pulse_spare
+            set pulse_spare ""
             dict set queues $queue [lrange $jobs 1 end]
-            return [list $pulse_server $queue [lindex $jobs 0]]
+            return [list $idle_pulse $queue [lindex $jobs 0]]
+        } elseif {$idle_pulse ne "" && [llength $jobs]} {
+            dict set queues $queue [lrange $jobs 1 end]
+            return [list $idle_pulse $queue [lindex $jobs 0]]
         }
     }
     return {}
@@ -725,13 +740,14 @@ proc table_set {channel code} {
 
 # STRETCH
 # The highest code that still gives a valid 16-edge pulse, from code 63
-# down. Where code 63 gives none, the search halves the range between the
-# highest code known to pass and the lowest known to fail, so the code
-# found passes and the code above it fails, both on running pulses. The
-# trimmed pulses count as known once measured, so channel 2's code bounds
-# the range from below. The halving does not wait for it, because at
-# ff_cold the probes then run beside the searches, and the same number of
-# probes after them would add about ten minutes of wall time.
+# down. Where code 63 gives none, the search splits the range between the
+# highest code known to pass and the lowest known to fail, two probes at a
+# time on the two pulse servers, so the code found passes and the code above
+# it fails, both on running pulses. The trimmed pulses count as known once
+# measured, so channel 2's code bounds the range from below. The splitting
+# does not wait for it, because at ff_cold the probes then run beside the
+# searches, and the same number of probes after them would add about ten
+# minutes of wall time.
 
 proc stretch_learn {code pulse} {
     global stretch
@@ -747,27 +763,60 @@ proc stretch_learn {code pulse} {
     }
 }
 
+# Up to stretch_probes codes are probed at once, spread evenly over the
+# range when none is in flight, and otherwise each new probe splits the
+# widest gap between the bounds and the codes already in flight.
 proc stretch_next {} {
-    global stretch
-    if {[dict get $stretch probing] || [dict exists $stretch code] || ![dict exists $stretch tried 63]} {
+    global stretch stretch_probes queues
+    if {[dict exists $stretch code] || ![dict exists $stretch tried 63]} {
         return
     }
     set low [dict get $stretch low]
     set high [dict get $stretch high]
+    set flying [lsort -integer [dict get $stretch flying]]
     if {$high - $low <= 1} {
         if {$low >= 0} {
             dict set stretch code $low
             dict set stretch pulse [dict get $stretch pulses $low]
         }
+        dict set queues probe {}
         return
     }
-    dict set stretch probing 1
-    queue_probe [expr {$low < 0 ? ($high - 1) / 2 : ($low + $high) / 2}]
+    if {[llength $flying] == 0} {
+        set left [expr {max($low, 0)}]
+        set parts [expr {min($stretch_probes, $high - $left - 1)}]
+        for {set part 1} {$part <= $parts} {incr part} {
+            set code [expr {$left + ($high - $left) * $part / ($parts + 1)}]
+            if {![dict exists $stretch tried $code] && $code ni $flying} {
+                lappend flying $code
+                queue_probe $code
+            }
+        }
+        dict set stretch flying $flying
+    }
+    while {[llength $flying] < $stretch_probes} {
+        set edges [concat [expr {max($low, 0)}] [lmap code $flying {expr {$code > $low && $code < $high ? $code : [continue]}}] $high]
+        set best -1
+        set gap 1
+        foreach left [lrange $edges 0 end-1] right [lrange $edges 1 end] {
+            if {$right - $left > $gap} {
+                set gap [expr {$right - $left}]
+                set best [expr {($left + $right) / 2}]
+            }
+        }
+        if {$best < 0 || [dict exists $stretch tried $best]} {
+            return
+        }
+        lappend flying $best
+        dict set stretch flying $flying
+        queue_probe $best
+    }
 }
 
 proc stretch_probe {code pulse} {
     global stretch
-    dict set stretch probing 0
+    set flying [dict get $stretch flying]
+    dict set stretch flying [lsearch -all -inline -not -exact $flying $code]
     stretch_learn $code $pulse
     stretch_next
 }
@@ -832,8 +881,9 @@ file delete -force $work
 file mkdir $work
 
 # SERVERS
-# Two ring servers and one pulse server; the scheduler runs at most two
-# of them at once.
+# Two ring servers and a pulse server. A second pulse server opens when the
+# stretch search has a probe that waits, which only happens where code 63
+# gives no valid pulse, so only that corner holds four macros in memory.
 set ring_text [deck_text trim_ring.cir [list CODE 32 \
     RING [pwl [list 0 0 $ring_start 0 [expr {$ring_start + $ring_edge}] $vdd]]]]
 set ring_servers {ring_a ring_b}
@@ -841,13 +891,14 @@ foreach server $ring_servers {
     server_open $server $ring_text
 }
 lassign [pulse_server_deck] pulse_text pulse_control pulse_prf
-set pulse_server pulse
-server_open $pulse_server $pulse_text
+set pulse_servers {pulse_a}
+set pulse_spare pulse_b
+server_open pulse_a $pulse_text
 
 proc close_servers {} {
-    global ring_servers pulse_server
+    global ring_servers pulse_servers
     set cpu 0.0
-    foreach server [concat $ring_servers $pulse_server] {
+    foreach server [concat $ring_servers $pulse_servers] {
         set seconds [server_close $server]
         puts [format "# %s: %.1f s CPU" $server $seconds]
         set cpu [expr {$cpu + $seconds}]
@@ -871,7 +922,7 @@ foreach channel {1 2} {
     close [open [file join $work ch$channel ring.tbl] w]
     puts "channel $channel: target [dict get $targets $channel] counts for [expr {$goal / 1e9}] GHz"
 }
-set stretch [dict create low -1 high 64 tried {} pulses {} probing 1]
+set stretch [dict create low -1 high 64 tried {} pulses {} flying 63]
 queue_probe 63
 
 foreach channel {1 2} {
