@@ -32,9 +32,10 @@ in ``signoff/pending``.
      - high
      - fc is predicted as 19 f_ring / k_ring with one constant k_ring, taken at tt (the ring
        has 19 stages since L11). The idle drains are kept small. k_ring is taken at channel
-       2's nominal code at tt on a running edge, since D7: 0.972 at code 29 on the extracted
-       history-free row with the pulse formed on the pad and the loop bank's NMOS enables at
-       L = 0.15 (``tclsh benches/trim.tcl --calibrate`` through the trim bench at tt). The loop
+       2's nominal code at tt on a running edge, since D7: 0.970 at code 29 on the extracted
+       history-free row with the pulse formed on the pad, the loop bank's NMOS enables at
+       L = 0.15, S1's holders on P and S0's base PMOS at 55 um (``tclsh benches/trim.tcl
+       --calibrate`` in the trim bench's environment at tt). The loop
        bank's enabled stack nodes had cost S0 a fixed time in ring mode, so that k_ring fell
        with the code (design failures notes, "Loop bank's stack nodes in the ring").
      - trim bench (ring_predict)
@@ -337,13 +338,15 @@ in ``signoff/pending``.
        limits where they were measured.
      - high
      - Run lengths cut, rows kept. The trim bench is one process that keeps the macro loaded
-       in ngspice servers, runs three simulations at once and runs predicted search codes in
-       idle slots. The step sweep runs one transient per half with PWL codes, so one operating
-       point serves 32 codes. The wake bench runs every case that takes no spectrum at the
-       default step (worst OUT deviation 20.0 mV against 21.4 mV in a 1 ps Sparse run). The
-       taps runs use the pulse bench's edges at reltol 1e-4 and 20 ps, and the drawn row's
-       own tap matching runs at tt only. CI is still over its budget; ``signoff/pending``
-       (ci_budget) and the README's run-time table give the figures.
+       in ngspice servers, runs up to four simulations at once, runs predicted search codes in
+       idle slots, reads codes far from both targets at a coarse step, and probes the stretch
+       two codes at a time. The step sweep runs one transient per half with PWL codes, so one
+       operating point serves 32 codes. The wake and pulse benches run the rest before each
+       burst at a coarse step and the burst at the fixed step from the node voltages where the
+       rest ended, and the runs at one step share one ngspice process. The taps runs use the
+       pulse bench's edges at reltol 1e-4, and the drawn row's own tap matching runs at tt
+       only. CI is still over its budget; ``signoff/pending`` (ci_budget) and the README's
+       run-time table give the figures.
      - ``.ci/run``'s printed times and the README's run-time table
    * - V2
      - A failed meas keeps its old value, so a crossing after a run's stop read the previous
@@ -359,15 +362,17 @@ in ``signoff/pending``.
      - The taps decks ran codes 20 and 26, which no trimmed part runs.
      - medium
      - Codes 7 and 55 at every corner, on the pulse bench's edges. This found the interval
-       from T0 to T1 at 9.1% at code 7 (tt), because S1's holders are tied off and S0 has
-       none; tap_match, tap_match_mc and tap_match_row are pending until S0 and S1 are
-       history-free (design failures notes, "Tap matching at the trimmed codes").
+       from T0 to T1 at 9.1% at code 7 (tt), because S1's holders were tied off and T0 rose
+       slowly at low codes. S1's holders now take P and S0's base PMOS is 55 um, and the
+       worst interval reads 2.4 to 2.7% at the three corners and at most 2.6% over the
+       mismatch samples (design failures notes, "Tap matching at the trimmed codes").
      - taps (tap_match, tap_match_mc), taps_row (tap_match_row)
    * - V4
      - The stretch figure was fc at code 63, which gives no main lobe at ff_cold.
      - low
      - The trim bench searches down from code 63 for the highest code with a valid 16-edge
-       pulse (the code found passes and the code above it fails) and prints fmax_code.
+       pulse (the code found passes and the code above it fails) and prints fmax_code, two
+       probes at a time where code 63 fails.
      - trim (reach_4g5, printed)
    * - V5
      - Five leaf schematics were written by a Tcl generator, with overlapping labels, and
@@ -384,5 +389,7 @@ in ``signoff/pending``.
      - low
      - The pulse bench prints each channel's deepest and shallowest trough, largest and
        smallest peak, baseband lobe and largest sidelobe within 1 GHz of fc, as figures that
-       no row judges (``pulse_meas::envelope`` and ``pulse_meas::lobes``, with tests).
+       no row judges (``pulse_meas::envelope`` and ``pulse_meas::lobes``, with tests). The
+       baseband lobe is searched from 0.4 GHz, above the coupling capacitor's corner, where
+       a lobe near 0.17 GHz stood above the main lobe.
      - pulse bench (printed figures)

@@ -185,4 +185,11 @@ The step bench now runs each half of the codes in one transient, with PWL code s
 
 ## Trim bench CPU
 
-A ring run at tt, code 32, took 2.3 s for its operating point and 54 s for 11.2 ns of transient at the 10 ps step, against about 15 s to read the netlist. The bench now keeps the macro loaded in ngspice servers in pipe mode, runs three simulations at once, and runs in idle slots the codes that the searches are predicted to ask for next. The liveness run, ten periods after start-up, took 161 s at the default reltol and 61 s at reltol 1e-2, where it read the period 2.7% long, which only moves its stop. At ff_cold code 63 gives no main lobe above 2 GHz, and finding the highest valid code takes seven running pulses (code 22, 5.078 GHz, in a single trim run). Short probes on the first PRF edge after an operating point with PRF low were tried in their place and gave no pulse at all, since the arm latch sets only in a low phase that began after STBY and RING fell, which an operating point does not give. The search runs on running pulses, and at ff_cold the bench takes about 18 minutes of wall time, over a third of its limit.
+A ring run at tt, code 32, took 2.3 s for its operating point and 54 s for 11.2 ns of transient at the 10 ps step, against about 15 s to read the netlist. The bench now keeps the macro loaded in ngspice servers in pipe mode, runs three simulations at once, and runs in idle slots the codes that the searches are predicted to ask for next. The liveness run, ten periods after start-up, took 161 s at the default reltol and 61 s at reltol 1e-2, where it read the period 2.7% long, which only moves its stop. At ff_cold code 63 gives no main lobe above 2 GHz, and finding the highest valid code takes seven running pulses (code 22, 5.078 GHz, in a single trim run). Short probes on the first PRF edge after an operating point with PRF low were tried in their place and gave no pulse at all, since the arm latch sets only in a low phase that began after STBY and RING fell, which an operating point does not give. The search runs on running pulses, and at ff_cold the bench took about 18 minutes of wall time, over a third of its limit.
+
+Codes whose count lies more than 8% from both targets are now read at the liveness run's settings, which always read the ring slow (2 to 7% at the three corners), so such a reading cannot turn a search decision, and a code near a target, the trimmed code and its neighbours always come from 10 ps runs. At tt this took the bench from 1363 to 1144 CPU-seconds. At ff_cold the stretch search still needs about ten pulses at 270 CPU-seconds each, and channel 2's code as its lower bound saved none of them (37, 24, 18, 21, 22 and 23 against 31, 15, 23, 19, 21 and 22). It now probes two codes at a time on a second pulse server, which opens only while a probe waits. A single trim run at ff_cold on the loaded machine then took 1435 s of wall time and 4418 CPU-seconds (`signoff sim` of the trim bench), still over a third of the limit; the stretch's pulses are about 60% of that CPU.
+
+## Step figure at trtol 14
+
+The step bench ran KLU at reltol 1e-4 with trtol 14, which had matched a 1 ps Sparse run of codes 0 and 1 within 0.007 points in one run. Repeating the pair of codes 0 and 1 in one transient read 4.7425, 4.7218, 4.6705 and 4.6790%, against 4.6840% in a 1 ps Sparse run of the same schedule, so the figure moved with the time steps by up to 0.058 points where a tenth of its margin is 0.03. At the default trtol the repeats read 4.6796, 4.6815 and 4.6791%, and the bench now runs there, with P falling five stages behind the rising sweep so that the falling sweep ends within the next settle. The scatter is all in code 0's edge; Td(1) repeats within 0.005%.
+
