@@ -63,9 +63,9 @@ The plot is channel 2 at tt with the extracted row, written by `make typ CH=2` o
 
 The ring prediction once missed at ss_hot because k_ring fell with the code. A per-stage run found the cause in S0: in ring mode each enabled leg of its loop bank has a stack node that rises with T0, which cost S0 a fixed 64 ps that does not scale with the code. The loop bank's NMOS enables are now L = 0.15 rather than 0.4 (design failures notes, "Loop bank's stack nodes in the ring").
 
-The delay stage is history-free. A disabled leg's stack nodes once floated in the operating point and in standby, and the first edge after a rest had to charge them (finding D2 of the design review), so the first pulse after standby landed about 2% below a running pulse. Each code leg now has a minimum NMOS and PMOS holder on its stack nodes, gated by the tap two stages back, which changes one stage delay before the leg's input. A holder is therefore on only while its leg's input device is off and never joins a rail to OUT. ACT and ACTB from code_drv cut the holders off in standby, where a held node would leak through the off input device. Legs 0 to 3 are drawn wider than binary, because the holders made the narrow legs weaker per unit and the step from code 15 to 16 had reached 5.6% at ss_hot (design failures notes, "Always-on holders broke the code step", "Holders held in standby leaked" and "Code step with the holders"). k_ring is 0.972, taken at tt at channel 2's nominal code 29 on the history-free row.
+The delay stage is history-free. A disabled leg's stack nodes once floated in the operating point and in standby, and the first edge after a rest had to charge them (finding D2 of the design review), so the first pulse after standby landed about 2% below a running pulse. Each code leg now has a minimum NMOS and PMOS holder on its stack nodes, gated by the tap two stages back, which changes one stage delay before the leg's input. A holder is therefore on only while its leg's input device is off and never joins a rail to OUT. ACT and ACTB from code_drv cut the holders off in standby, where a held node would leak through the off input device. Legs 0 to 3 are drawn wider than binary, because the holders made the narrow legs weaker per unit and the step from code 15 to 16 had reached 5.6% at ss_hot (design failures notes, "Always-on holders broke the code step", "Holders held in standby leaked" and "Code step with the holders"). S1's holders take P, the input of S0 in pulse mode, since there is no tap two stages before it, and S0's base PMOS is 2.5 times a stage's rather than twice, so that T0 rises like a tap at code 7, where S0's idle drains outweigh its enabled legs (design failures notes, "Tap matching at the trimmed codes"). k_ring is 0.970, taken at tt at channel 2's nominal code 29 on that row.
 
-The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch, the code bus and ACT and ACTB along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire and runs on metal4 to the holders of the stage two to the right, and S18 returns the loop to S0 over 482 um of metal4. The row (`dl_row`, 527.1 by 57.1 um) extracts to 1,452 transistors, one a finger (911 devices after LVS merges parallel fingers). `signoff/delay_line.toml` judges it on its own (DRC, LVS against `spice/dl_row.spice`, and tap matching on the extracted row with the tap buffers as its load), with a leg drawn a finger short planted as a layout fault. The tap buffers, gate_and and the pad driver are not drawn yet. The plot below is written by `make layout-png`.
+The delay line's row is drawn by `make layout` (Magic in batch, `layout/delay_line.tcl`, with the kit's device generators). It holds S0 with its two banks, a dummy stage, S1 to S18 at a 25.27 um pitch, the code bus and ACT and ACTB along the row. Every tap T0 to T16 leaves on metal3 at the stage pitch with the same 14.91 um wire and runs on metal4 to the holders of the stage two to the right, P runs on metal4 from S0's input to S1's holders, and S18 returns the loop to S0 over 482 um of metal4. The row (`dl_row`, 527.8 by 57.1 um) extracts to 1,454 transistors, one a finger (911 devices after LVS merges parallel fingers). `signoff/delay_line.toml` judges it on its own (DRC, LVS against `spice/dl_row.spice`, and tap matching on the extracted row with the tap buffers as its load), with a leg drawn a finger short planted as a layout fault. The tap buffers, gate_and and the pad driver are not drawn yet. The plot below is written by `make layout-png`.
 
 ![The drawn delay line row](doc/layout_dl_row.png)
 
