@@ -158,18 +158,22 @@ foreach {label label_code} $labels {
 }
 
 # MODE CHANGES
-# RING rises with PRF high, 7 ns after a pulse, and PRF falls and rises in
-# ring mode. PRF falls again at 17 ns, and RING falls at 20 ns, 1 ns before
-# PRF rises, with ring edges still in the line. That edge must emit nothing,
-# and the next one at 39 ns, after a full low phase, a pulse. The second
-# case starts once the first has seen a whole PRF cycle in ring mode, so
-# they share one run. OUT's largest deviation comes within 4 ns of RING
-# rising, before the PRF edge in ring mode.
+# PRF falls at 0.2 ns from a high operating point and rises at 9.3 ns, so
+# the first pulse follows a full low phase and the latches arm as in
+# operation; an operating point with the latches set by nodesets landed in
+# the other state at ff_cold. RING rises with PRF high, 7 ns after that
+# pulse, and PRF falls and rises in ring mode. PRF falls again at 25.3 ns,
+# and RING falls at 28.3 ns, 1 ns before PRF rises, with ring edges still
+# in the line. That edge must emit nothing, and the next one at 47.3 ns,
+# after a full low phase, a pulse. The second case starts once the first
+# has seen a whole PRF cycle in ring mode, so they share one run. OUT's
+# largest deviation comes within 4 ns of RING rising, before the PRF edge
+# in ring mode.
 # STBY falls with PRF high: nothing may leave before the rising edge that
 # follows a full low phase (16 ns).
 set code [dict get $entry ch1]
 set mode_parts [list \
-    [list ring $code 46e-9 {0 {1e-9 10e-9 13e-9 17e-9 21e-9 30e-9 39e-9}} {0 {}} {0 {8e-9 20e-9}} 0] \
+    [list ring $code 54.3e-9 {1 {0.2e-9 9.3e-9 18.3e-9 21.3e-9 25.3e-9 29.3e-9 38.3e-9 47.3e-9}} {0 {}} {0 {16.3e-9 28.3e-9}} 0] \
     [list stby_prf_high $code 16e-9 {1 {6e-9}} {1 {1e-9}} {0 {}} 0]]
 
 # FIRST PULSE AGAINST THE RUNNING ONE
@@ -184,11 +188,10 @@ proc burst {raw rise} {
 
 # STANDBY FROM THE END OF A BURST
 # STBY rises as a burst ends and falls 10 ns, then 30 ns, later. The burst
-# needs no running edge, so PRF rises at 1 ns from the operating point with
-# the latches set, as in the ring run, and STBY rises where the running
-# burst ended, counted from its PRF rise. The deviation counts only once
-# the burst is seen to have reached the load.
-set late_rise 1e-9
+# follows a running edge, as in the ring run, and STBY rises where the
+# running burst ended, counted from its PRF rise. The deviation counts only
+# once the burst is seen to have reached the load.
+set late_rise 9.3e-9
 set late_cases {}
 proc late_decks {} {
     global running_rise late_rise burst_length load_hysteresis code late_cases burst_end burst_period
@@ -209,7 +212,7 @@ proc late_decks {} {
         set wake [expr {$burst_end + $gap}]
         dict set late_cases $name [list $gap $wake]
         lappend parts [list $name $code [expr {$wake + 6e-9}] \
-            [list 0 [list $late_rise]] [list 0 [list $burst_end $wake]] {0 {}} 0]
+            [list 1 [list 0.2e-9 $late_rise]] [list 0 [list $burst_end $wake]] {0 {}} 0]
     }
     return [list [hold_batch burst_ends $parts]]
 }
@@ -283,9 +286,9 @@ foreach {label code} $labels {
 
 case_deviation "STBY falls with PRF high" [deviation [read_raw stby_prf_high] 1e-9 16e-9]
 set ring [read_raw ring]
-case_deviation "RING rises with PRF high" [deviation $ring 8e-9 17e-9]
-case_deviation "RING falls 1 ns before PRF rises" [deviation $ring 17e-9 30e-9]
-if {[catch {pulse_meas::load_edges $ring v(load) 39e-9 46e-9 [expr {1.0 / 3.5e9}] $load_hysteresis} after]} {
+case_deviation "RING rises with PRF high" [deviation $ring 16.3e-9 25.3e-9]
+case_deviation "RING falls 1 ns before PRF rises" [deviation $ring 25.3e-9 38.3e-9]
+if {[catch {pulse_meas::load_edges $ring v(load) 47.3e-9 54.3e-9 [expr {1.0 / 3.5e9}] $load_hysteresis} after]} {
     puts "# pulse after ring mode: $after"
 } else {
     puts "after_ring_edges = [dict get $after edges]"

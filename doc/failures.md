@@ -193,3 +193,7 @@ Codes whose count lies more than 8% from both targets are now read at the livene
 
 The step bench ran KLU at reltol 1e-4 with trtol 14, which had matched a 1 ps Sparse run of codes 0 and 1 within 0.007 points in one run. Repeating the pair of codes 0 and 1 in one transient read 4.7425, 4.7218, 4.6705 and 4.6790%, against 4.6840% in a 1 ps Sparse run of the same schedule, so the figure moved with the time steps by up to 0.058 points where a tenth of its margin is 0.03. At the default trtol the repeats read 4.6796, 4.6815 and 4.6791%, and the bench now runs there, with P falling five stages behind the rising sweep so that the falling sweep ends within the next settle. The scatter is all in code 0's edge; Td(1) repeats within 0.005%.
 
+
+## Wake cases from a set-latch operating point
+
+The wake bench's mode-change run and its cases from a burst's end let PRF rise at 1 ns from an operating point in which nodesets set the line-clean and arm latches. In CI of 79fc618 at ff_cold the operating point of those runs went through true gmin stepping and landed with the latches clear, so no burst came at 1 ns: RING rising read 0.029 mV, the bursts before STBY rose had no edge at the load, and pad_dev_mv was not printed, so wake_hold had no value at ff_cold. Both runs now start with PRF high, let it fall at 0.2 ns and rise at 9.3 ns, so the first burst follows a full low phase as in operation. A single wake run at ff_cold then read 24.18 mV with RING rising and 16 edges before each STBY rise (`signoff sim` of the wake bench, 747 CPU-seconds).
