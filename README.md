@@ -18,44 +18,46 @@ PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--> S17 -->
 
 ## Results
 
-Every figure comes from the transistors, with the delay line as the drawn row `dl_row` extracted by signoff from the GDS of `make layout` (capacitance only, "extracted row"), and code_drv, prf_in, gate_and, the tap buffers, the pad driver and ring_buf as schematics with junction areas and estimated wires. The Run column names `bash .ci/run` in a clean clone of commit 2c2b84a on 2026-12-24 (CI). Every pulse is measured on a running edge, after a 9 ns PRF low phase, and its edges are counted at the load. The nominal codes are the ones that the trim search lands on at each corner (`benches/nominal_codes.tcl`): 23 and 29 at tt, 45 and 55 at ss_hot, 7 and 12 at ff_cold. Rows not met yet are in `signoff/pending`, which CI prints.
+Every figure comes from the transistors, with the delay line as the drawn row `dl_row` extracted by signoff from the GDS of `make layout` (capacitance only, "extracted row"), and code_drv, prf_in, gate_and, the tap buffers, the pad driver and ring_buf as schematics with junction areas and estimated wires. The Run column names `bash .ci/run` in a clean clone of commit 1723b99 on 2026-12-24 (CI). Every pulse is measured on a running edge, after a 9 ns PRF low phase, and its edges are counted at the load. The nominal codes are the ones that the trim search lands on at each corner (`benches/nominal_codes.tcl`): 23 and 29 at tt, 45 and 55 at ss_hot, 7 and 12 at ff_cold. Rows not met yet are in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Met | Run |
 |---|---|---|---|---|---|---|
 | Edges at the load per rising PRF edge, channel 1 and 2 | 16, 16 | 16, 16 | 16, 16 | 16, none from the falling edge | yes | CI, pulse |
-| Centre frequency after trim, channel 1 and 2 | +0.45%, -0.65% (codes 23, 29) | +1.06%, +0.97% (45, 55) | -1.57%, -0.25% (7, 12) | within 4% | yes | CI, trim |
+| Centre frequency after trim, channel 1 and 2 | +0.45%, -0.65% (codes 23, 29) | +1.06%, +0.97% (45, 55) | -1.57%, -0.24% (7, 12) | within 4% | yes | CI, trim |
 | 10 dB bandwidth after trim | 679 MHz | 671 MHz | 678 MHz | at least 500 MHz | yes | CI, trim |
-| Smallest RF cycle at the load after trim | 615 mV | 487 mV | 749 mV | at least 400 mV at ss_hot | yes | CI, trim |
-| Ring prediction error (k_ring 0.972) | +0.05% | -0.92% | +0.42% | within 1.5% | yes | CI, trim |
+| Smallest RF cycle at the load after trim | 614 mV | 488 mV | 748 mV | at least 400 mV at ss_hot | yes | CI, trim |
+| Ring prediction error (k_ring 0.970) | +0.15% | -0.90% | +0.61% | within 1.5% | yes | CI, trim |
 | Search beyond the nearest code's count | 0 | 0 | 0 | 0 counts | yes | CI, trim |
-| Ring start-up, worst of PRF low and high | 6.25 ns | 6.66 ns | 6.18 ns | at most 10 ns | yes | CI, trim |
-| Centre frequency at code 63 (stretch) | 6.55 GHz | 4.44 GHz | no main lobe above 2 GHz | at least 4.5 GHz | no, printed only | CI, trim |
-| Supply energy per PRF period, channel 1 and 2 | 113.0, 105.8 pJ | 75.3, 70.5 pJ | 173.4, 161.0 pJ | at most 150 pJ at tt | yes | CI, pulse |
-| EN ahead of T1's edge at its tap buffer's NAND, worst of the nominal codes and code 63 | 349 ps | 500 ps | 281 ps | at least 50 ps (own row) | yes | CI, pulse |
-| First pulse 10 ns after standby, swing against a running pulse | 0.999 (code 23), 0.998 (code 32) | 1.001 (code 45) | 1.003 (code 7) | at least 0.9 | yes | CI, wake |
-| First pulse 10 ns after standby, fc against a running pulse | -0.001% (code 23 and code 32) | -0.001% | -0.001% (code 7); the code-32 case has no main lobe above 2 GHz at ff_cold, so it gives no fc figure | within 0.7% for its 16 edges to count | yes | CI, wake |
-| OUT away from VDD while waking and in mode changes | 21.1 mV | 18.0 mV | 24.8 mV | at most 100 mV | yes | CI, wake |
-| Standby current at ff, 1.98 V, 80 C | | | 0.633 uA (line 0.499, prf_in and ring_buf 0.122, tap buffers and gate_and 0.010, driver 0.003) | at most 5 uA | yes | CI, standby |
-| Largest code step (code 0 to 1 at every corner) | 4.69% | 4.53% | 4.59% | at most 5% | yes | CI, step |
-| Td(0), Td(32), Td(63), first edge after the operating point | 286.5, 117.6, 75.8 ps | 421.7, 173.3, 111.9 ps | 189.1, 79.8, 51.7 ps | | | CI, step |
-| Td of the first edge against a running edge, worst of codes 0, 32 and 63 | 0.011% | 0.021% | 0.016% | at most 0.5% (own row line_history) | yes | CI, history |
-| Tap interval mismatch, codes 20 and 26 | 1.72%, 2.02% | 1.88%, 2.22% | 2.01%, 1.34% | at most 5% | yes | CI, taps |
-| Tap interval mismatch, 10 fixed-seed mismatch samples | 2.35% worst | | | at most 5% | yes | CI, taps |
+| Ring start-up, worst of PRF low and high | 6.29 ns | 6.70 ns | 6.20 ns | at most 10 ns | yes | CI, trim |
+| Highest code with a valid 16-edge pulse (stretch), and its fc | 63, 6.55 GHz | 63, 4.44 GHz | 22, 5.08 GHz; codes 23 to 63 give no main lobe above 2 GHz | at least 4.5 GHz | no at ss_hot, printed only | CI, trim |
+| Supply energy per PRF period, channel 1 and 2 | 113.3, 106.1 pJ | 75.6, 70.8 pJ | 173.7, 161.4 pJ | at most 150 pJ at tt | yes | CI, pulse |
+| EN ahead of T1's edge at its tap buffer's NAND, worst of the nominal codes and code 63 | 361 ps | 522 ps | 293 ps | at least 50 ps (own row) | yes | CI, pulse |
+| Envelope at the load, channel 1: deepest and shallowest trough, largest and smallest peak | -724, -322, +394, +107 mV | -500, -267, +252, +58 mV | -1045, -299, +594, +183 mV | | printed only | CI, pulse |
+| Baseband lobe (from 0.4 GHz) and largest sidelobe within 1 GHz of fc, channel 1 / channel 2, against the main lobe | -4.6 / -4.2 dB at 0.63 / 0.71 GHz; -10.4 / -10.3 dB | -5.9 / -5.6 dB; -10.8 / -10.7 dB | -2.1 / -1.2 dB; -8.9 / -8.7 dB | | printed only | CI, pulse |
+| First pulse 10 ns after standby, swing against a running pulse | 0.999 (code 23), 0.998 (code 32) | 1.000 (code 45) | 1.001 (code 7) | at least 0.9 | yes | CI, wake |
+| First pulse 10 ns after standby, fc against a running pulse | -0.000% (code 23), -0.001% (code 32) | 0.000% | -0.000% (code 7); the code-32 case has no main lobe above 2 GHz at ff_cold, so it gives no fc figure | within 0.7% for its 16 edges to count | yes | CI, wake |
+| OUT away from VDD while waking and in mode changes | 19.8 mV | 16.8 mV | 24.2 mV | at most 100 mV | yes | CI, wake |
+| Standby current at ff, 1.98 V, 80 C | | | 0.634 uA | at most 5 uA | yes | CI, standby |
+| Largest code step (code 0 to 1 at every corner) | 4.65% | 4.48% | 4.59% | at most 5% | yes | CI, step |
+| Td(0), Td(32), Td(63) on running edges | 286.4, 117.5, 75.8 ps | 421.6, 173.2, 112.0 ps | 189.1, 79.8, 51.7 ps | | | CI, step |
+| Td of the first edge against a running edge, worst of codes 0, 32 and 63 | 0.0027% | 0.0040% | 0.0040% | at most 0.5% (own row line_history) | yes | CI, history |
+| Tap interval mismatch, codes 7 and 55 | 1.07%, 2.44% | 1.38%, 2.46% | 1.68%, 2.47% | at most 5% | yes | CI, taps |
+| Tap interval mismatch, 10 fixed-seed mismatch samples at tt, codes 7 and 55 | 2.63% worst (1.20 to 2.63%) | | | at most 5% | yes | CI, taps |
 | Taps at rest with PRF held | 0.00014% from a rail | | | at most 5% (own row) | yes | CI, rest |
 | Search logic bench and reset test | 0 failures, 0 unknown outputs (RTL) | | | 0 | yes | CI, logic |
-| DRC and LVS of the drawn row, tap matching on it | 0 errors, LVS match (911 devices), 2.23% worst | | | 0, match, at most 5% | yes | CI, `signoff/delay_line.toml` |
+| DRC and LVS of the drawn row, tap matching on it at codes 7 and 55 | 0 errors, LVS match (911 devices), 2.44% worst | | | 0, match, at most 5% | yes | CI, `signoff/delay_line.toml` |
 
 The pulse bench splits the supply energy by block group (`hazel_pulse_blocks` has one supply pin per group). At tt, in pJ per PRF period, against the budgets of the plan:
 
 | Block | Channel 1 (code 23) | Channel 2 (code 29) | Budget |
 |---|---|---|---|
-| delay line with code_drv | 20.70 | 20.60 | 20 |
-| tap buffers and gate_and | 23.04 | 23.02 | 35 |
+| delay line with code_drv | 20.87 | 20.78 | 20 |
+| tap buffers and gate_and | 23.05 | 23.03 | 35 |
 | pad driver, windows against the pull-up | 67.10 | 60.03 | 60 |
-| prf_in and ring_buf | 2.12 | 2.12 | 5 |
-| total | 112.96 | 105.78 | 120 (150 the limit) |
+| prf_in and ring_buf | 2.25 | 2.25 | 5 |
+| total | 113.27 | 106.09 | 120 (150 the limit) |
 
-The window runs from PRF's fall to the end of the burst after the next rise, so it holds both PRF edges of one period, EN's fall with the return of the odd B lines included. The pad driver is over its share on both channels, because the pull-up conducts through every window and a longer Td means a longer window, and the delay line is 0.7 pJ over its share with the holders' gates on every tap. The total stays within the plan.
+The window runs from PRF's fall to the end of the burst after the next rise, so it holds both PRF edges of one period, EN's fall with the return of the odd B lines included. The pad driver is over its share on both channels, because the pull-up conducts through every window and a longer Td means a longer window, and the delay line is 0.9 pJ over its share with the holders' gates on every tap. The total stays within the plan.
 
 ![Channel 2 at tt: pulse at the load and its spectrum](doc/pulse_ch2_tt.png)
 
@@ -85,20 +87,23 @@ Other targets: `make corners` (the pulse bench at every corner), `make trim CORN
 
 ## CI and run times
 
-`bash .ci/run` in a clean clone of commit 2c2b84a with an empty HOME, on 8 cores, ended SIGNOFF OPEN for `signoff/hazel_pulse.toml` and SIGNOFF PASS for `signoff/delay_line.toml`, in 2785 s of wall time (46 min) and 17909 s of CPU time (298 CPU-minutes), both printed by `.ci/run`. That is over the budget of 45 minutes and 200 CPU-minutes, and the row `ci_budget` in `signoff/pending` says so. `signoff/hazel_pulse.toml` took 2414 s for its rows and 126 s for the pad-driver fault, which main_typ caught. The CI run of a0bf6b4, before the history-free stage, took 2021 s and 11814 s.
+`bash .ci/run` in a clean clone of commit 1723b99 with an empty HOME, on 8 cores, ended SIGNOFF OPEN for `signoff/hazel_pulse.toml` (open: the model and flow rows) and SIGNOFF PASS for `signoff/delay_line.toml`, in 3130 s (52 min) of wall time and 19389 s (323 CPU-minutes) of CPU time, both printed by `.ci/run`. That is over the budget of 30 minutes and 150 CPU-minutes, and the row `ci_budget` in `signoff/pending` says so.
 
-CPU seconds of each command bench's ngspice runs in that CI run, from the bench's own account:
+Each bench's CPU seconds (the command benches' own account of their ngspice runs; a deck is one single-threaded ngspice run, whose CPU is about its wall time) and wall seconds in that run, against a third of its limit:
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| trim | 2314 | 1593 | 1306 |
-| wake | 1146 | 976 | 1340 |
-| step | 1145 | 1098 | 2208 |
-| pulse | 222 | 209 | 315 |
+| Bench | Limit | tt CPU / wall | ss_hot CPU / wall | ff_cold CPU / wall | Within a third |
+|---|---|---|---|---|---|
+| trim | 35 min | 1310 / 877 | 1411 / 973 | 4861 / 1898 | no |
+| step | 45 min | 1751 / 1096 | 1753 / 1056 | 1627 / 1016 | no |
+| wake | 30 min | 705 / 584 | 462 / 410 | 1094 / 785 | no at ff_cold |
+| pulse | 20 min | 274 / 229 | 264 / 213 | 435 / 462 | no at ff_cold |
+| taps, each of 13 runs | deck | 101 to 190 s wall each | | | |
+| history | deck | 257 s wall at tt, 237 at ss_hot, 389 at ff_cold | | | |
+| standby, rest | deck | rest 85 s at tt | | standby 281 s at ff, 80 C | |
 
-The row holds 26% more transistors with the holders, which slows every run. The trim bench at tt took 1596 s of wall time against its 35 minutes, because with PRF held high the ring deck's operating point at tt went to source stepping, which failed, and a transient operating point then took about 655 s on each channel. `benches/trim_ring.cir` now uses gmin stepping, which took 63 s for the same run with the same waveform. That change came after the CI run and is checked only by single trim runs on the working tree before its commit: every trim figure at every corner read as in CI to within 0.003 ns and 0.001%, and the trim bench's CPU went to 1020, 1008 and 1518 s (tt, ss_hot, ff_cold), 1667 s less in all, which still leaves CI near 270 CPU-minutes (design failures notes, "CI over its budget with the history-free row"). The step sweep at ff_cold is the other long item: every code's operating point there goes through gmin stepping. Source stepping once moved the code step at ss_hot to 5.9% while the stack nodes floated (design failures notes, "Source stepping moved the code step"), and on the history-free row it was slower than gmin stepping in single step runs, so the step deck keeps gmin stepping.
+The trim bench at ff_cold is the longest: about 1900 s of its 2100 s limit, so a slower machine would miss it. Its stretch search runs about ten 5 ps pulses there, because codes 23 to 63 give no main lobe above 2 GHz (design failures notes, "Trim bench CPU"). Every ngspice run of the macro first spends about 30 to 100 s expanding the kit's device subcircuits for its 2,000 devices, so the benches keep their runs in few processes. Each ngspice run of the macro holds about 1.5 GB, so `make test` runs signoff with at most five benches at once.
 
-Every deck of the macro runs KLU, whose operating point converges in about 50 iterations at tt where Sparse took about 1500. The pulse and wake decks set the line-clean and arm latches to the running state with a nodeset where they can hold either. The ring decks leave them as the operating point finds them, because RING clears them as the ring starts. Each bench's solver and step were checked against a 1 ps run at tt (design review, P5). Each ngspice run of the macro with the extracted row holds about 1.2 GB, so a command bench runs at most two at a time and `make test` runs signoff with at most six benches at once.
+Every deck of the macro runs KLU. Each bench's solver and step were checked against a 1 ps Sparse run at tt, with the comparison beside the setting (design review, P5 and V1).
 
 ## Layout of the repository
 
