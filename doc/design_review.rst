@@ -393,3 +393,9 @@ in ``signoff/pending``.
        baseband lobe is searched from 0.4 GHz, above the coupling capacitor's corner, where
        a lobe near 0.17 GHz stood above the main lobe.
      - pulse bench (printed figures)
+   * - V7
+     - A code trimmed at one supply and temperature misses 4% once either moves, as Td follows
+       both.
+     - medium
+     - Trim each part at its own supply and temperature.
+     - README, first paragraph. No bench holds a code while these move.

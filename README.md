@@ -1,6 +1,6 @@
 # hazel-pulse
 
-hazel-pulse is an all-digital IR-UWB pulse generator, built as a hard macro for SKY130 with 1.8 V devices only, for a body-area sensor radio. Each rising edge of the pulse-repetition clock PRF runs down a 17-stage delay line (S0 to S16). The 16 tap edges T1 to T16 are combined on the pad itself: sixteen tap buffers carry one edge each to eight windows, each two NMOS in series on OUT, which pull the pad low against a ratioed PMOS pull-up. Window k conducts from T(2k+1) to T(2k+2), so OUT falls at every odd tap and rises at every even one, and carries 8 cycles at fc = 1/(2 Td) through 10 pF into 50 ohms. The tap buffers pass their taps only while EN is high, and EN is the ungated PRF receiver's copy ANDed with an arm latch, so only the rising PRF edge makes a pulse. There is no oscillator and no bias current. The 6-bit delay code is trimmed in production in ring mode, where the line and two more stages (S17 and S18, which drive the loop's return so that T16 is loaded like every other tap) close into a 19-stage ring near fc/19, and a search FSM in SystemVerilog counts its edges against the tester's reference.
+hazel-pulse is an all-digital IR-UWB pulse generator, built as a hard macro for SKY130 with 1.8 V devices only, for a body-area sensor radio. Each rising edge of the pulse-repetition clock PRF runs down a 17-stage delay line (S0 to S16). The 16 tap edges T1 to T16 are combined on the pad itself: sixteen tap buffers carry one edge each to eight windows, each two NMOS in series on OUT, which pull the pad low against a ratioed PMOS pull-up. Window k conducts from T(2k+1) to T(2k+2), so OUT falls at every odd tap and rises at every even one, and carries 8 cycles at fc = 1/(2 Td) through 10 pF into 50 ohms. The tap buffers pass their taps only while EN is high, and EN is the ungated PRF receiver's copy ANDed with an arm latch, so only the rising PRF edge makes a pulse. There is no oscillator and no bias current. The 6-bit delay code is trimmed in production in ring mode, where the line and two more stages (S17 and S18, which drive the loop's return so that T16 is loaded like every other tap) close into a 19-stage ring near fc/19, and a search FSM in SystemVerilog counts its edges against the tester's reference. The trimmed code holds fc within the specification's 4% only at the supply and temperature of its trim, because the line is unregulated static CMOS and its Td follows both. A part must therefore be trimmed at the supply and temperature that it runs at, and a code held while either moves across its range misses 4%.
 
 ```
 PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--> S17 --> S18 --+
@@ -18,12 +18,12 @@ PRF --[prf_in]--+--> S0 --T0--> S1 --T1--> ... S15 --T15--> S16 --T16--> S17 -->
 
 ## Results
 
-Every figure comes from the transistors, with the delay line as the drawn row `dl_row` extracted by signoff from the GDS of `make layout` (capacitance only, "extracted row"), and code_drv, prf_in, gate_and, the tap buffers, the pad driver and ring_buf as schematics with junction areas and estimated wires. The Run column names `bash .ci/run` in a clean clone of commit 1723b99 on 2026-12-24 (CI). Every pulse is measured on a running edge, after a 9 ns PRF low phase, and its edges are counted at the load. The nominal codes are the ones that the trim search lands on at each corner (`benches/nominal_codes.tcl`): 23 and 29 at tt, 45 and 55 at ss_hot, 7 and 12 at ff_cold. Rows not met yet are in `signoff/pending`, which CI prints.
+Every figure comes from the transistors, with the delay line as the drawn row `dl_row` extracted by signoff from the GDS of `make layout` (capacitance only, "extracted row"), and code_drv, prf_in, gate_and, the tap buffers, the pad driver and ring_buf as schematics with junction areas and estimated wires. OUT carries 0.5 pF of pad estimate beside the 10 pF into 50 ohms. The Run column names `bash .ci/run` in a clean clone of commit 1723b99 on 2026-12-24 (CI). Every pulse is measured on a running edge, after a 9 ns PRF low phase, and its edges are counted at the load. The nominal codes are the ones that the trim search lands on at each corner (`benches/nominal_codes.tcl`): 23 and 29 at tt, 45 and 55 at ss_hot, 7 and 12 at ff_cold. Rows not met yet are in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Met | Run |
 |---|---|---|---|---|---|---|
 | Edges at the load per rising PRF edge, channel 1 and 2 | 16, 16 | 16, 16 | 16, 16 | 16, none from the falling edge | yes | CI, pulse |
-| Centre frequency after trim, channel 1 and 2 | +0.45%, -0.65% (codes 23, 29) | +1.06%, +0.97% (45, 55) | -1.57%, -0.24% (7, 12) | within 4% | yes | CI, trim |
+| Centre frequency after trim, channel 1 and 2, each corner's codes trimmed at that corner | +0.45%, -0.65% (codes 23, 29) | +1.06%, +0.97% (45, 55) | -1.57%, -0.24% (7, 12) | within 4% | yes | CI, trim |
 | 10 dB bandwidth after trim | 679 MHz | 671 MHz | 678 MHz | at least 500 MHz | yes | CI, trim |
 | Smallest RF cycle at the load after trim | 614 mV | 488 mV | 748 mV | at least 400 mV at ss_hot | yes | CI, trim |
 | Ring prediction error (k_ring 0.970) | +0.15% | -0.90% | +0.61% | within 1.5% | yes | CI, trim |
