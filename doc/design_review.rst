@@ -398,4 +398,4 @@ in ``signoff/pending``.
        both.
      - medium
      - Trim each part at its own supply and temperature.
-     - README, first paragraph. No bench holds a code while these move.
+     - README, first paragraph. No CI bench holds a code while these move.
